@@ -1,0 +1,53 @@
+.. ===========================================================================
+.. failures.rst : design failures met on the way, with cause and fix
+.. ===========================================================================
+
+==================
+Design failures
+==================
+
+Each entry names the bench that showed the failure, its cause and the fix
+that is now in the design.
+
+1. Timer delay stages far too slow
+==================================
+
+The first timer used L = 1.0 um inverters as delay stages. In the timer block
+bench at ss, 1.1 V, 0 C one stage took about 10 ns, so the SAE pulse never
+ended and the self-reset never came. At 1.1 V and 0 C a long nfet sits close
+to threshold, and its delay grows far faster than the length. The stages are
+now L = 0.3 um, about 0.7 ns each at ss, and the SAE pulse uses three of them.
+
+2. SAE pulse lost in a slow NOR
+===============================
+
+SAE was first built as NOR(not det, det delayed by two stages). At ss the NOR's
+series PMOS could not pull its output up inside the 1 ns window, so SAE never
+crossed half supply (timer block bench, ss). SAE is now NAND(det, det delayed
+and inverted by three stages) followed by one large inverter, two gates from
+the replica detector, with a window of about 1.5 ns at ss.
+
+3. Launch flop missed its set-up time
+=====================================
+
+The launch flop took its data from the registered CE and SLEEP through a NAND
+and an inverter. With DEC_DONE 2.5 ns after CLK at ss, its data arrived only
+0.6 ns ahead and the flop kept 0, so the first read never started (timer block
+bench, ss). CE and SLEEP are now combined before one register, which leaves
+the launch flop about 1 ns of set-up at ss.
+
+4. Self-reset held into the next cycle
+======================================
+
+The first self-reset was the replica detector delayed by six stages. It fell
+only after RBLR had recharged and the chain had emptied, about 25 ns after the
+clock at ss, so the launch flop was still cleared at the next DEC_DONE. The
+reset is now a short pulse, AND(det delayed, read active), which ends as soon
+as the launch flop clears.
+
+5. Stimulus times rounded to four digits
+========================================
+
+The first generated stimulus wrote PWL times with four significant digits, so
+beyond 1 us two points could coincide and ngspice reported non-increasing PWL
+times (checkerboard, tt). Times are now written to 0.1 ps.

@@ -1,0 +1,309 @@
+# ============================================================================
+# measure.py : figures of the macro benches from their wave data
+# ============================================================================
+
+import argparse
+import os
+import pathlib
+import re
+import sys
+
+from . import stimulus
+from .waves import MissingEdge, WaveError, read
+
+BITS = stimulus.BITS
+HIGH_SHARE = 0.7
+LOW_SHARE = 0.3
+
+
+class MeasureError(ValueError):
+    pass
+
+
+# ---------------------------------------------------------------------------
+# pins and words
+# ---------------------------------------------------------------------------
+
+def supply(waves):
+    vdd = waves.at("v(vdd)", waves.time[0])
+    if not 0.5 < vdd < 2.0:
+        raise MeasureError(f"VDD reads {vdd:.3f} V, not a supply of this macro")
+    return vdd
+
+
+def word_at(waves, time, vdd):
+    """The word on Q at a time, and a mask of the bits that sit between the logic levels."""
+    word = unknown = 0
+    for bit in range(BITS):
+        volts = waves.at(f"v(q{bit})", time)
+        if volts > HIGH_SHARE * vdd:
+            word |= 1 << bit
+        elif volts >= LOW_SHARE * vdd:
+            unknown |= 1 << bit
+    return word, unknown
+
+
+def clock_edge(waves, clock, vdd):
+    return waves.cross("v(clk)", vdd / 2, "rise", clock.time - 1e-9, clock.time + clock.high)
+
+
+def read_errors(waves, sequence, vdd, report=None):
+    errors = 0
+    for entry in sequence.reads():
+        word, unknown = word_at(waves, entry.sample, vdd)
+        wrong = (word ^ entry.expected) | unknown
+        errors += bin(wrong).count("1")
+        if wrong and report is not None:
+            report.append(f"read of word {entry.clock.address} at {entry.clock.time * 1e9:.1f} ns: "
+                          f"{word:04x} where {entry.expected:04x} was written, unknown {unknown:04x}")
+    return errors
+
+
+def q_edges(waves, entry, vdd, start):
+    """Crossing time of each Q bit that the read must move, by direction."""
+    edges = {"rise": [], "fall": []}
+    for bit in range(BITS):
+        new, old = entry.expected >> bit & 1, entry.previous >> bit & 1
+        if new != old:
+            edge = "rise" if new else "fall"
+            edges[edge].append(waves.cross(f"v(q{bit})", vdd / 2, edge, start, entry.sample))
+    return edges
+
+
+def access_times(waves, sequence, vdd):
+    """Worst clock-to-Q time of Q rising and of Q falling over every read that moves Q."""
+    worst = {"rise": None, "fall": None}
+    for entry in sequence.reads():
+        start = clock_edge(waves, entry.clock, vdd)
+        for edge, times in q_edges(waves, entry, vdd, start).items():
+            for time in times:
+                if worst[edge] is None or time - start > worst[edge]:
+                    worst[edge] = time - start
+    return worst
+
+
+# ---------------------------------------------------------------------------
+# benches
+# ---------------------------------------------------------------------------
+
+def checkerboard(waves, sequence, report):
+    vdd = supply(waves)
+    return {"errors": read_errors(waves, sequence, vdd, report)}
+
+
+def checkerboard_short(waves, sequence, report):
+    vdd = supply(waves)
+    figures = {"errors": read_errors(waves, sequence, vdd, report)}
+    selected = {}
+    for clock in sequence.clocks:
+        if clock.op != "none" and not sequence.asleep(clock.time):
+            selected[clock.time] = (f"{'r' if clock.op == 'read' else 'w'}wl{clock.address}")
+    worst = 0.0
+    for kind in ("rwl", "wwl"):
+        for row in range(stimulus.WORDS):
+            name = f"v(xmacro.{kind}{row})"
+            values = waves[name].copy()
+            for time, line in selected.items():
+                if line == f"{kind}{row}":
+                    values[(waves.time >= time) & (waves.time < time + stimulus.PERIOD)] = 0.0
+            worst = max(worst, float(values.max()))
+    figures["wl_glitch_mv"] = worst * 1e3
+    return figures
+
+
+def current(waves, source):
+    """Current that a bench source delivers into the macro, in A."""
+    for name in (f"i({source})", f"{source}#branch"):
+        if name in waves.columns:
+            return -waves.columns[name]
+    raise WaveError(f"no current of {source} in the data")
+
+
+def sense_slack(waves, entry, vdd):
+    """SAE rise minus the latest trip of a discharging data bitline, for one read."""
+    start = clock_edge(waves, entry.clock, vdd)
+    sae = waves.cross("v(xmacro.sae)", vdd / 2, "rise", start, entry.sample)
+    trips = [waves.cross(f"v(xmacro.xsense{bit}.rbln)", vdd / 2, "rise", start, entry.sample)
+             for bit in range(BITS) if entry.expected >> bit & 1]
+    if not trips:
+        raise MeasureError(f"the read of word {entry.clock.address} discharges no bitline")
+    return sae - max(trips)
+
+
+def access(runs, sequence, report):
+    """Runs: the trimmed code, the code below it, and code 7 with reads back to back."""
+    trimmed, below, slowest = runs
+    vdd = supply(trimmed)
+    worst = access_times(trimmed, sequence, vdd)
+    figures = {"t_access_ns": max(worst.values()) * 1e9, "t_access_rise_ns": worst["rise"] * 1e9,
+               "t_access_fall_ns": worst["fall"] * 1e9}
+    for name, waves in (("sense_slack_ns", trimmed), ("sense_slack_below_ns", below)):
+        figures[name] = min(sense_slack(waves, entry, vdd) for entry in sequence.reads() if entry.expected) * 1e9
+    figures["errors"] = sum(read_errors(waves, sequence, vdd, report) for waves in runs)
+    recovery = 0.0
+    for clock in sequence.clocks[1:]:
+        edge = clock_edge(slowest, clock, vdd)
+        for name in [f"v(xmacro.rbl{bit})" for bit in range(BITS)] + ["v(xmacro.rblr)"]:
+            recovery = max(recovery, vdd - slowest.at(name, edge))
+    figures["rbl_recovery_mv"] = recovery * 1e3
+    reads = sequence.reads()
+    spread = 0.0
+    for first, second in ((reads[0], reads[2]), (reads[1], reads[3])):
+        times = []
+        for entry in (first, second):
+            start = clock_edge(slowest, entry.clock, vdd)
+            times.append(max(max(edges, default=0.0) for edges in q_edges(slowest, entry, vdd, start).values()) - start)
+        spread = max(spread, abs(times[1] - times[0]) / times[0] * 100)
+    figures["repeat_spread_pct"] = spread
+    return figures
+
+
+def rbl_margin(waves, sequence, report):
+    vdd = supply(waves)
+    (entry,) = sequence.reads()
+    start = clock_edge(waves, entry.clock, vdd)
+    sae = waves.cross("v(xmacro.sae)", vdd / 2, "rise", start, entry.sample)
+    low, trips = [], []
+    for bit in range(BITS):
+        if entry.expected >> bit & 1:
+            trip_time = waves.cross(f"v(xmacro.xsense{bit}.rbln)", vdd / 2, "rise", start, entry.sample)
+            trip = waves.at(f"v(xmacro.rbl{bit})", trip_time)
+            trips.append(trip)
+            low.append(trip - waves.at(f"v(xmacro.rbl{bit})", sae))
+    if not trips or len(trips) == BITS:
+        raise MeasureError("the margin read needs columns reading both values")
+    high = [waves.at(f"v(xmacro.rbl{bit})", sae) - max(trips) for bit in range(BITS) if not entry.expected >> bit & 1]
+    return {"margin_mv": min(min(high), min(low)) * 1e3, "margin_high_mv": min(high) * 1e3,
+            "margin_low_mv": min(low) * 1e3, "trip_v": max(trips), "errors": read_errors(waves, sequence, vdd, report)}
+
+
+def settled_window(waves, sequence, vdd, tolerance=0.02, shortest=100e-9):
+    """From VDDA first within tolerance of VRET after SLEEP rises, to SLEEP falling."""
+    (rise, fall), = sequence.sleep[:1]
+    asleep = waves.cross("v(sleep)", vdd / 2, "rise", rise - 1e-9, fall)
+    awake = waves.cross("v(sleep)", vdd / 2, "fall", asleep, fall + 2e-9)
+    gap = abs(waves["v(xmacro.vdda)"] - waves["v(vret)"])
+    inside = (waves.time >= asleep) & (waves.time < awake) & (gap <= tolerance)
+    if not inside.any():
+        raise MeasureError(f"VDDA never came within {tolerance * 1e3:g} mV of VRET in sleep")
+    start = float(waves.time[inside][0])
+    if awake - start < shortest:
+        raise MeasureError(f"VDDA settled only {(awake - start) * 1e9:.1f} ns before wake")
+    return asleep, start, awake
+
+
+def retention(waves, sequence, report):
+    vdd = supply(waves)
+    asleep, start, awake = settled_window(waves, sequence, vdd)
+    waves.columns["vret_in"] = current(waves, "vvret")
+    waves.columns["vddm_in"] = current(waves, "vvddm")
+    waves.columns["vdd_in"] = current(waves, "vvdd")
+    waves.columns["drop"] = waves["v(vret)"] - waves["v(xmacro.vdda)"]
+    return {"i_retention_na": (waves.average("vret_in", start, awake) + waves.average("vddm_in", start, awake)) * 1e9,
+            "i_vret_na": waves.average("vret_in", start, awake) * 1e9,
+            "i_header_vdd_na": waves.average("vddm_in", start, awake) * 1e9,
+            "i_periphery_na": waves.average("vdd_in", start, awake) * 1e9,
+            "vret_drop_mv": waves.average("drop", start, awake) * 1e3,
+            "vret_active_na": waves.average("vret_in", 2e-9, asleep - 2e-9) * 1e9,
+            "settle_ns": (start - asleep) * 1e9,
+            "errors": read_errors(waves, sequence, vdd, report)}
+
+
+def wake(waves, sequence, report):
+    vdd = supply(waves)
+    reads = sequence.reads()
+    wakes, ratios = [], []
+    check_second_clocks(waves, sequence, vdd)
+    for rise, fall in sequence.sleep:
+        following = [entry for entry in reads if entry.clock.time > fall]
+        if not following or following[0].clock.time - fall > 30e-9:
+            continue
+        entry = following[0]
+        released = waves.cross("v(sleep)", vdd / 2, "fall", fall - 1e-9, fall + 2e-9)
+        edges = q_edges(waves, entry, vdd, released)
+        moved = edges["rise"] + edges["fall"]
+        if not moved:
+            raise MeasureError(f"the first read after the wake at {fall * 1e9:g} ns moves no Q bit")
+        wakes.append(max(moved) - released)
+        opened = waves.cross(f"v(xmacro.rwl{entry.clock.address})", vdd / 2, "rise", entry.clock.time, entry.sample)
+        ratios.append(waves.at("v(xmacro.vdda)", opened) / vdd)
+        report.append(f"read clocked {(entry.clock.time - fall) * 1e9:g} ns after wake: Q valid "
+                      f"{wakes[-1] * 1e9:.2f} ns after SLEEP fell, VDDA {ratios[-1]:.3f} VDD at RWL rise")
+    if not wakes:
+        raise MeasureError("no read follows a wake")
+    lowest = min(min(waves.window(f"v(xmacro.rbl{bit})", rise + 5e-9, fall)[1].min() for bit in range(BITS))
+                 for rise, fall in sequence.sleep)
+    return {"t_wake_ns": max(wakes) * 1e9, "vdda_at_rwl": min(ratios), "rbl_sleep_min_pct": lowest / vdd * 100,
+            "errors": read_errors(waves, sequence, vdd, report)}
+
+
+def check_second_clocks(waves, sequence, vdd):
+    """The second clock after a wake must come the rule's time after the later of the first clock and READY."""
+    for rise, fall in sequence.sleep:
+        after = [clock for clock in sequence.clocks if clock.time > fall]
+        if len(after) < 2:
+            continue
+        ready = waves.cross("v(ready)", vdd / 2, "rise", fall, after[1].time)
+        gap = after[1].time - max(after[0].time, ready)
+        if gap < stimulus.SECOND_AFTER - 1e-12:
+            raise MeasureError(f"the second clock after the wake at {fall * 1e9:g} ns comes {gap * 1e9:.2f} ns after "
+                               f"READY and the first clock, inside the timing rule; the bench is not valid")
+
+
+def energy(waves, sequence, report):
+    vdd = supply(waves)
+    start, stop = sequence.clocks[0].time - 2e-9, sequence.stop
+    waves.columns["power"] = (waves["v(vdd)"] * current(waves, "vvdd") + waves["v(vddm)"] * current(waves, "vvddm")
+                              + waves["v(vret)"] * current(waves, "vvret"))
+    pairs = sum(1 for clock in sequence.clocks if clock.op == "write")
+    return {"e_pair_pj": waves.integral("power", start, stop) / pairs * 1e12,
+            "errors": read_errors(waves, sequence, vdd, report)}
+
+
+BENCHES = {"checkerboard": checkerboard, "checkerboard_short": checkerboard_short, "access": access,
+           "rbl_margin": rbl_margin, "retention": retention, "wake": wake, "energy": energy}
+WAVE_FILES = {"access": ["wave_trim.txt", "wave_below.txt", "wave_code7.txt"]}
+
+
+def usage(text):
+    """ngspice's elapsed seconds and peak program size in MB, from the statistics it prints on exit."""
+    elapsed = re.findall(r"Total elapsed time \(seconds\) =\s*([0-9.]+)", text)
+    size = re.findall(r"Maximum ngspice program size =\s*([0-9.]+) MB", text)
+    if not elapsed or not size:
+        raise MeasureError("the run log has no ngspice time or memory statistics")
+    return {"ngspice_seconds": float(elapsed[-1]), "ngspice_peak_mb": float(size[-1])}
+
+
+def run(bench, folder, out=sys.stdout):
+    if bench not in BENCHES:
+        raise MeasureError(f"no measure for bench {bench}; known: {', '.join(BENCHES)}")
+    sequence = stimulus.SEQUENCES[bench]()
+    runs = [read(pathlib.Path(folder) / name) for name in WAVE_FILES.get(bench, ["wave.txt"])]
+    report = []
+    figures = BENCHES[bench](runs if len(runs) > 1 else runs[0], sequence, report)
+    log = pathlib.Path(folder) / "run.log"
+    if not log.is_file():
+        raise MeasureError(f"no run log {log}")
+    figures |= usage(log.read_text(errors="replace"))
+    for line in report:
+        print(f"* {line}", file=out)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}", file=out)
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m resumeram.measure")
+    parser.add_argument("bench")
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
+    arguments = parser.parse_args(argv)
+    try:
+        run(arguments.bench, arguments.dir)
+    except (WaveError, MeasureError, stimulus.SequenceError) as error:
+        print(f"measure {arguments.bench}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

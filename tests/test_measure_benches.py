@@ -1,0 +1,149 @@
+# ============================================================================
+# test_measure_benches.py : retention, energy, margin and wake figures
+# ============================================================================
+
+import numpy
+import pytest
+
+from resumeram import measure, stimulus
+from resumeram.waves import Waves, WaveError
+from synthetic import VDD, macro, ramp
+
+
+def waves_from(sequence, **extra):
+    time, columns = macro(sequence)
+    for name, make in extra.items():
+        columns[name] = make(time)
+    return Waves(time, {name.lower(): values for name, values in columns.items()})
+
+
+def sleepy():
+    clocks = [stimulus.Clock(10e-9, "read", 0), stimulus.Clock(600e-9, "read", 1)]
+    return stimulus.Sequence("sleepy", clocks, 640e-9, sleep=[(50e-9, 550e-9)], cells={0: 0x1234, 1: 0xEDCB},
+                             q_start=0xEDCB)
+
+
+# retention
+def retention_waves(settle=100e-9, vret_amps=200e-9, vddm_amps=10e-9, vdd_amps=50e-9, held=0.69):
+    sequence = sleepy()
+
+    def vdda(time):
+        falling = ramp(time, 50e-9, VDD, held, settle)
+        return numpy.where(time < 550e-9, falling, ramp(time, 550e-9, 0.7, VDD, 5e-9))
+
+    asleep = lambda time: (time > 50e-9) & (time < 550e-9)
+    return sequence, waves_from(sequence, **{
+        "v(vret)": lambda time: numpy.full_like(time, 0.7), "v(xmacro.vdda)": vdda,
+        "i(vvret)": lambda time: numpy.where(asleep(time), -vret_amps, 1e-12),
+        "i(vvddm)": lambda time: numpy.where(asleep(time), -vddm_amps, -1e-6),
+        "i(vvdd)": lambda time: numpy.where(asleep(time), -vdd_amps, -1e-6)})
+
+
+def test_retention_counts_vret_and_header():
+    sequence, waves = retention_waves()
+    figures = measure.retention(waves, sequence, [])
+    assert figures["i_retention_na"] == pytest.approx(210, rel=0.01)
+    assert figures["i_periphery_na"] == pytest.approx(50, rel=0.01)
+    assert figures["vret_drop_mv"] == pytest.approx(10, abs=0.5)
+    assert figures["errors"] == 0
+
+
+def test_retention_window_waits_for_vdda():
+    sequence, waves = retention_waves(settle=300e-9)
+    # within 20 mV of VRET 0.7 V once 0.48 V of the 0.51 V ramp is done
+    assert measure.settled_window(waves, sequence, VDD)[1] == pytest.approx(50e-9 + 300e-9 * 0.48 / 0.51, abs=2e-9)
+
+
+def test_retention_without_settling_fails():
+    sequence, waves = retention_waves(settle=480e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.retention(waves, sequence, [])
+
+
+def test_retention_without_current_fails():
+    sequence, waves = retention_waves()
+    del waves.columns["i(vvret)"]
+    with pytest.raises(WaveError):
+        measure.retention(waves, sequence, [])
+
+
+# energy
+def test_energy_known_answer():
+    clocks = [stimulus.Clock(10e-9 + 20e-9 * i, op, 0, 0x00FF) for i, op in enumerate(["write", "read"] * 2)]
+    sequence = stimulus.Sequence("pairs", clocks, 90e-9)
+    waves = waves_from(sequence, **{"v(vddm)": lambda time: numpy.full_like(time, VDD),
+                                    "v(vret)": lambda time: numpy.full_like(time, 0.7),
+                                    "i(vvdd)": lambda time: numpy.full_like(time, -10e-6),
+                                    "i(vvddm)": lambda time: numpy.full_like(time, -5e-6),
+                                    "i(vvret)": lambda time: numpy.zeros_like(time)})
+    # 15 uA at 1.2 V for 82 ns over two pairs
+    assert measure.energy(waves, sequence, [])["e_pair_pj"] == pytest.approx(15e-6 * VDD * 82e-9 / 2 * 1e12, rel=0.01)
+
+
+# bitline margin
+def margin_waves(trip=0.8, high=1.1, low=0.6):
+    sequence = stimulus.rbl_margin()
+    extra = {"v(xmacro.sae)": lambda time: ramp(time, 16e-9, 0, VDD)}
+    for bit in range(stimulus.BITS):
+        if sequence.cells[stimulus.MARGIN_ROW] >> bit & 1:
+            # falls from VDD at 1 V/ns from 14 ns, through the trip at 14.4 ns and to low at 16.1 ns
+            extra[f"v(xmacro.rbl{bit})"] = lambda time: numpy.clip(VDD - (time - 14e-9) * 1e9 * (VDD - low) / 2.1, 0, VDD)
+            crossing = 14e-9 + (VDD - trip) / (VDD - low) * 2.1e-9
+            extra[f"v(xmacro.xsense{bit}.rbln)"] = lambda time, crossing=crossing: ramp(time, crossing - 0.1e-9, 0, VDD)
+        else:
+            extra[f"v(xmacro.rbl{bit})"] = lambda time: numpy.full_like(time, high)
+            extra[f"v(xmacro.xsense{bit}.rbln)"] = lambda time: numpy.zeros_like(time)
+    return sequence, waves_from(sequence, **extra)
+
+
+def test_margin_high_side_known_answer():
+    sequence, waves = margin_waves(trip=0.8, high=1.0)
+    figures = measure.rbl_margin(waves, sequence, [])
+    assert figures["trip_v"] == pytest.approx(0.8, abs=0.01)
+    assert figures["margin_high_mv"] == pytest.approx(200, abs=10)
+
+
+def test_margin_takes_the_smaller_side_both_ways():
+    sequence, waves = margin_waves(trip=0.8, high=0.9, low=0.4)
+    figures = measure.rbl_margin(waves, sequence, [])
+    assert figures["margin_mv"] == pytest.approx(figures["margin_high_mv"]) and figures["margin_high_mv"] < 150
+    sequence, waves = margin_waves(trip=0.8, high=1.2, low=0.7)
+    figures = measure.rbl_margin(waves, sequence, [])
+    assert figures["margin_mv"] == pytest.approx(figures["margin_low_mv"]) and figures["margin_low_mv"] < 150
+
+
+# wake
+def wake_waves(ready_delay):
+    sequence = stimulus.wake()
+
+    def ready(time):
+        level = numpy.full_like(time, VDD)
+        for rise, fall in sequence.sleep:
+            level = numpy.where((time >= rise) & (time < fall + ready_delay), 0.0, level)
+        return level
+
+    extra = {"v(ready)": ready, "v(xmacro.vdda)": lambda time: numpy.full_like(time, VDD)}
+    for row in (0, 3):
+        extra[f"v(xmacro.rwl{row})"] = lambda time, row=row: sum(
+            ramp(time, clock.time + 4e-9, 0, VDD) - ramp(time, clock.time + 8e-9, 0, VDD)
+            for clock in sequence.clocks if clock.address == row and clock.op == "read")
+    for bit in range(stimulus.BITS):
+        extra[f"v(xmacro.rbl{bit})"] = lambda time: numpy.full_like(time, VDD)
+    time, columns = macro(sequence, access=6e-9)
+    columns |= {name: make(time) for name, make in extra.items()}
+    return sequence, Waves(time, columns)
+
+
+def test_wake_known_answer():
+    sequence, waves = wake_waves(ready_delay=10e-9)
+    figures = measure.wake(waves, sequence, [])
+    # ideal Q is valid 6 ns after the later clock, 25 ns after SLEEP in the slowest case
+    assert figures["t_wake_ns"] == pytest.approx(31.1, abs=0.2)
+    assert figures["errors"] == 0
+    assert figures["vdda_at_rwl"] == pytest.approx(1.0)
+
+
+def test_wake_second_clock_inside_rule_fails():
+    sequence, waves = wake_waves(ready_delay=20e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.wake(waves, sequence, [])
