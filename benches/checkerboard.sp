@@ -16,6 +16,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 run
+rusage traniter tranpoints time space
 wrdata wave.txt v(clk) v(vdd) v(sleep) v(ready) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 .endc
 

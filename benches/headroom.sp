@@ -40,7 +40,8 @@ set num_threads=1
 dc vtrip 0 1.4 0.002
 let half = 0.5*v(vdd)[0]
 meas dc trip when v(xtrip.rbln)=half cross=1
-alter vrbl dc = trip
+set tripval = $&trip
+alter vrbl dc = $tripval
 op
 let pt      = v(phit)
 let vds_acc = v(rbl_s) - v(xread.rdn)
@@ -52,7 +53,7 @@ let driver_margin_phit = (vds_drv - sat_drv)/pt
 let min_margin_phit = min(access_margin_phit, driver_margin_phit)
 let min_margin_mv = min(vds_acc - sat_acc, vds_drv - sat_drv)*1000
 let retention_drop_phit = (v(vret) - v(vdda))/pt
-let trip_v = trip
+let trip_v = $tripval
 echo "trip_v = $&trip_v"
 echo "access_margin_phit = $&access_margin_phit"
 echo "driver_margin_phit = $&driver_margin_phit"

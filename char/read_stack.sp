@@ -4,8 +4,8 @@
 
 .include corner.spice
 
-.param wread = 0.42
-.param lread = 0.70
+.param wread = 0.84
+.param lread = 0.30
 .param vsbup = 0.10
 .param vdslo = 0.05
 

@@ -51,3 +51,27 @@ as the launch flop clears.
 The first generated stimulus wrote PWL times with four significant digits, so
 beyond 1 us two points could coincide and ngspice reported non-increasing PWL
 times (checkerboard, tt). Times are now written to 0.1 ps.
+
+6. Trim units of equal weight
+=============================
+
+The three trim capacitors were first drawn at one unit each, so code 3 loaded
+RBLR with two units and code 4 with one. The access bench at tt showed more
+sense slack one code below the trimmed code (0.89 ns at code 3 against
+0.74 ns at code 4). The capacitors and their switches are now weighted 1, 2
+and 4 units.
+
+7. Access run killed for memory
+===============================
+
+Five whole-macro access runs (about 3.7 GB each) and one headroom run started
+together used all 24 GB, and the kernel killed the ss run. CI now sets
+signoff's -j from free memory at 3.9 GB a slot.
+
+8. SAE pulse too short at fs
+============================
+
+At fs, 1.1 V, 0 C the three-stage SAE window was 0.8 ns, because the fast
+PMOS shortens every second stage, and SAE reached only 0.93 V before it fell.
+The column latches missed the data, and the access bench found Q stuck low.
+The window is now five stages.

@@ -57,9 +57,9 @@ stack row is two read devices in series, L counted as twice the device L).
 ============== ====== ===== ===== ======== ===== ========= ===== ======== ========
 Device         W um   L um  VSB V S mV/dec m0    DIBL mV/V VT0 V IS nA/sq IC @ VDD
 ============== ====== ===== ===== ======== ===== ========= ===== ======== ========
-read_lower       0.42  0.70  0.00     87.2 0.609      10.7 0.656    672.8     34.6
-read_upper       0.42  0.70  0.10     85.5 0.577      10.8 0.678    656.1     32.2
-replica_stack    0.42  1.40  0.00     87.2 0.609      10.7 0.610    494.5     42.7
+read_lower       0.84  0.30  0.00     79.2 0.460      18.5 0.682    557.2     31.9
+read_upper       0.84  0.30  0.10     77.9 0.437      18.9 0.707    557.8     28.8
+replica_stack    0.84  0.60  0.00     79.2 0.460      18.5 0.634    402.3     41.9
 header_vdd     128.00  0.18  0.00     74.0 0.366      33.8 1.029   1488.8      1.0
 header_vret      7.60  0.18  0.00     76.9 0.419      36.3 1.040   1536.5      0.9
 pfet_lmin       10.00  0.15  0.00     83.2 0.534      90.6 0.916    973.3      2.7
@@ -77,21 +77,22 @@ The lengths follow from the measured DIBL and slope:
   current drops only from 33 to 24 uA. L 0.18 keeps the 128 um VDD header well
   inside its 20 nA off-leakage share; longer L buys no more leakage and costs
   width.
-- Read stack, L 0.70. Mismatch wants at least 0.3 um, where DIBL is already
-  only 22 mV/V. At 6 uA the equation gives W/L 0.57, so at L 0.3 the width
-  would be 0.17 um, below the kit's 0.42 um; W is held at 0.42 um and L
-  follows, which also doubles the gate area for mismatch and halves DIBL to
-  11 mV/V.
+- Read stack, L 0.30. At 0.30 um the read device's DIBL is 18.5 mV/V and its
+  slope 79 mV/dec at ss, so the stack current barely depends on the RBL level
+  above the trip point. A shorter device would need less width but would put
+  the gate area, and so the read-current sigma, back in the steep mismatch
+  range below 1.0/0.15.
 
 4. Targets and sizes
 ====================
 
 The targets are:
 
-- Read stack, 6 uA per stack at ss 1.1 V 0 C with both gates at VDD: a 20 fF
-  RBL must drop 0.2 V in 2.5 ns for a cell 3 sigma weak (1.6 uA), so 6 uA
-  nominal leaves room for the weak tail. IC is that of the stack, the
-  replica-stack current per square at VGS = VDD over each device's IS.
+- Read stack, 22 uA per stack at ss 1.1 V 0 C with both gates at VDD. The
+  data bitline holds about 32 fC above the trip point at ss (the rbl_sense
+  block bench), and it must reach the trip in 1.9 ns, the 2.5 ns budget less
+  the RWL rise, for a cell 3 sigma (about 24 %) weak. IC is that of the stack,
+  the replica-stack current per square at VGS = VDD over each device's IS.
   The replica uses the same device.
 - VDD header, 300 uA at a 50 mV drop at ss 1.1 V 0 C: 16 read stacks (about
   100 uA) and 16 cells writing against their pull-ups (about 160 uA). IC is
@@ -107,17 +108,18 @@ The sizing table below is printed by ``python3 -m resumeram.sizing`` after
 =========== ====== ========= ====== ===== ======= ====== =====
 Device      Corner IDSMAX uA IC     n     W/L     W um   L um
 =========== ====== ========= ====== ===== ======= ====== =====
-read_lower  ss         6.000 15.70  1.609   0.568   0.42  0.73
-read_upper  ss         6.000 16.10  1.577   0.568   0.42  0.73
-replica     ss         6.000 15.70  1.609   0.568   0.42  0.73
+read_lower  ss        22.000 15.14  1.460   2.608   0.79  0.30
+read_upper  ss        22.000 15.12  1.437   2.608   0.79  0.30
+replica     ss        22.000 15.14  1.460   2.608   0.79  0.30
 header_vdd  ss       300.000  0.285 1.366 707.6   127.37  0.18
 header_vret sf         1.356  0.057 1.403  42.16    7.59  0.18
 =========== ====== ========= ====== ===== ======= ====== =====
 
-The header schematic draws the VDD header at 128 um (16 fingers) and the VRET
-header at 7.6 um (2 fingers), both at L 0.18. The read stack was characterised
-at 0.42/0.70, where the two-device stack carries 6.3 uA at ss; the equation
-asks 0.73 for exactly 6 uA.
+The bitcell draws both read devices at 0.79/0.30, the replica column uses the
+same cell, and the header schematic draws the VDD header at 128 um (16
+fingers) and the VRET header at 7.6 um (2 fingers), both at L 0.18. The read
+stack was characterised at 0.84/0.30, where the two-device stack carries
+23.6 uA at ss.
 
 5. Checks
 =========

@@ -266,8 +266,8 @@ WAVE_FILES = {"access": ["wave_trim.txt", "wave_below.txt", "wave_code7.txt"]}
 
 
 def usage(text):
-    """ngspice's elapsed seconds and peak program size in MB, from the statistics it prints on exit."""
-    elapsed = re.findall(r"Total elapsed time \(seconds\) =\s*([0-9.]+)", text)
+    """ngspice's analysis seconds and peak program size in MB, from the statistics that rusage prints."""
+    elapsed = re.findall(r"Total (?:elapsed|analysis) time \(seconds\) =\s*([0-9.]+)", text)
     size = re.findall(r"Maximum ngspice program size =\s*([0-9.]+) MB", text)
     if not elapsed or not size:
         raise MeasureError("the run log has no ngspice time or memory statistics")

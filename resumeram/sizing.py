@@ -71,11 +71,11 @@ RETENTION_CURRENT = 300e-9
 VRET_SATURATED    = RETENTION_CURRENT / (1.0 - math.exp(-0.25))
 
 TARGETS = (
-    Target("read_lower",  "read_lower",  "ss", 6e-6,           "stack", 1.1, 0.70,
-           "6 uA per stack at VGS = VDD; RBL 20 fF drops 0.2 V in 2.5 ns at 3 sigma weak"),
-    Target("read_upper",  "read_upper",  "ss", 6e-6,           "stack", 1.1, 0.70,
+    Target("read_lower",  "read_lower",  "ss", 22e-6,          "stack", 1.1, 0.30,
+           "RBL's 32 fC to the trip in 1.9 ns (2.5 ns less the RWL rise) with the cell 3 sigma (24 %) weak"),
+    Target("read_upper",  "read_upper",  "ss", 22e-6,          "stack", 1.1, 0.30,
            "same stack current, own n at VSB"),
-    Target("replica",     "read_lower",  "ss", 6e-6,           "stack", 1.1, 0.70,
+    Target("replica",     "read_lower",  "ss", 22e-6,          "stack", 1.1, 0.30,
            "the read stack device itself"),
     Target("header_vdd",  "header_vdd",  "ss", 300e-6,         "lo",    1.1, 0.18,
            "16 reads and 16 writes, 300 uA at a 50 mV drop"),

@@ -100,7 +100,7 @@ def test_committed_stimulus_is_current(tmp_path):
 
 # run statistics
 def test_usage_known_answer():
-    text = "Total elapsed time (seconds) = 512.250 \n\nMaximum ngspice program size =   2950.5 MB.\n"
+    text = "Total analysis time (seconds) = 512.250 \n\nMaximum ngspice program size =   2950.5 MB.\n"
     assert measure.usage(text) == {"ngspice_seconds": 512.25, "ngspice_peak_mb": 2950.5}
 
 

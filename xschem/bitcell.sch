@@ -50,13 +50,13 @@ C {devices/lab_pin.sym} -20 320 0 0 {name=l22 lab=WWL}
 C {devices/lab_pin.sym} 20 350 0 1 {name=l23 lab=QB}
 C {devices/lab_pin.sym} 20 320 0 1 {name=l24 lab=VSS}
 T {Read stack} 0 420 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 500 0 0 {name=MRA W=0.84 L=0.30 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 500 0 0 {name=MRA W=0.79 L=0.30 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 470 0 1 {name=l25 lab=RBL}
 C {devices/lab_pin.sym} -20 500 0 0 {name=l26 lab=RWL}
 C {devices/lab_pin.sym} 20 530 0 1 {name=l27 lab=RDN}
 C {devices/lab_pin.sym} 20 500 0 1 {name=l28 lab=VSS}
-T {0.84/0.30: read-current matching, first cut before the IC study} 60 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 620 0 0 {name=MRD W=0.84 L=0.30 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {0.79/0.30: 22 uA per stack at ss by IC sizing; L 0.30 for DIBL and matching} 60 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 620 0 0 {name=MRD W=0.79 L=0.30 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 590 0 1 {name=l29 lab=RDN}
 C {devices/lab_pin.sym} -20 620 0 0 {name=l30 lab=Q}
 C {devices/lab_pin.sym} 20 650 0 1 {name=l31 lab=VSS}

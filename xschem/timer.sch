@@ -111,36 +111,40 @@ C {devices/lab_pin.sym} 720 230 0 1 {name=l79 lab=trim_n0}
 C {devices/lab_pin.sym} 680 200 0 0 {name=l80 lab=trim_b[0]}
 C {devices/lab_pin.sym} 720 200 0 1 {name=l81 lab=VDD}
 T {switch R x C_unit under 0.2 ns} 760 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 200 0 0 {name=MS1 W=1.5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 900 200 0 0 {name=MS1 W=3.0 L=0.15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 170 0 1 {name=l82 lab=RBLR}
 C {devices/lab_pin.sym} 920 230 0 1 {name=l83 lab=trim_n1}
 C {devices/lab_pin.sym} 880 200 0 0 {name=l84 lab=trim_b[1]}
 C {devices/lab_pin.sym} 920 200 0 1 {name=l85 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 200 0 0 {name=MS2 W=1.5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {two units} 960 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 200 0 0 {name=MS2 W=6.0 L=0.15 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1120 170 0 1 {name=l86 lab=RBLR}
 C {devices/lab_pin.sym} 1120 230 0 1 {name=l87 lab=trim_n2}
 C {devices/lab_pin.sym} 1080 200 0 0 {name=l88 lab=trim_b[2]}
 C {devices/lab_pin.sym} 1120 200 0 1 {name=l89 lab=VDD}
+T {four units} 1160 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 700 400 0 0 {name=MC0 W=4.0 L=1.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 720 370 0 1 {name=l90 lab=VSS}
 C {devices/lab_pin.sym} 720 430 0 1 {name=l91 lab=VSS}
 C {devices/lab_pin.sym} 680 400 0 0 {name=l92 lab=trim_n0}
 C {devices/lab_pin.sym} 720 400 0 1 {name=l93 lab=VSS}
 T {unit load: one trim step} 760 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 400 0 0 {name=MC1 W=4.0 L=1.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 400 0 0 {name=MC1 W=8.0 L=1.0 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 370 0 1 {name=l94 lab=VSS}
 C {devices/lab_pin.sym} 920 430 0 1 {name=l95 lab=VSS}
 C {devices/lab_pin.sym} 880 400 0 0 {name=l96 lab=trim_n1}
 C {devices/lab_pin.sym} 920 400 0 1 {name=l97 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 400 0 0 {name=MC2 W=4.0 L=1.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {two units} 960 390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 400 0 0 {name=MC2 W=16.0 L=1.0 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1120 370 0 1 {name=l98 lab=VSS}
 C {devices/lab_pin.sym} 1120 430 0 1 {name=l99 lab=VSS}
 C {devices/lab_pin.sym} 1080 400 0 0 {name=l100 lab=trim_n2}
 C {devices/lab_pin.sym} 1120 400 0 1 {name=l101 lab=VSS}
+T {four units} 1160 390 0 0 0.2 0.2 {}
 T {sense pulse and read reset} 0 520 0 0 0.3 0.3 {}
-C {timer_dly.sym} 0 600 0 0 {name=xdetd[2:0]}
-C {devices/lab_pin.sym} -60 600 0 0 {name=l102 lab=det,det_1,det_2}
-C {devices/lab_pin.sym} 60 600 0 1 {name=l103 lab=det_1,det_2,det_x}
+C {timer_dly.sym} 0 600 0 0 {name=xdetd[4:0]}
+C {devices/lab_pin.sym} -60 600 0 0 {name=l102 lab=det,det_1,det_2,det_3,det_4}
+C {devices/lab_pin.sym} 60 600 0 1 {name=l103 lab=det_1,det_2,det_3,det_4,det_x}
 C {devices/lab_pin.sym} 60 620 0 1 {name=l104 lab=VDD}
 C {devices/lab_pin.sym} 60 640 0 1 {name=l105 lab=VSS}
 C {timer_nand2.sym} 400 600 0 0 {name=xsaeb}

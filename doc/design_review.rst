@@ -1,0 +1,233 @@
+.. ===========================================================================
+.. design_review.rst : findings of the architecture review and their tests
+.. ===========================================================================
+
+===============
+Design review
+===============
+
+1. Findings
+===========
+
+The architecture was reviewed before any circuit was designed. The table below
+keeps every finding by its number, with its failing case, severity, the fix or
+the reason for none, and the test or run that covers it. The state is one of
+passes, fails (the test exists and shows the fault still open) or later (the
+test comes with a part that is not built yet). The states were set from the
+runs named in section 2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 8 26 24 8
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - State
+   * - 1
+     - Write wordline open while address and data registers settle, so the
+       previous row is written with passing data
+     - serious
+     - One launch edge from the decoder's dummy row path (DEC_DONE). The
+       write wordline is a self-timed pulse, and the drivers release the
+       bitlines only after it falls
+     - checkerboard_short at every corner, words 0, 5, 10, 15 and back to 0,
+       errors and wl_glitch_mv
+     - see 2.
+   * - 2
+     - Replica path tracks neither the row decode nor the keeper
+     - serious
+     - RWLR has a row driver equal to an RWL driver on the same enable, and
+       RBLR has the same precharge, keeper and skewed inverter as a data
+       column
+     - access, sense_slack_ns at the trimmed code and one below; the trim
+       bench once the model exists
+     - see 2.
+   * - 3
+     - The model's inputs set only a third of the access time
+     - serious
+     - The model bench measures every segment at its corner
+     - model bench
+     - later
+   * - 4
+     - A read clocked during the wake ramp fails for a weak cell
+     - serious
+     - READY holds an early operation until the header has switched, and an
+       operation clocked before READY starts at READY
+     - wake, errors and vdda_at_rwl for reads 2, 5, 10 and 25 ns after
+       SLEEP falls (rows wake_readback and wake_vdda_at_rwl)
+     - see 2.
+   * - 5
+     - The first read after wake outlasts the cycle
+     - serious
+     - Timing rules for the second clock and for SLEEP rising (section 3)
+     - wake, wake, read, read, sleep, wake, read, with every RBL checked in
+       sleep (rbl_sleep_min_pct)
+     - see 2.
+   * - 6
+     - Data lost in sleep at the skewed corners
+     - serious
+     - Cell pull-ups L 0.5 um, pull-downs 1.0/0.15; 2 us of sleep in
+       checkerboard_short
+     - function_corners at sf and fs; hold_snm_skewed
+     - see 2.
+   * - 7
+     - A committed trim table goes stale
+     - serious
+     - The trim bench reruns the model search in CI
+     - trim bench
+     - later
+   * - 8
+     - CPU budget set per bench rather than per run
+     - serious
+     - Per-run costs measured and recorded in the README; an explicit
+       minutes on every whole-macro bench
+     - README run-cost table, from the CI run
+     - see 2.
+   * - 9
+     - Hold SNM budget took the nominal SNM as the mean
+     - serious
+     - Nominal S0 at least 60 mV plus 2.61 sigma of one lobe
+     - hold_snm prints both lobes for every sample
+     - see 2.
+   * - 10
+     - The headroom rule cannot fail where it was placed
+     - moderate
+     - VDS minus VDSAT of the read stack at its trip point, and the VRET
+       header drop against phiT/4. A header is a switch in triode, where
+       VDS is below VDSAT by design, so its drop is held to phiT/4 instead
+     - headroom bench (rows headroom, headroom_retention) and
+       retention.vret_drop_mv
+     - see 2.
+   * - 11
+     - VRET powered before VDD back-powers the chip
+     - moderate
+     - Supply order in the timing rules
+     - power-up run, outside CI
+     - later
+   * - 12
+     - Energy counted the bench's own parts
+     - minor
+     - Bench buffers and loads on a supply of their own
+     - energy integrates only VDD, VDDM and VRET of the macro
+     - see 2.
+   * - 13
+     - Skewed corners set the wrong way round
+     - serious
+     - sf hot at 1.3 V, fs cold at 1.1 V
+     - every row at those corners
+     - passes
+   * - 14
+     - A read loses its data during the self-reset
+     - serious
+     - SAE is a pulse, and the reset path is two gates longer than the SAE
+       path
+     - checkerboard and access check Q just before the next clock
+     - see 2.
+   * - 15
+     - No budget covered the rest of the read cycle
+     - serious
+     - Read cycle budget; replica precharge sized for the largest trim load
+     - access, two reads 20 ns apart at code 7 (row read_cycle_recovery and
+       repeat_spread_pct)
+     - see 2.
+   * - 16
+     - Header wells not stated
+     - moderate
+     - VDD header well on VDDM, VRET header well on VDDA
+     - retention, vret_active_na at ff and sf
+     - see 2.
+   * - 17
+     - Bench edges and access direction
+     - moderate
+     - Times from the macro's CLK pin, every column set opposite first, both
+       Q directions
+     - tests/test_measure.py and tests/test_waves.py
+     - passes
+   * - 18
+     - Retention current and hold at fs and 70 C
+     - serious
+     - Longer cell pull-ups
+     - rows hold_snm_skewed and retention_skewed
+     - see 2.
+   * - 19
+     - SLEEP falling in a clock-high phase opens a wordline
+     - serious
+     - The timer registers CE with SLEEP at each edge; every enable comes
+       from that state
+     - wake, a write and a read clocked in sleep with SLEEP falling 3 ns into
+       the high phase, then every word read back
+     - see 2.
+   * - 20
+     - Replica margin does not cover 3 sigma of a data cell
+     - serious
+     - Read stack sized by IC for 22 uA at ss; k = 4 replica cells
+     - column_read with 40 seeds (row read_column_mismatch)
+     - see 2.
+   * - 21
+     - Benches that could pass a broken macro
+     - serious
+     - Retention averages only once VDDA has settled, then reads every word.
+       Every latch starts set, every measure is checked
+     - tests/test_measure_benches.py; the planted fault
+       tests/faults/vret_gate_inverted.patch against retention_current
+     - see 2.
+   * - 22
+     - Whole-macro runs exhaust memory together
+     - serious
+     - .ci/run derives signoff's -j from free memory
+     - ngspice_peak_mb printed by every whole-macro bench
+     - see 2.
+   * - 23
+     - Default solver and a fine step miss the CPU budget
+     - serious
+     - KLU, a coarse tran step, cells set by .ic where a bench does not
+       write them
+     - ngspice_seconds printed by every whole-macro bench
+     - see 2.
+   * - 24
+     - Read-stack mismatch needs its own run
+     - serious
+     - Read stack 0.79/0.30 by IC sizing
+     - row read_column_mismatch, 40 seeds at ss and ff
+     - see 2.
+   * - 25
+     - Energy split had no line for the clocked registers
+     - minor
+     - Energy split with a register line
+     - energy
+     - see 2.
+   * - 26
+     - SLEEP rises in the middle of a write and corrupts the word being saved
+     - serious
+     - Timing rule: SLEEP rises at least 20 ns after the last operation
+       starts, the later of its clock edge and READY rising
+     - checkerboard_short and wake raise SLEEP exactly 20 ns after the last
+       write or read
+     - see 2.
+   * - 27
+     - The VRET header was never checked at sf and 70 C
+     - serious
+     - VRET header sized at sf 70 C (IC 0.057)
+     - rows retention_sf_readback and retention_sf_drop
+     - see 2.
+   * - 28
+     - The second clock after wake overwrites a deferred operation or reads
+       unrecovered bitlines
+     - serious
+     - Timing rule: the second clock comes at least 20 ns after the later of
+       the first clock and READY rising
+     - wake clocks its second operation at that limit after a deferred read
+       and after a deferred write, and checks the rule from the READY it
+       measures
+     - see 2.
+
+Findings 26 to 28 came from a second reading of the plan and the
+specification, after the first review.
+
+2. States from the runs
+=======================
+
+The states marked "see 2." are set by the run that closes this section.
