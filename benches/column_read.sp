@@ -151,7 +151,7 @@ crblr   rblr   0 40f
 .ic v(xoff12.q)=0 v(xoff12.qb)={vdd}
 .ic v(xoff13.q)=0 v(xoff13.qb)={vdd}
 .ic v(xoff14.q)=0 v(xoff14.qb)={vdd}
-.ic v(xtimer.go)=0 v(xtimer.xgo.s1)={vdd} v(xtimer.valid)=0 v(xtimer.xvalid.s1)={vdd}
+.ic v(xtimer.go)=0 v(xtimer.xgo.s1)={vdd} v(xtimer.ce_q)=0 v(xtimer.xce.s1)={vdd} v(xtimer.sleep_q)=0 v(xtimer.xsleep.s1)={vdd}
 .ic v(xtimer.we_q)=0 v(xtimer.xwe.s1)={vdd} v(q)=0 v(xsense.qn)={vdd}
 
 .tran 100p 25n

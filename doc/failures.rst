@@ -75,3 +75,21 @@ At fs, 1.1 V, 0 C the three-stage SAE window was 0.8 ns, because the fast
 PMOS shortens every second stage, and SAE reached only 0.93 V before it fell.
 The column latches missed the data, and the access bench found Q stuck low.
 The window is now five stages.
+
+9. First read after wake lost at ss
+===================================
+
+The wake bench at ss, 1.1 V, 0 C clocked a read 2 ns after SLEEP fell, and the
+read never started. The timer combined CE and SLEEP before its one register,
+so the register's data settled only 1.5 ns after the SLEEP pin, and the CLK
+pin, driven by a kit buffer, took 3 ns to rise at ss. The master pass gate
+closed while its node was at half swing and the register kept 0. CE and SLEEP
+now have a register each, straight from their pins, and are combined after
+the registers, where DEC_DONE leaves over 2 ns at ss.
+
+10. Trim capacitor nodes left floating
+======================================
+
+A trim unit whose bit was 0 left its capacitor node on an off switch alone,
+and the whole-macro operating point then needed dynamic gmin stepping, for
+minutes, at tt and ff. A small PMOS now holds each unused unit at VDD.

@@ -13,6 +13,7 @@ from .waves import MissingEdge, WaveError, read
 
 BITS = stimulus.BITS
 HIGH_SHARE = 0.7
+WAKE_GUARD = 2e-9
 LOW_SHARE = 0.3
 
 
@@ -193,8 +194,11 @@ def settled_window(waves, sequence, vdd, tolerance=0.02, shortest=100e-9):
 
 
 def retention(waves, sequence, report):
+    """Sleep currents averaged over the second half of the settled window, so that the tail of VDDA's discharge
+    into VRET is not counted as retention current."""
     vdd = supply(waves)
-    asleep, start, awake = settled_window(waves, sequence, vdd)
+    asleep, settled, awake = settled_window(waves, sequence, vdd)
+    start, awake = (settled + awake) / 2, awake - WAKE_GUARD
     waves.columns["vret_in"] = current(waves, "vvret")
     waves.columns["vddm_in"] = current(waves, "vvddm")
     waves.columns["vdd_in"] = current(waves, "vvdd")
@@ -205,14 +209,14 @@ def retention(waves, sequence, report):
             "i_periphery_na": waves.average("vdd_in", start, awake) * 1e9,
             "vret_drop_mv": waves.average("drop", start, awake) * 1e3,
             "vret_active_na": waves.average("vret_in", 2e-9, asleep - 2e-9) * 1e9,
-            "settle_ns": (start - asleep) * 1e9,
+            "settle_ns": (settled - asleep) * 1e9,
             "errors": read_errors(waves, sequence, vdd, report)}
 
 
 def wake(waves, sequence, report):
     vdd = supply(waves)
     reads = sequence.reads()
-    wakes, ratios = [], []
+    wakes, ratios, above = [], [], []
     check_second_clocks(waves, sequence, vdd)
     for rise, fall in sequence.sleep:
         following = [entry for entry in reads if entry.clock.time > fall]
@@ -225,6 +229,7 @@ def wake(waves, sequence, report):
         if not moved:
             raise MeasureError(f"the first read after the wake at {fall * 1e9:g} ns moves no Q bit")
         wakes.append(max(moved) - released)
+        above.append(waves.at("v(xmacro.vdda)", released) - waves.at("v(vret)", released))
         opened = waves.cross(f"v(xmacro.rwl{entry.clock.address})", vdd / 2, "rise", entry.clock.time, entry.sample)
         ratios.append(waves.at("v(xmacro.vdda)", opened) / vdd)
         report.append(f"read clocked {(entry.clock.time - fall) * 1e9:g} ns after wake: Q valid "
@@ -234,6 +239,7 @@ def wake(waves, sequence, report):
     lowest = min(min(waves.window(f"v(xmacro.rbl{bit})", rise + 5e-9, fall)[1].min() for bit in range(BITS))
                  for rise, fall in sequence.sleep)
     return {"t_wake_ns": max(wakes) * 1e9, "vdda_at_rwl": min(ratios), "rbl_sleep_min_pct": lowest / vdd * 100,
+            "vdda_above_vret_mv": max(above) * 1e3,
             "errors": read_errors(waves, sequence, vdd, report)}
 
 

@@ -222,7 +222,7 @@ def wake():
         clocks += [Clock(fall + delay, op, address, data), Clock(fall + max(delay, READY_BOUND) + SECOND_AFTER, "read", 1)]
         rise = clocks[-1].time + SLEEP_AFTER
     for op, address in (("write", 2), ("read", 3)):
-        fall = rise + WAKE_SETTLE
+        fall = rise + IGNORED_SLEEP
         sleep.append((rise, fall))
         clocks.append(Clock(fall - 3e-9, op, address, checker(address, True) if op == "write" else 0))
         rise = fall + 40e-9
@@ -242,7 +242,8 @@ def energy():
 
 MARGIN_ROW = 7
 WAKE_DELAYS = (2e-9, 5e-9, 10e-9, 25e-9)
-WAKE_SETTLE = 150e-9
+WAKE_SETTLE = 300e-9
+IGNORED_SLEEP = 100e-9
 READY_BOUND = 15e-9
 SLEEP_AFTER = 20e-9
 SECOND_AFTER = 20e-9

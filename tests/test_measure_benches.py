@@ -122,7 +122,8 @@ def wake_waves(ready_delay):
             level = numpy.where((time >= rise) & (time < fall + ready_delay), 0.0, level)
         return level
 
-    extra = {"v(ready)": ready, "v(xmacro.vdda)": lambda time: numpy.full_like(time, VDD)}
+    extra = {"v(ready)": ready, "v(xmacro.vdda)": lambda time: numpy.full_like(time, VDD),
+             "v(vret)": lambda time: numpy.full_like(time, 0.7)}
     for row in (0, 3):
         extra[f"v(xmacro.rwl{row})"] = lambda time, row=row: sum(
             ramp(time, clock.time + 4e-9, 0, VDD) - ramp(time, clock.time + 8e-9, 0, VDD)

@@ -54,7 +54,7 @@ cwwlen  wwl_en 0 20f
 
 
 
-.ic v(xdut.go)=0 v(xdut.xgo.s1)={vdd} v(xdut.valid)=0 v(xdut.xvalid.s1)={vdd}
+.ic v(xdut.go)=0 v(xdut.xgo.s1)={vdd} v(xdut.ce_q)=0 v(xdut.xce.s1)={vdd} v(xdut.sleep_q)=0 v(xdut.xsleep.s1)={vdd}
 .ic v(xdut.we_q)=0 v(xdut.xwe.s1)={vdd}
 
 .tran 100p 50n

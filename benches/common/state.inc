@@ -4,7 +4,8 @@
 
 * timer: no operation pending
 .ic v(xmacro.xtimer.go)=0    v(xmacro.xtimer.xgo.s1)={vdd}
-.ic v(xmacro.xtimer.valid)=0 v(xmacro.xtimer.xvalid.s1)={vdd}
+.ic v(xmacro.xtimer.ce_q)=0  v(xmacro.xtimer.xce.s1)={vdd}
+.ic v(xmacro.xtimer.sleep_q)=0 v(xmacro.xtimer.xsleep.s1)={vdd}
 .ic v(xmacro.xtimer.we_q)=0  v(xmacro.xtimer.xwe.s1)={vdd}
 
 * decoder: address 0
