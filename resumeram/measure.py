@@ -14,6 +14,7 @@ from .waves import MissingEdge, WaveError, read
 BITS = stimulus.BITS
 HIGH_SHARE = 0.7
 WAKE_GUARD = 2e-9
+EDGE_TAIL = 1e-9
 LOW_SHARE = 0.3
 
 
@@ -94,22 +95,33 @@ def checkerboard(waves, sequence, report):
 
 def checkerboard_short(waves, sequence, report):
     vdd = supply(waves)
-    figures = {"errors": read_errors(waves, sequence, vdd, report)}
-    selected = {}
-    for clock in sequence.clocks:
-        if clock.op != "none" and not sequence.asleep(clock.time):
-            selected[clock.time] = (f"{'r' if clock.op == 'read' else 'w'}wl{clock.address}")
+    return {"errors": read_errors(waves, sequence, vdd, report), "wl_glitch_mv": wordline_glitch(waves, sequence, vdd) * 1e3}
+
+
+def wordline_glitch(waves, sequence, vdd):
+    """Highest level of any wordline outside the pulse that its own operations open. A pulse that runs past its
+    cycle is still its operation's, so a slow corner shows as a late wordline, not as a glitch."""
     worst = 0.0
     for kind in ("rwl", "wwl"):
         for row in range(stimulus.WORDS):
             name = f"v(xmacro.{kind}{row})"
             values = waves[name].copy()
-            for time, line in selected.items():
-                if line == f"{kind}{row}":
-                    values[(waves.time >= time) & (waves.time < time + stimulus.PERIOD)] = 0.0
+            for clock in sequence.clocks:
+                if clock.address != row or clock.op != ("read" if kind == "rwl" else "write") or sequence.asleep(clock.time):
+                    continue
+                try:
+                    opened = waves.cross(name, vdd / 2, "rise", clock.time, clock.time + 2 * stimulus.PERIOD)
+                except MissingEdge:
+                    end = clock.time + stimulus.PERIOD
+                else:
+                    try:
+                        end = waves.cross(name, vdd / 2, "fall", opened) + EDGE_TAIL
+                    except MissingEdge:
+                        end = waves.end
+
+                values[(waves.time >= clock.time) & (waves.time <= end)] = 0.0
             worst = max(worst, float(values.max()))
-    figures["wl_glitch_mv"] = worst * 1e3
-    return figures
+    return worst
 
 
 def current(waves, source):

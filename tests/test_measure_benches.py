@@ -148,3 +148,31 @@ def test_wake_second_clock_inside_rule_fails():
     sequence, waves = wake_waves(ready_delay=20e-9)
     with pytest.raises(measure.MeasureError):
         measure.wake(waves, sequence, [])
+
+
+# wordline glitches
+def glitch_waves(bump=0.0, late=0.0):
+    sequence = stimulus.checkerboard_short()
+    extra = {}
+    for kind in ("rwl", "wwl"):
+        for row in range(stimulus.WORDS):
+            def line(time, kind=kind, row=row):
+                level = numpy.zeros_like(time)
+                for clock in sequence.clocks:
+                    if clock.address == row and clock.op == ("read" if kind == "rwl" else "write"):
+                        level += ramp(time, clock.time + 8e-9 + late, 0, VDD) - ramp(time, clock.time + 12e-9 + late, 0, VDD)
+                if kind == "rwl" and row == 3:
+                    level += ramp(time, 100e-9, 0, bump) - ramp(time, 101e-9, 0, bump)
+                return level
+            extra[f"v(xmacro.{kind}{row})"] = line
+    return sequence, waves_from(sequence, **extra)
+
+
+def test_glitch_on_unselected_row_known_answer():
+    sequence, waves = glitch_waves(bump=0.25)
+    assert measure.wordline_glitch(waves, sequence, VDD) == pytest.approx(0.25, abs=0.005)
+
+
+def test_late_selected_pulse_is_no_glitch():
+    sequence, waves = glitch_waves(late=14e-9)
+    assert measure.wordline_glitch(waves, sequence, VDD) == pytest.approx(0.0, abs=0.001)

@@ -47,7 +47,7 @@ RESULTS_TABLE
 ## 3. Getting started
 
 The project needs the machine's ngspice, xschem, the sky130A kit under
-`PDK_ROOT`, Python 3 with numpy, scipy and pytest, and the sign-off command
+`PDK_ROOT`, Python 3 with numpy and pytest, and the sign-off command
 `signoff`. Only a run whose last line is `SIGNOFF PASS` is signed off; a
 `SIGNOFF OPEN` run still has rows on the pending list (`signoff/pending`).
 
