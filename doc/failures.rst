@@ -66,7 +66,7 @@ and 4 units.
 
 Five whole-macro access runs (about 3.7 GB each) and one headroom run started
 together used all 24 GB, and the kernel killed the ss run. CI now sets
-signoff's -j from free memory at 3.9 GB a slot.
+signoff's -j from free memory at 4.4 GB a slot.
 
 8. SAE pulse too short at fs
 ============================

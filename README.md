@@ -68,7 +68,7 @@ Other targets:
 | `signoff sim signoff/resumeram.toml BENCH --corner ss` | Runs one bench at one corner while designing |
 
 `.ci/run` installs the Python packages, chooses signoff's `-j` from free
-memory (about 3.9 GB for each whole-macro ngspice run), runs `make test` and
+memory (4.4 GB a slot, against a measured peak of 4.1 GB for a whole-macro ngspice run), runs `make test` and
 prints `signoff/pending`.
 
 ## 4. Pins
