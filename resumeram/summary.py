@@ -8,7 +8,7 @@ import sys
 
 def figure(text, bench, name):
     """The value that a signoff sim log gives for bench.name; every corner line of the bench must give it."""
-    lines = [line for line in text.split("\n") if re.match(rf"{re.escape(bench)} \w+: ", line)]
+    lines = [line for line in text.split("\n") if re.match(rf"{re.escape(bench)} [^:]+: ", line)]
     if not lines:
         raise ValueError(f"the log has no result line of bench {bench}")
     values = []

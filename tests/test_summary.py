@@ -14,6 +14,10 @@ def test_reads_the_figure():
     assert figure(LOG, "checkerboard", "ngspice_seconds") == pytest.approx(512.3)
 
 
+def test_line_with_conditions():
+    assert figure("checkerboard tt vdd=1.1: errors=2, ngspice_seconds=9\n", "checkerboard", "errors") == 2
+
+
 def test_worst_corner_line_wins():
     text = "checkerboard tt: errors=0\ncheckerboard ss: errors=3\n"
     assert figure(text, "checkerboard", "errors") == 3
