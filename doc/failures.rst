@@ -93,3 +93,12 @@ the registers, where DEC_DONE leaves over 2 ns at ss.
 A trim unit whose bit was 0 left its capacitor node on an off switch alone,
 and the whole-macro operating point then needed dynamic gmin stepping, for
 minutes, at tt and ff. A small PMOS now holds each unused unit at VDD.
+
+11. Retention current summed to a negative figure
+=================================================
+
+At ff, 70 C the retention bench first reported -4.8 nA: VRET delivered
+2.8 nA while VDDM sank 7.6 nA, the gate leakage of the 128 um VDD header from
+its driver on VDD. Summed with their signs, the sinking pin hid the other
+pin's leakage. Both pins are now counted by magnitude, which gives 10.3 nA
+for the same run.

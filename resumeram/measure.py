@@ -215,9 +215,12 @@ def retention(waves, sequence, report):
     waves.columns["vddm_in"] = current(waves, "vvddm")
     waves.columns["vdd_in"] = current(waves, "vvdd")
     waves.columns["drop"] = waves["v(vret)"] - waves["v(xmacro.vdda)"]
-    return {"i_retention_na": (waves.average("vret_in", start, awake) + waves.average("vddm_in", start, awake)) * 1e9,
-            "i_vret_na": waves.average("vret_in", start, awake) * 1e9,
-            "i_header_vdd_na": waves.average("vddm_in", start, awake) * 1e9,
+    # Gate leakage of the VDD header runs from VDD into VDDM, so VDDM can sink current in sleep. Both pins are
+    # counted by magnitude, so a current in one cannot cancel leakage through the other.
+    vret_in, vddm_in = waves.average("vret_in", start, awake), waves.average("vddm_in", start, awake)
+    return {"i_retention_na": (abs(vret_in) + abs(vddm_in)) * 1e9,
+            "i_vret_na": vret_in * 1e9,
+            "i_header_vdd_na": vddm_in * 1e9,
             "i_periphery_na": waves.average("vdd_in", start, awake) * 1e9,
             "vret_drop_mv": waves.average("drop", start, awake) * 1e3,
             "vret_active_na": waves.average("vret_in", 2e-9, asleep - 2e-9) * 1e9,

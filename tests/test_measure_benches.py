@@ -48,6 +48,12 @@ def test_retention_counts_vret_and_header():
     assert figures["errors"] == 0
 
 
+@pytest.mark.parametrize("vret_amps, vddm_amps", [(200e-9, -10e-9), (-10e-9, 200e-9)])
+def test_retention_counts_a_sinking_pin_by_magnitude(vret_amps, vddm_amps):
+    sequence, waves = retention_waves(vret_amps=vret_amps, vddm_amps=vddm_amps)
+    assert measure.retention(waves, sequence, [])["i_retention_na"] == pytest.approx(210, rel=0.01)
+
+
 def test_retention_window_waits_for_vdda():
     sequence, waves = retention_waves(settle=300e-9)
     # within 20 mV of VRET 0.7 V once 0.48 V of the 0.51 V ramp is done
