@@ -102,3 +102,10 @@ At ff, 70 C the retention bench first reported -4.8 nA: VRET delivered
 its driver on VDD. Summed with their signs, the sinking pin hid the other
 pin's leakage. Both pins are now counted by magnitude, which gives 10.3 nA
 for the same run.
+
+12. Wake bench lacked VRET in its data
+======================================
+
+The wake measure was extended to report how far VDDA sat above VRET at each
+wake, but the deck did not write VRET, so the first CI run of the wake bench
+ended in a measure error and gave no figure. The deck now writes VRET.

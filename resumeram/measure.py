@@ -231,13 +231,14 @@ def retention(waves, sequence, report):
 def wake(waves, sequence, report):
     vdd = supply(waves)
     reads = sequence.reads()
-    wakes, ratios, above = [], [], []
+    wakes, ratios, above, delays = [], [], [], []
     check_second_clocks(waves, sequence, vdd)
     for rise, fall in sequence.sleep:
         following = [entry for entry in reads if entry.clock.time > fall]
         if not following or following[0].clock.time - fall > 30e-9:
             continue
         entry = following[0]
+        delays.append(entry.clock.time - fall)
         released = waves.cross("v(sleep)", vdd / 2, "fall", fall - 1e-9, fall + 2e-9)
         edges = q_edges(waves, entry, vdd, released)
         moved = edges["rise"] + edges["fall"]
@@ -253,7 +254,9 @@ def wake(waves, sequence, report):
         raise MeasureError("no read follows a wake")
     lowest = min(min(waves.window(f"v(xmacro.rbl{bit})", rise + 5e-9, fall)[1].min() for bit in range(BITS))
                  for rise, fall in sequence.sleep)
-    return {"t_wake_ns": max(wakes) * 1e9, "vdda_at_rwl": min(ratios), "rbl_sleep_min_pct": lowest / vdd * 100,
+    # The wake time is that of the read clocked soonest after SLEEP falls; later reads only add their own delay.
+    return {"t_wake_ns": wakes[delays.index(min(delays))] * 1e9, "vdda_at_rwl": min(ratios),
+            "rbl_sleep_min_pct": lowest / vdd * 100,
             "vdda_above_vret_mv": max(above) * 1e3,
             "errors": read_errors(waves, sequence, vdd, report)}
 

@@ -144,8 +144,8 @@ def wake_waves(ready_delay):
 def test_wake_known_answer():
     sequence, waves = wake_waves(ready_delay=10e-9)
     figures = measure.wake(waves, sequence, [])
-    # ideal Q is valid 6 ns after the later clock, 25 ns after SLEEP in the slowest case
-    assert figures["t_wake_ns"] == pytest.approx(31.1, abs=0.2)
+    # ideal Q is valid 6.1 ns after the read clocked 2 ns after SLEEP falls
+    assert figures["t_wake_ns"] == pytest.approx(8.1, abs=0.2)
     assert figures["errors"] == 0
     assert figures["vdda_at_rwl"] == pytest.approx(1.0)
 
