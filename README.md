@@ -38,11 +38,53 @@ stays on VDD and holds every wordline low in sleep.
 
 ## 2. Results
 
-The table below gives each row of the specification and of the project, as
-measured by the run named in section 6. Every figure comes from the schematic
-netlists (no layout is drawn yet), with estimated wire loads.
+The table below gives each row of the specification and of the project with
+its worst figure and the corner that gave it. Every figure comes from the
+schematic netlists with estimated wire loads, because no layout is drawn yet,
+so rows that the specification sets on an extracted core are judged on the
+schematic. The figures were made by one `.ci/run` in a fresh clone on this
+machine. Rows marked "recomputed" were taken from that run's waveforms with
+the current measurement code, because the code changed after the run (the wake
+deck gained VRET in its data, and the retention current now counts both supply
+pins by magnitude). Unmet rows and parts not built stay in `signoff/pending`
+with their reasons.
 
-RESULTS_TABLE
+| Row | Limit | Figure | Unit | Corner | Bench | State |
+|---|---|---|---|---|---|---|
+| function_typical | at most 0 | 0 |  | tt | checkerboard | met |
+| function_corners | at most 0 | 0 |  | all five | checkerboard_short | met |
+| access_time | at most 12 | 14.349 | ns | ss temp=0 | access | missed |
+| hold_snm | at least 60 | 184.2 | mV | ff temp=0, 3sigma of 40 samples | hold_snm | met |
+| rbl_margin | at least 150 | 408.6 | mV | ff | rbl_margin | met |
+| retention_current | at most 400 | 10.3 | nA | ff | retention | met (recomputed) |
+| wake_time | at most 100 | 18.0 | ns | ss | wake | met (recomputed) |
+| energy_pair | at most 4 | 4.4017 | pJ | tt | energy | missed |
+| model_access | at most 15 |  | % |  | model | not built |
+| periphery_leakage | no limit | 2955.2 | nA | ff | retention | measured (stretch) |
+| wake_time_stretch | at most 40 | 18.0 | ns | ss | wake | met, stretch (recomputed) |
+| hold_snm_0v6 | at least 40 | 135.03 | mV | ff temp=0 vret=0.6, 3sigma of 40 samples | hold_snm | met (stretch) |
+| bist_bench | at most 0 |  |  |  | bist_rtl | not built |
+| bist_reset | at most 0 |  |  |  | bist_rtl | not built |
+| bist_setup_slack | at least 0 |  | ns |  | bist_flow | not built |
+| bist_hold_slack | at least 0 |  | ns |  | bist_flow | not built |
+| bist_route | at most 0 |  |  |  | bist_flow | not built |
+| headroom | at least 4 | -6.524 |  | ss | headroom | missed |
+| headroom_retention | at most 0.25 | 0.12209 |  | ff vret=0.7 | headroom | met |
+| read_column_mismatch | at least 0 |  | mV |  | column_read | not measured |
+| hold_snm_skewed | at least 60 | 138.55 | mV | sf temp=0, 3sigma of 40 samples | hold_snm | met |
+| retention_skewed | at most 400 | 1.2939 | nA | fs temp=70 | retention | met |
+| retention_sf_readback | at most 0 | 0 |  | sf | retention | met |
+| retention_sf_drop | at most 7 | 0.118 | mV | sf | retention | met (recomputed) |
+| wake_readback | at most 0 | 0 |  | ss | wake | met (recomputed) |
+| wake_vdda_at_rwl | at least 0.9 | 1.00 |  | ss | wake | met (recomputed) |
+| read_cycle_recovery | at most 20 | 944.29 | mV | ss temp=0 | access | missed |
+| sense_slack | at least 0 | 1.1949 | ns | ss temp=70 | access | met |
+
+The trimmed code is 1 at every corner (trim/codes.sp). The retention current
+at ff, 70 C is 2.8 nA from VRET plus 7.6 nA that VDDM sinks through the VDD
+header's gate leakage. The periphery draws 2.96 uA from VDD in sleep at ff,
+70 C. At ss, 0 C a read runs past the 20 ns cycle, which is why access time
+and read-cycle recovery miss there.
 
 ## 3. Getting started
 
@@ -124,4 +166,23 @@ model's trim search exists.
 
 ## 6. Run cost
 
-RUN_COST
+The figures below are the ngspice analysis times of that CI run (KLU, one
+thread a run, five runs at once on 8 cores), which replace the estimates of
+the plan. Set-up adds about 20 s to each run.
+
+| Bench                | Runs per pass                        | Simulated ns | Minutes per run    |
+|----------------------|--------------------------------------|--------------|--------------------|
+| `checkerboard`       | 1 (tt)                               | 1,290        | 24.1               |
+| `checkerboard_short` | 5 corners                            | 2,380        | 9.3 to 13.1        |
+| `access`             | 2 (ss, 0 and 70 C), 3 runs in each   | 3 x 90       | 1.5 to 2.1         |
+| `rbl_margin`         | 1 (ff)                               | 30           | 6.6                |
+| `retention`          | 3 (ff, fs at 70 C, sf)               | 1,600        | 11.0               |
+| `wake`               | 1 (ss)                               | 2,410        | 24.6               |
+| `energy`             | 1 (tt)                               | 650          | 15.9               |
+| `headroom`           | 3 (ss, ff at two VRET)               | DC           | about 4            |
+| `hold_snm`           | 480 samples                          | DC           | 0.011 (0.64 s)     |
+| `column_read`        | 80 samples                           | 25           | about 0.2          |
+| fault `vret_gate_inverted` | 1 (retention at ff)            | 1,600        | about 11           |
+
+The whole CI run took CI_MINUTES minutes. A whole-macro run peaks at 3.7 to
+4.25 GB, so CI runs at most five at once.
