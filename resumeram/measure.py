@@ -207,25 +207,33 @@ def settled_window(waves, sequence, vdd, tolerance=0.02, shortest=100e-9):
 
 def retention(waves, sequence, report):
     """Sleep currents averaged over the second half of the settled window, so that the tail of VDDA's discharge
-    into VRET is not counted as retention current."""
+    into VRET is not counted as retention current. Without a settled window no sleep figure is printed, and the
+    rows on them fail as unmeasured."""
     vdd = supply(waves)
-    asleep, settled, awake = settled_window(waves, sequence, vdd)
-    start, awake = (settled + awake) / 2, awake - WAKE_GUARD
     waves.columns["vret_in"] = current(waves, "vvret")
     waves.columns["vddm_in"] = current(waves, "vvddm")
     waves.columns["vdd_in"] = current(waves, "vvdd")
     waves.columns["drop"] = waves["v(vret)"] - waves["v(xmacro.vdda)"]
+    rise = sequence.sleep[0][0]
+    asleep = waves.cross("v(sleep)", vdd / 2, "rise", rise - 1e-9, rise + 2e-9)
+    active = waves.average("vret_in", 2e-9, asleep - 2e-9)
+    figures = {"vret_active_na": active * 1e9, "vret_active_abs_na": abs(active) * 1e9,
+               "errors": read_errors(waves, sequence, vdd, report)}
+    try:
+        asleep, settled, awake = settled_window(waves, sequence, vdd)
+    except MeasureError as error:
+        report.append(f"no sleep figures: {error}")
+        return figures
+    start, awake = (settled + awake) / 2, awake - WAKE_GUARD
+
     # Gate leakage of the VDD header runs from VDD into VDDM, so VDDM can sink current in sleep. Both pins are
     # counted by magnitude, so a current in one cannot cancel leakage through the other.
     vret_in, vddm_in = waves.average("vret_in", start, awake), waves.average("vddm_in", start, awake)
-    return {"i_retention_na": (abs(vret_in) + abs(vddm_in)) * 1e9,
-            "i_vret_na": vret_in * 1e9,
-            "i_header_vdd_na": vddm_in * 1e9,
-            "i_periphery_na": waves.average("vdd_in", start, awake) * 1e9,
-            "vret_drop_mv": waves.average("drop", start, awake) * 1e3,
-            "vret_active_na": waves.average("vret_in", 2e-9, asleep - 2e-9) * 1e9,
-            "settle_ns": (settled - asleep) * 1e9,
-            "errors": read_errors(waves, sequence, vdd, report)}
+    return figures | {"i_retention_na": (abs(vret_in) + abs(vddm_in)) * 1e9, "i_vret_na": vret_in * 1e9,
+                      "i_header_vdd_na": vddm_in * 1e9,
+                      "i_periphery_na": waves.average("vdd_in", start, awake) * 1e9,
+                      "vret_drop_mv": waves.average("drop", start, awake) * 1e3,
+                      "settle_ns": (settled - asleep) * 1e9}
 
 
 def wake(waves, sequence, report):

@@ -60,10 +60,21 @@ def test_retention_window_waits_for_vdda():
     assert measure.settled_window(waves, sequence, VDD)[1] == pytest.approx(50e-9 + 300e-9 * 0.48 / 0.51, abs=2e-9)
 
 
-def test_retention_without_settling_fails():
+def test_retention_without_settling_gives_no_sleep_figure():
     sequence, waves = retention_waves(settle=480e-9)
-    with pytest.raises(measure.MeasureError):
-        measure.retention(waves, sequence, [])
+    report = []
+    figures = measure.retention(waves, sequence, report)
+    assert "i_retention_na" not in figures and "vret_drop_mv" not in figures
+    assert report and "never came within" in report[-1] or "settled only" in report[-1]
+
+
+@pytest.mark.parametrize("amps", [-2e-6, 2e-6])
+def test_active_vret_current_by_magnitude(amps):
+    sequence, waves = retention_waves()
+    waves.columns["i(vvret)"] = numpy.where(waves.time < 50e-9, -amps, waves.columns["i(vvret)"])
+    figures = measure.retention(waves, sequence, [])
+    assert figures["vret_active_abs_na"] == pytest.approx(2000, rel=0.01)
+    assert figures["vret_active_na"] == pytest.approx(amps * 1e9, rel=0.01)
 
 
 def test_retention_without_current_fails():
