@@ -137,8 +137,9 @@ runs named in section 2.
      - Header wells not stated
      - moderate
      - VDD header well on VDDM, VRET header well on VDDA
-     - retention, vret_active_na at ff and sf
-     - passes (vret_active_na -0.08 nA at ff)
+     - retention, row vret_active at ff and sf, the VRET current in active
+       idle by magnitude
+     - passes (0.075 nA at ff, from the CI waveform)
    * - 17
      - Bench edges and access direction
      - moderate
@@ -172,7 +173,8 @@ runs named in section 2.
      - Retention averages only once VDDA has settled, then reads every word.
        Every latch starts set, every measure is checked
      - tests/test_measure_benches.py; the planted fault
-       tests/faults/vret_gate_inverted.patch against retention_current
+       tests/faults/vret_gate_inverted.patch, which leaves retention_current
+       unmeasured and fails vret_active
      - passes (unit tests; the fault run is in the CI record)
    * - 22
      - Whole-macro runs exhaust memory together

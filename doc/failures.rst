@@ -109,3 +109,14 @@ for the same run.
 The wake measure was extended to report how far VDDA sat above VRET at each
 wake, but the deck did not write VRET, so the first CI run of the wake bench
 ended in a measure error and gave no figure. The deck now writes VRET.
+
+13. Planted fault caught only as a measure error
+================================================
+
+The planted fault that ties the VRET header's gate to the inverted drive left
+VDDA unsettled in sleep, and the retention measure stopped with an error. The
+sign-off counts an error as no catch, so the fault went unreported. The
+retention measure now prints its active-idle figures whatever happens in
+sleep, the VRET current in active idle is a row of its own (vret_active), and
+the fault is aimed at that row, where the inverted gate draws current from
+VDDA into VRET.

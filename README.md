@@ -45,8 +45,8 @@ so rows that the specification sets on an extracted core are judged on the
 schematic. The figures were made by one `.ci/run` in a fresh clone on this
 machine. Rows marked "recomputed" were taken from that run's waveforms with
 the current measurement code, because the code changed after the run (the wake
-deck gained VRET in its data, and the retention current now counts both supply
-pins by magnitude). Unmet rows and parts not built stay in `signoff/pending`
+deck gained VRET in its data, the retention current now counts both supply
+pins by magnitude, and the active VRET current became a row of its own). Unmet rows and parts not built stay in `signoff/pending`
 with their reasons.
 
 | Row | Limit | Figure | Unit | Corner | Bench | State |
@@ -75,6 +75,7 @@ with their reasons.
 | retention_skewed | at most 400 | 1.2939 | nA | fs temp=70 | retention | met |
 | retention_sf_readback | at most 0 | 0 |  | sf | retention | met |
 | retention_sf_drop | at most 7 | 0.118 | mV | sf | retention | met (recomputed) |
+| vret_active | at most 20 | 0.075 | nA | ff | retention | met (recomputed) |
 | wake_readback | at most 0 | 0 |  | ss | wake | met (recomputed) |
 | wake_vdda_at_rwl | at least 0.9 | 1.00 |  | ss | wake | met (recomputed) |
 | read_cycle_recovery | at most 20 | 944.29 | mV | ss temp=0 | access | missed |
@@ -184,5 +185,5 @@ the plan. Set-up adds about 20 s to each run.
 | `column_read`        | 80 samples                           | 25           | about 0.2          |
 | fault `vret_gate_inverted` | 1 (retention at ff)            | 1,600        | about 11           |
 
-The whole CI run took CI_MINUTES minutes. A whole-macro run peaks at 3.7 to
+The whole CI run took 65 minutes, 55 of them in the spec check and 10 in the planted fault. A whole-macro run peaks at 3.7 to
 4.25 GB, so CI runs at most five at once.
