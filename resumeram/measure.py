@@ -13,9 +13,9 @@ from .waves import MissingEdge, WaveError, read
 
 BITS = stimulus.BITS
 HIGH_SHARE = 0.7
+LOW_SHARE  = 0.3
 WAKE_GUARD = 2e-9
-EDGE_TAIL = 1e-9
-LOW_SHARE = 0.3
+EDGE_TAIL  = 1e-9
 
 
 class MeasureError(ValueError):
