@@ -118,7 +118,6 @@ def wordline_glitch(waves, sequence, vdd):
                         end = waves.cross(name, vdd / 2, "fall", opened) + EDGE_TAIL
                     except MissingEdge:
                         end = waves.end
-
                 values[(waves.time >= clock.time) & (waves.time <= end)] = 0.0
             worst = max(worst, float(values.max()))
     return worst
@@ -220,7 +219,7 @@ def retention(waves, sequence, report):
     figures = {"vret_active_na": active * 1e9, "vret_active_abs_na": abs(active) * 1e9,
                "errors": read_errors(waves, sequence, vdd, report)}
     try:
-        asleep, settled, awake = settled_window(waves, sequence, vdd)
+        _, settled, awake = settled_window(waves, sequence, vdd)
     except MeasureError as error:
         report.append(f"no sleep figures: {error}")
         return figures
