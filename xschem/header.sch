@@ -129,41 +129,45 @@ C {devices/lab_pin.sym} 2620 -330 0 1 {name=l77 lab=GR}
 C {devices/lab_pin.sym} 2620 -270 0 1 {name=l78 lab=VSS}
 C {devices/lab_pin.sym} 2580 -300 0 0 {name=l79 lab=NRO}
 C {devices/lab_pin.sym} 2620 -300 0 1 {name=l80 lab=VSS}
-T {VDDA detector} 3240 -1230 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3300 -1100 0 0 {name=MPDT W=4.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3320 -1130 0 1 {name=l81 lab=VDD}
-C {devices/lab_pin.sym} 3320 -1070 0 1 {name=l82 lab=DET}
-C {devices/lab_pin.sym} 3280 -1100 0 0 {name=l83 lab=VDDA}
-C {devices/lab_pin.sym} 3320 -1100 0 1 {name=l84 lab=VDD}
-T {skewed high: strong pull-up holds DET until VDDA nears VDD} 3390 -1110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3300 -940 0 0 {name=MNDT W=0.42 L=2.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3320 -970 0 1 {name=l85 lab=DET}
-C {devices/lab_pin.sym} 3320 -910 0 1 {name=l86 lab=DETF}
-C {devices/lab_pin.sym} 3280 -940 0 0 {name=l87 lab=VDDA}
-C {devices/lab_pin.sym} 3320 -940 0 1 {name=l88 lab=VSS}
-T {L 2.0: weak pull-down raises the trip} 3390 -950 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3300 -780 0 0 {name=MNDF W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3320 -810 0 1 {name=l89 lab=DETF}
-C {devices/lab_pin.sym} 3320 -750 0 1 {name=l90 lab=VSS}
-C {devices/lab_pin.sym} 3280 -780 0 0 {name=l91 lab=SLEEPB}
-C {devices/lab_pin.sym} 3320 -780 0 1 {name=l92 lab=VSS}
-T {footer off in sleep: no detector current} 3390 -790 0 0 0.2 0.2 {}
+T {VDDA ramp replica} 3240 -1900 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3300 -1800 0 0 {name=MPRH W=4.0 L=0.18 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3320 -1830 0 1 {name=l150 lab=VDDM}
+C {devices/lab_pin.sym} 3320 -1770 0 1 {name=l151 lab=RV}
+C {devices/lab_pin.sym} 3280 -1800 0 0 {name=l152 lab=GD}
+C {devices/lab_pin.sym} 3320 -1800 0 1 {name=l153 lab=VDDM}
+T {1/32 of the VDD header, same L and gate: tracks its drive} 3390 -1810 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3300 -1640 0 0 {name=CRV model=cap_mim_m3_1 W=11.5 L=11.5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 3300 -1670 0 1 {name=l154 lab=RV}
+C {devices/lab_pin.sym} 3300 -1610 0 1 {name=l155 lab=VSS}
+T {about 270 fF: 2 pF of VDDA over 32, times 4, ramped from 0 V not from VRET} 3390 -1650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3300 -1500 0 0 {name=MNRV W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3320 -1530 0 1 {name=l156 lab=RV}
+C {devices/lab_pin.sym} 3320 -1470 0 1 {name=l157 lab=VSS}
+C {devices/lab_pin.sym} 3280 -1500 0 0 {name=l158 lab=SLEEP}
+C {devices/lab_pin.sym} 3320 -1500 0 1 {name=l159 lab=VSS}
+T {empties the replica in sleep} 3390 -1510 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3300 -1360 0 0 {name=MPRV W=1.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3320 -1390 0 1 {name=l160 lab=VDD}
+C {devices/lab_pin.sym} 3320 -1330 0 1 {name=l161 lab=RVB}
+C {devices/lab_pin.sym} 3280 -1360 0 0 {name=l162 lab=RV}
+C {devices/lab_pin.sym} 3320 -1360 0 1 {name=l163 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 3300 -1240 0 0 {name=MNRV2 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3320 -1270 0 1 {name=l164 lab=RVB}
+C {devices/lab_pin.sym} 3320 -1210 0 1 {name=l165 lab=VSS}
+C {devices/lab_pin.sym} 3280 -1240 0 0 {name=l166 lab=RV}
+C {devices/lab_pin.sym} 3320 -1240 0 1 {name=l167 lab=VSS}
+T {L 0.5: the nfet decides, past half of the replica ramp} 3390 -1250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3300 -620 0 0 {name=MPRD1 W=1.5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3320 -650 0 1 {name=l93 lab=VDD}
 C {devices/lab_pin.sym} 3320 -590 0 1 {name=l94 lab=RD1}
 C {devices/lab_pin.sym} 3280 -620 0 0 {name=l95 lab=SLEEP}
 C {devices/lab_pin.sym} 3320 -620 0 1 {name=l96 lab=VDD}
-T {NOR(SLEEP, GD, DET)} 3390 -630 0 0 0.2 0.2 {}
+T {NOR(SLEEP, RVB)} 3390 -630 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3300 -460 0 0 {name=MPRD2 W=1.5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3320 -490 0 1 {name=l97 lab=RD1}
-C {devices/lab_pin.sym} 3320 -430 0 1 {name=l98 lab=RD2}
-C {devices/lab_pin.sym} 3280 -460 0 0 {name=l99 lab=GD}
+C {devices/lab_pin.sym} 3320 -430 0 1 {name=l98 lab=RDO}
+C {devices/lab_pin.sym} 3280 -460 0 0 {name=l99 lab=RVB}
 C {devices/lab_pin.sym} 3320 -460 0 1 {name=l100 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 3300 -300 0 0 {name=MPRD3 W=1.5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3320 -330 0 1 {name=l101 lab=RD2}
-C {devices/lab_pin.sym} 3320 -270 0 1 {name=l102 lab=RDO}
-C {devices/lab_pin.sym} 3280 -300 0 0 {name=l103 lab=DET}
-C {devices/lab_pin.sym} 3320 -300 0 1 {name=l104 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 3300 -140 0 0 {name=MNRD1 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3320 -170 0 1 {name=l105 lab=RDO}
 C {devices/lab_pin.sym} 3320 -110 0 1 {name=l106 lab=VSS}
@@ -172,20 +176,15 @@ C {devices/lab_pin.sym} 3320 -140 0 1 {name=l108 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 3300 20 0 0 {name=MNRD2 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3320 -10 0 1 {name=l109 lab=RDO}
 C {devices/lab_pin.sym} 3320 50 0 1 {name=l110 lab=VSS}
-C {devices/lab_pin.sym} 3280 20 0 0 {name=l111 lab=GD}
+C {devices/lab_pin.sym} 3280 20 0 0 {name=l111 lab=RVB}
 C {devices/lab_pin.sym} 3320 20 0 1 {name=l112 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 3300 180 0 0 {name=MNRD3 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3320 150 0 1 {name=l113 lab=RDO}
-C {devices/lab_pin.sym} 3320 210 0 1 {name=l114 lab=VSS}
-C {devices/lab_pin.sym} 3280 180 0 0 {name=l115 lab=DET}
-C {devices/lab_pin.sym} 3320 180 0 1 {name=l116 lab=VSS}
 T {READY delay and driver} 3940 -1230 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4000 -1100 0 0 {name=MPRB1 W=1.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 4020 -1130 0 1 {name=l117 lab=VDD}
 C {devices/lab_pin.sym} 4020 -1070 0 1 {name=l118 lab=RB1}
 C {devices/lab_pin.sym} 3980 -1100 0 0 {name=l119 lab=RDO}
 C {devices/lab_pin.sym} 4020 -1100 0 1 {name=l120 lab=VDD}
-T {settling delay after the detector trips} 4090 -1110 0 0 0.2 0.2 {}
+T {covers the VDDA ramp: slow rising edges on long devices} 4090 -1110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4000 -940 0 0 {name=MNRB1 W=0.42 L=0.6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 4020 -970 0 1 {name=l121 lab=RB1}
 C {devices/lab_pin.sym} 4020 -910 0 1 {name=l122 lab=VSS}

@@ -86,6 +86,16 @@ let t_ready_ns = 1e9*(t_ready - t_sl_fall)
 meas tran vdda_at_ready find v(vdda) at=$&t_ready
 let vdda_at_ready_ratio = vdda_at_ready/vsup
 
+* margin of READY over the VDDA ramp to 0.9 VDD
+let v90 = 0.9*vsup
+let t_vdda90 = -1
+meas tran t_vdda90 when v(vdda)=$&v90 rise=1 td=$&t_sl_fall
+if t_vdda90 < 0
+  echo "VDDA ramp measure failed"
+  let failed = failed + 1
+end
+let ready_margin_ns = 1e9*(t_ready - t_vdda90)
+
 * READY low all through sleep
 meas tran ready_max_sleep max v(ready) from=50n to=3000n
 meas tran vdda_active     avg v(vdda)  from=3040n to=3060n
@@ -101,6 +111,7 @@ echo "vret_drop_mv = $&vret_drop_mv"
 echo "i_array_sleep_na = $&i_array_sleep_na"
 echo "vdda_at_ready = $&vdda_at_ready"
 echo "vdda_at_ready_ratio = $&vdda_at_ready_ratio"
+echo "ready_margin_ns = $&ready_margin_ns"
 echo "ready_max_sleep = $&ready_max_sleep"
 echo "i_vdd_sleep_na = $&i_vdd_sleep_na"
 echo "vret_active_na = $&vret_active_na"
