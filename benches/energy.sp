@@ -9,6 +9,10 @@
 .include common/state.inc
 .include stim/energy.inc
 
+* only what the measure reads, so memory stays flat over long runs
+.save v(clk) v(vdd) v(sleep) v(ready) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9)
++ v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(vddm) v(vret) i(vvdd) i(vvddm) i(vvret)
+
 .tran 500p {tstop}
 
 .control

@@ -9,6 +9,17 @@
 .include common/state.inc
 .include stim/rbl_margin.inc
 
+* only what the measure reads, so memory stays flat over long runs
+.save v(clk) v(vdd) v(sleep) v(ready) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9)
++ v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xmacro.sae) v(xmacro.rbl0) v(xmacro.rbl1)
++ v(xmacro.rbl2) v(xmacro.rbl3) v(xmacro.rbl4) v(xmacro.rbl5) v(xmacro.rbl6) v(xmacro.rbl7)
++ v(xmacro.rbl8) v(xmacro.rbl9) v(xmacro.rbl10) v(xmacro.rbl11) v(xmacro.rbl12) v(xmacro.rbl13)
++ v(xmacro.rbl14) v(xmacro.rbl15) v(xmacro.xsense0.rbln) v(xmacro.xsense1.rbln)
++ v(xmacro.xsense2.rbln) v(xmacro.xsense3.rbln) v(xmacro.xsense4.rbln) v(xmacro.xsense5.rbln)
++ v(xmacro.xsense6.rbln) v(xmacro.xsense7.rbln) v(xmacro.xsense8.rbln) v(xmacro.xsense9.rbln)
++ v(xmacro.xsense10.rbln) v(xmacro.xsense11.rbln) v(xmacro.xsense12.rbln) v(xmacro.xsense13.rbln)
++ v(xmacro.xsense14.rbln) v(xmacro.xsense15.rbln)
+
 .tran 100p {tstop}
 
 .control

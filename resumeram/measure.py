@@ -17,6 +17,10 @@ LOW_SHARE  = 0.3
 WAKE_GUARD = 2e-9
 EDGE_TAIL  = 1e-9
 
+# sense stage output of a data column, and its edge when the bitline discharges
+SENSE_NODE = "v(xmacro.xsense{bit}.rbln)"
+SENSE_EDGE = "rise"
+
 
 class MeasureError(ValueError):
     pass
@@ -95,7 +99,23 @@ def checkerboard(waves, sequence, report):
 
 def checkerboard_short(waves, sequence, report):
     vdd = supply(waves)
-    return {"errors": read_errors(waves, sequence, vdd, report), "wl_glitch_mv": wordline_glitch(waves, sequence, vdd) * 1e3}
+    counts = wordline_pulses(waves, sequence, vdd)
+    return {"errors": read_errors(waves, sequence, vdd, report), "wl_glitch_mv": wordline_glitch(waves, sequence, vdd) * 1e3,
+            "wl_pulses_min": min(counts), "wl_pulses_max": max(counts)}
+
+
+def wordline_pulses(waves, sequence, vdd):
+    """Pulses of the selected wordline in each operation's own cycle, up to the next clock."""
+    counts = []
+    for index, clock in enumerate(sequence.clocks):
+        if clock.op == "none" or sequence.asleep(clock.time):
+            continue
+        following = sequence.clocks[index + 1].time if index + 1 < len(sequence.clocks) else sequence.stop
+        name = f"v(xmacro.{'rwl' if clock.op == 'read' else 'wwl'}{clock.address})"
+        counts.append(pulses(waves, name, vdd, clock.time - 1e-9, following - 0.1e-9))
+    if not counts:
+        raise MeasureError("the sequence has no operation outside sleep")
+    return counts
 
 
 def wordline_glitch(waves, sequence, vdd):
@@ -135,11 +155,52 @@ def sense_slack(waves, entry, vdd):
     """SAE rise minus the latest trip of a discharging data bitline, for one read."""
     start = clock_edge(waves, entry.clock, vdd)
     sae = waves.cross("v(xmacro.sae)", vdd / 2, "rise", start, entry.sample)
-    trips = [waves.cross(f"v(xmacro.xsense{bit}.rbln)", vdd / 2, "rise", start, entry.sample)
+    trips = [waves.cross(SENSE_NODE.format(bit=bit), vdd / 2, SENSE_EDGE, start, entry.sample)
              for bit in range(BITS) if entry.expected >> bit & 1]
     if not trips:
         raise MeasureError(f"the read of word {entry.clock.address} discharges no bitline")
     return sae - max(trips)
+
+
+def rise_time(waves, name, vdd, start, stop):
+    """10 to 90 % rise time of the first rising edge after start."""
+    low = waves.cross(name, 0.1 * vdd, "rise", start, stop)
+    return waves.cross(name, 0.9 * vdd, "rise", low, stop) - low
+
+
+def pulses(waves, name, vdd, start, stop):
+    """Rising crossings of half supply within [start, stop]."""
+    count, time = 0, start
+    while True:
+        try:
+            time = waves.cross(name, vdd / 2, "rise", time, stop)
+        except MissingEdge:
+            return count
+        count += 1
+        try:
+            time = waves.cross(name, vdd / 2, "fall", time, stop)
+        except MissingEdge:
+            return count
+
+
+def access_split(waves, entry, vdd):
+    """Segments of one read from the CLK pin to the last Q edge, in s, and RBL at the slowest sense trip."""
+    start = clock_edge(waves, entry.clock, vdd)
+    done = waves.cross("v(xmacro.dec_done)", vdd / 2, "rise", start, entry.sample)
+    rwl = waves.cross(f"v(xmacro.rwl{entry.clock.address})", vdd / 2, "rise", done, entry.sample)
+    discharged = [bit for bit in range(BITS) if entry.expected >> bit & 1]
+    if not discharged:
+        raise MeasureError(f"the read of word {entry.clock.address} discharges no bitline")
+    trips = {bit: waves.cross(SENSE_NODE.format(bit=bit), vdd / 2, SENSE_EDGE, rwl, entry.sample) for bit in discharged}
+    slowest = max(trips, key=trips.get)
+    sae = waves.cross("v(xmacro.sae)", vdd / 2, "rise", rwl, entry.sample)
+    edges = q_edges(waves, entry, vdd, start)
+    moved = edges["rise"] + edges["fall"]
+    if not moved:
+        raise MeasureError(f"the read of word {entry.clock.address} moves no Q bit")
+    return {"clk_to_dec_done": done - start, "dec_done_to_rwl": rwl - done, "rwl_to_trip": trips[slowest] - rwl,
+            "trip_to_sae": sae - trips[slowest], "sae_to_q": max(moved) - sae,
+            "rbl_at_trip": min(waves.at(f"v(xmacro.rbl{bit})", trips[bit]) for bit in discharged)}
 
 
 def access(runs, sequence, report):
@@ -167,6 +228,22 @@ def access(runs, sequence, report):
             times.append(max(max(edges, default=0.0) for edges in q_edges(slowest, entry, vdd, start).values()) - start)
         spread = max(spread, abs(times[1] - times[0]) / times[0] * 100)
     figures["repeat_spread_pct"] = spread
+
+    # split of the slowest read at the trimmed code, RBL at the sense trip, and wordline pulses per read
+    moving = [entry for entry in sequence.reads() if entry.expected != entry.previous]
+    splits = [access_split(trimmed, entry, vdd) for entry in moving]
+    slowest_split = max(splits, key=lambda split: sum(value for name, value in split.items() if name != "rbl_at_trip"))
+    for name, value in slowest_split.items():
+        if name != "rbl_at_trip":
+            figures[f"{name}_ns"] = value * 1e9
+    figures["rbl_at_trip_v"] = min(split["rbl_at_trip"] for split in splits)
+    figures["clk_edge_ns"] = rise_time(trimmed, "v(clk)", vdd, 0.0, sequence.clocks[0].time + 1e-9) * 1e9
+    counts = []
+    for waves in runs:
+        for index, entry in enumerate(sequence.reads()):
+            start = clock_edge(waves, entry.clock, vdd)
+            counts.append(pulses(waves, f"v(xmacro.rwl{entry.clock.address})", vdd, start - 1e-9, entry.sample))
+    figures["rwl_pulses_min"], figures["rwl_pulses_max"] = min(counts), max(counts)
     return figures
 
 
@@ -178,7 +255,7 @@ def rbl_margin(waves, sequence, report):
     low, trips = [], []
     for bit in range(BITS):
         if entry.expected >> bit & 1:
-            trip_time = waves.cross(f"v(xmacro.xsense{bit}.rbln)", vdd / 2, "rise", start, entry.sample)
+            trip_time = waves.cross(SENSE_NODE.format(bit=bit), vdd / 2, SENSE_EDGE, start, entry.sample)
             trip = waves.at(f"v(xmacro.rbl{bit})", trip_time)
             trips.append(trip)
             low.append(trip - waves.at(f"v(xmacro.rbl{bit})", sae))

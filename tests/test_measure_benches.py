@@ -193,3 +193,82 @@ def test_glitch_on_unselected_row_known_answer():
 def test_late_selected_pulse_is_no_glitch():
     sequence, waves = glitch_waves(late=14e-9)
     assert measure.wordline_glitch(waves, sequence, VDD) == pytest.approx(0.0, abs=0.001)
+
+
+# access split, clock edge and wordline pulses
+def split_waves(trips=None, dec=2e-9, rwl=3.5e-9, sae=6e-9, access=7e-9):
+    sequence = stimulus.access()
+    entry = sequence.reads()[1]
+    trips = trips or {}
+    time, columns = macro(sequence, access=access)
+    start = entry.clock.time
+    columns["v(xmacro.dec_done)"] = ramp(time, start + dec, 0, VDD)
+    columns["v(xmacro.rwl15)"] = ramp(time, start + rwl, 0, VDD)
+    columns["v(xmacro.sae)"] = ramp(time, start + sae, 0, VDD)
+    for bit in range(stimulus.BITS):
+        crossing = start + trips.get(bit, 5e-9)
+        columns[f"v(xmacro.rbl{bit})"] = numpy.clip(VDD - (time - start - rwl) * 1e9 * 0.3, 0, VDD)
+        columns[measure.SENSE_NODE.format(bit=bit).lower()] = ramp(time, crossing - 0.1e-9, 0, VDD)
+    return entry, Waves(time, columns)
+
+
+def test_access_split_known_answer():
+    entry, waves = split_waves()
+    split = measure.access_split(waves, entry, VDD)
+    assert split["clk_to_dec_done"] == pytest.approx(2.0e-9, abs=0.05e-9)
+    assert split["dec_done_to_rwl"] == pytest.approx(1.5e-9, abs=0.05e-9)
+    assert split["rwl_to_trip"] == pytest.approx(1.4e-9, abs=0.05e-9)
+    assert split["trip_to_sae"] == pytest.approx(1.1e-9, abs=0.05e-9)
+    assert split["sae_to_q"] == pytest.approx(1.1e-9, abs=0.05e-9)
+    # RBL falls 0.3 V/ns from 3.5 ns, so at the 5.0 ns trip it sits 0.45 V below VDD
+    assert split["rbl_at_trip"] == pytest.approx(VDD - 0.45, abs=0.02)
+
+
+@pytest.mark.parametrize("slow, fast", [(0, 15), (15, 0)])
+def test_access_split_takes_the_slowest_trip_both_orders(slow, fast):
+    entry, waves = split_waves(trips={slow: 5.5e-9, fast: 4.5e-9})
+    split = measure.access_split(waves, entry, VDD)
+    assert split["rwl_to_trip"] == pytest.approx(1.9e-9, abs=0.05e-9)
+    assert split["rbl_at_trip"] == pytest.approx(VDD - 0.6, abs=0.02)
+
+
+def test_access_split_without_decoder_edge_fails():
+    entry, waves = split_waves()
+    waves.columns["v(xmacro.dec_done)"] = numpy.zeros_like(waves.time)
+    with pytest.raises(measure.MissingEdge):
+        measure.access_split(waves, entry, VDD)
+
+
+def test_rise_time_known_answer():
+    time = numpy.linspace(0, 10e-9, 2001)
+    waves = Waves(time, {"v(clk)": ramp(time, 2e-9, 0, VDD, width=1e-9)})
+    assert measure.rise_time(waves, "v(clk)", VDD, 0, 10e-9) == pytest.approx(0.8e-9, abs=0.02e-9)
+
+
+def test_rise_time_of_a_falling_edge_fails():
+    time = numpy.linspace(0, 10e-9, 2001)
+    waves = Waves(time, {"v(clk)": ramp(time, 2e-9, VDD, 0, width=1e-9)})
+    with pytest.raises(measure.MissingEdge):
+        measure.rise_time(waves, "v(clk)", VDD, 0, 10e-9)
+
+
+@pytest.mark.parametrize("count", [0, 1, 2, 3])
+def test_pulses_counted(count):
+    time = numpy.linspace(0, 20e-9, 4001)
+    level = sum(ramp(time, 2e-9 + 5e-9 * i, 0, VDD) - ramp(time, 4e-9 + 5e-9 * i, 0, VDD) for i in range(count))
+    waves = Waves(time, {"v(rwl)": level + numpy.zeros_like(time)})
+    assert measure.pulses(waves, "v(rwl)", VDD, 0, 20e-9) == count
+
+
+def test_one_wordline_pulse_per_operation():
+    sequence, waves = glitch_waves()
+    assert set(measure.wordline_pulses(waves, sequence, VDD)) == {1}
+
+
+def test_relaunched_wordline_counts_twice():
+    sequence, waves = glitch_waves()
+    clock = sequence.clocks[0]
+    name = f"v(xmacro.wwl{clock.address})"
+    waves.columns[name] = waves.columns[name] + ramp(waves.time, clock.time + 14e-9, 0, VDD) - ramp(waves.time, clock.time + 16e-9, 0, VDD)
+    counts = measure.wordline_pulses(waves, sequence, VDD)
+    assert counts[0] == 2 and max(counts[1:]) == 1

@@ -5,8 +5,9 @@
 * bench supply of its own
 vbench vbench 0 {vdd}
 
-* input buffers, 100 ps sources through kit cells
-xbuf_clk    stim_clk    0 0 vbench vbench clk    sky130_fd_sc_hd__buf_2
+* input buffers, 100 ps sources through kit cells; CLK through the clock
+* buffer an SoC clock tree would end in
+xbuf_clk    stim_clk    0 0 vbench vbench clk    sky130_fd_sc_hd__clkbuf_4
 xbuf_ce     stim_ce     0 0 vbench vbench ce     sky130_fd_sc_hd__buf_2
 xbuf_we     stim_we     0 0 vbench vbench we     sky130_fd_sc_hd__buf_2
 xbuf_a0     stim_a0     0 0 vbench vbench a0     sky130_fd_sc_hd__buf_2
