@@ -269,7 +269,7 @@ def rbl_margin(waves, sequence, report):
 def settled_window(waves, sequence, vdd, tolerance=0.02, shortest=100e-9):
     """From VDDA first within tolerance of VRET after SLEEP rises, to SLEEP falling."""
     (rise, fall), = sequence.sleep[:1]
-    asleep = waves.cross("v(sleep)", vdd / 2, "rise", rise - 1e-9, fall)
+    asleep = 0.0 if sequence.settled else waves.cross("v(sleep)", vdd / 2, "rise", rise - 1e-9, fall)
     awake = waves.cross("v(sleep)", vdd / 2, "fall", asleep, fall + 2e-9)
     gap = abs(waves["v(xmacro.vdda)"] - waves["v(vret)"])
     inside = (waves.time >= asleep) & (waves.time < awake) & (gap <= tolerance)
@@ -284,19 +284,20 @@ def settled_window(waves, sequence, vdd, tolerance=0.02, shortest=100e-9):
 def retention(waves, sequence, report):
     """Sleep currents averaged over the second half of the settled window, so that the tail of VDDA's discharge
     into VRET is not counted as retention current. Without a settled window no sleep figure is printed, and the
-    rows on them fail as unmeasured."""
+    rows on them fail as unmeasured. The active VRET current is taken in the idle window after the last read."""
     vdd = supply(waves)
     waves.columns["vret_in"] = current(waves, "vvret")
     waves.columns["vddm_in"] = current(waves, "vvddm")
     waves.columns["vdd_in"] = current(waves, "vvdd")
     waves.columns["drop"] = waves["v(vret)"] - waves["v(xmacro.vdda)"]
-    rise = sequence.sleep[0][0]
-    asleep = waves.cross("v(sleep)", vdd / 2, "rise", rise - 1e-9, rise + 2e-9)
-    active = waves.average("vret_in", 2e-9, asleep - 2e-9)
+    idle = sequence.clocks[-1].time + stimulus.PERIOD + 5e-9
+    if sequence.stop - idle < 10e-9:
+        raise MeasureError("the run ends without an idle window after its last operation")
+    active = waves.average("vret_in", idle, sequence.stop - 2e-9)
     figures = {"vret_active_na": active * 1e9, "vret_active_abs_na": abs(active) * 1e9,
                "errors": read_errors(waves, sequence, vdd, report)}
     try:
-        _, settled, awake = settled_window(waves, sequence, vdd)
+        asleep, settled, awake = settled_window(waves, sequence, vdd)
     except MeasureError as error:
         report.append(f"no sleep figures: {error}")
         return figures

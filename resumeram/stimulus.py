@@ -73,14 +73,21 @@ class Sequence:
         if self.stop <= last.time + last.high:
             raise SequenceError(f"{self.name}: stop at {self.stop * 1e9:g} ns cuts the last clock")
         for rise, fall in self.sleep:
-            if not 0 < rise < fall < self.stop:
+            if not 0 <= rise < fall < self.stop:
                 raise SequenceError(f"{self.name}: sleep interval {rise}, {fall} is out of order")
+        if any(rise == 0 for rise, _ in self.sleep[1:]):
+            raise SequenceError(f"{self.name}: only the first sleep can start at time zero")
         for address, word in self.cells.items():
             if not 0 <= address < WORDS or not 0 <= word <= MASK:
                 raise SequenceError(f"{self.name}: preset word {address}: {word:#x} out of range")
 
     def asleep(self, time):
         return any(rise <= time < fall for rise, fall in self.sleep)
+
+    @property
+    def settled(self):
+        """The run starts in sleep, with VDDA and the cells preset at VRET."""
+        return bool(self.sleep) and self.sleep[0][0] == 0
 
     # -----------------------------------------------------------------------
     # behaviour of the macro
@@ -120,12 +127,17 @@ class Sequence:
                 changes[pin].append((start, level))
             changes["clk"] += [(clock.time, 1), (clock.time + clock.high, 0)]
         for rise, fall in self.sleep:
-            changes["sleep"] += [(rise, 1), (fall, 0)]
+            if rise == 0:
+                changes["sleep"] = [(0.0, 1), (fall, 0)]
+            else:
+                changes["sleep"] += [(rise, 1), (fall, 0)]
         return {pin: sorted(points, key=lambda point: point[0]) for pin, points in changes.items()}
 
     def pwl(self, pin):
-        points, level = [(0.0, 0)], 0
-        for time, new in self.levels()[pin]:
+        changes = self.levels()[pin]
+        level = changes[0][1]
+        points = [(0.0, level)]
+        for time, new in changes[1:]:
             if new != level:
                 points += [(time, level), (time + EDGE, new)]
                 level = new
@@ -146,13 +158,16 @@ class Sequence:
         for bit in range(BITS):
             one = self.q_start >> bit & 1
             lines.append(f".ic v(q{bit})={'{vdd}' if one else '0'} v({LATCH_NODE.format(column=bit)})={'0' if one else '{vdd}'}")
+        high = "{vret}" if self.settled else "{vdd}"
+        if self.settled:
+            lines += ["", "* settled sleep: the array on VRET", ".ic v(xmacro.vdda)={vret}"]
         if self.cells:
             lines += ["", "* preset cells"]
             for address in sorted(self.cells):
                 for bit in range(BITS):
                     one = self.cells[address] >> bit & 1
-                    lines.append(f".ic v({cell_node.format(row=address, column=bit, node='q')})={'{vdd}' if one else '0'}"
-                                 f" v({cell_node.format(row=address, column=bit, node='qb')})={'0' if one else '{vdd}'}")
+                    lines.append(f".ic v({cell_node.format(row=address, column=bit, node='q')})={high if one else '0'}"
+                                 f" v({cell_node.format(row=address, column=bit, node='qb')})={'0' if one else high}")
         return "\n".join(lines) + "\n"
 
 
@@ -207,17 +222,16 @@ def rbl_margin():
 
 
 def retention():
-    sleep_rise, sleep_fall = 30e-9, 1230e-9
-    clocks = clocks_from(sleep_fall + 50e-9, [("read", word, 0) for word in range(WORDS)])
-    return Sequence("retention", clocks, clocks[-1].time + PERIOD, sleep=[(sleep_rise, sleep_fall)],
+    clocks = clocks_from(RETENTION_SLEEP + 50e-9, [("read", word, 0) for word in range(WORDS)])
+    return Sequence("retention", clocks, clocks[-1].time + PERIOD + ACTIVE_IDLE, sleep=[(0.0, RETENTION_SLEEP)],
                     cells={word: checker(word) for word in range(WORDS)}, q_start=checker(0) ^ MASK)
 
 
 def wake():
-    clocks, sleep, rise = [], [], 5e-9
+    clocks, sleep, rise = [], [], 0.0
     first_ops = [("read", 0, 0)] * len(WAKE_DELAYS) + [("write", 4, checker(4, True))]
     for delay, (op, address, data) in zip(WAKE_DELAYS + (2e-9,), first_ops):
-        fall = rise + WAKE_SETTLE
+        fall = rise + (SETTLED_WAKE if rise == 0 else WAKE_SETTLE)
         sleep.append((rise, fall))
         clocks += [Clock(fall + delay, op, address, data), Clock(fall + max(delay, READY_BOUND) + SECOND_AFTER, "read", 1)]
         rise = clocks[-1].time + SLEEP_AFTER
@@ -241,10 +255,13 @@ def energy():
 
 
 MARGIN_ROW = 7
+RETENTION_SLEEP = 300e-9
+ACTIVE_IDLE = 40e-9
 WAKE_DELAYS = (2e-9, 5e-9, 10e-9, 25e-9)
+SETTLED_WAKE = 40e-9
 WAKE_SETTLE = 300e-9
 IGNORED_SLEEP = 100e-9
-READY_BOUND = 15e-9
+READY_BOUND = 25e-9
 SLEEP_AFTER = 20e-9
 SECOND_AFTER = 20e-9
 

@@ -71,7 +71,7 @@ def test_retention_without_settling_gives_no_sleep_figure():
 @pytest.mark.parametrize("amps", [-2e-6, 2e-6])
 def test_active_vret_current_by_magnitude(amps):
     sequence, waves = retention_waves()
-    waves.columns["i(vvret)"] = numpy.where(waves.time < 50e-9, -amps, waves.columns["i(vvret)"])
+    waves.columns["i(vvret)"] = numpy.where(waves.time > 625e-9, -amps, waves.columns["i(vvret)"])
     figures = measure.retention(waves, sequence, [])
     assert figures["vret_active_abs_na"] == pytest.approx(2000, rel=0.01)
     assert figures["vret_active_na"] == pytest.approx(amps * 1e9, rel=0.01)
@@ -162,7 +162,7 @@ def test_wake_known_answer():
 
 
 def test_wake_second_clock_inside_rule_fails():
-    sequence, waves = wake_waves(ready_delay=20e-9)
+    sequence, waves = wake_waves(ready_delay=stimulus.READY_BOUND + 5e-9)
     with pytest.raises(measure.MeasureError):
         measure.wake(waves, sequence, [])
 

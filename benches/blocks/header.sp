@@ -66,6 +66,7 @@ meas tran i_leak_avg      avg i(vleak)    from=2900n to=3000n
 let i_array_sleep_na = 1e9*i_leak_avg
 let vret_drop_mv   = 1e3*(vret0 - vdda_sleep)
 let i_vddm_sleep_na = -1e9*i_vddm_avg
+let i_vddm_sleep_abs_na = abs(i_vddm_sleep_na)
 let i_vdd_sleep_na  = -1e9*i_vdd_avg
 
 * wake: VRET header gate up, then VDD header gate down, READY after
@@ -101,12 +102,14 @@ meas tran ready_max_sleep max v(ready) from=50n to=3000n
 meas tran vdda_active     avg v(vdda)  from=3040n to=3060n
 meas tran i_vret_active   avg i(vvret) from=3040n to=3060n
 let vret_active_na = -1e9*i_vret_active
+let vret_active_abs_na = abs(vret_active_na)
 
 echo "t_ready_ns = $&t_ready_ns"
 echo "vdda_sleep = $&vdda_sleep"
 echo "break_before_make_sleep_ns = $&break_before_make_sleep_ns"
 echo "break_before_make_wake_ns = $&break_before_make_wake_ns"
 echo "i_vddm_sleep_na = $&i_vddm_sleep_na"
+echo "i_vddm_sleep_abs_na = $&i_vddm_sleep_abs_na"
 echo "vret_drop_mv = $&vret_drop_mv"
 echo "i_array_sleep_na = $&i_array_sleep_na"
 echo "vdda_at_ready = $&vdda_at_ready"
@@ -115,6 +118,7 @@ echo "ready_margin_ns = $&ready_margin_ns"
 echo "ready_max_sleep = $&ready_max_sleep"
 echo "i_vdd_sleep_na = $&i_vdd_sleep_na"
 echo "vret_active_na = $&vret_active_na"
+echo "vret_active_abs_na = $&vret_active_abs_na"
 echo "vdda_active = $&vdda_active"
 echo "measure_failures = $&failed"
 .endc
