@@ -1,10 +1,10 @@
 * ============================================================================
-* array.spice : 16 x 16 bitcells with replica column and wire loads
+* array.spice : 16 x 22 bitcell grid with replica and dummy columns
 * ============================================================================
 
-* Wire capacitance is estimated from a cell pitch of 3.0 um along the bitlines
-* and 6.0 um along the wordlines, at 0.2 fF/um. A wordline crosses 17
-* columns (102 um, 20 fF), a bitline 16 rows (48 um, 10 fF).
+* Grid columns from the left: one dummy, data 0 to 15, replica 0 to 3, one
+* dummy. Odd rows are mirrored in the drawn core. Wire loads are in
+* array_wires.spice, so this netlist is the one that LVS compares.
 
 .subckt array WWL[15] WWL[14] WWL[13] WWL[12] WWL[11] WWL[10] WWL[9] WWL[8]
 + WWL[7] WWL[6] WWL[5] WWL[4] WWL[3] WWL[2] WWL[1] WWL[0] RWL[15] RWL[14]
@@ -292,181 +292,128 @@ xr0c1     WWL[0] RWL[0] WBL[1] WBLB[1] RBL[1] VDDA VSS bitcell
 xr0c0     WWL[0] RWL[0] WBL[0] WBLB[0] RBL[0] VDDA VSS bitcell
 
 * ----------------------------------------------------------------------------
-* Replica column
+* Replica columns, every cell holding Q high
 * ----------------------------------------------------------------------------
-* Every replica cell has Q forced high through its own write port, so its
-* read stack conducts when its RWL is high. Rows 0 to 3 are on RWLR (k = 4),
-* rows 4 to 15 load RBLR as unselected cells load a data bitline.
-xrep0     VDDA RWLR VDDA VSS RBLR VDDA VSS bitcell
-xrep1     VDDA RWLR VDDA VSS RBLR VDDA VSS bitcell
-xrep2     VDDA RWLR VDDA VSS RBLR VDDA VSS bitcell
-xrep3     VDDA RWLR VDDA VSS RBLR VDDA VSS bitcell
-xrep4     VDDA VSS  VDDA VSS RBLR VDDA VSS bitcell
-xrep5     VDDA VSS  VDDA VSS RBLR VDDA VSS bitcell
-xrep6     VDDA VSS  VDDA VSS RBLR VDDA VSS bitcell
-xrep7     VDDA VSS  VDDA VSS RBLR VDDA VSS bitcell
-xrep8     VDDA VSS  VDDA VSS RBLR VDDA VSS bitcell
-xrep9     VDDA VSS  VDDA VSS RBLR VDDA VSS bitcell
-xrep10    VDDA VSS  VDDA VSS RBLR VDDA VSS bitcell
-xrep11    VDDA VSS  VDDA VSS RBLR VDDA VSS bitcell
-xrep12    VDDA VSS  VDDA VSS RBLR VDDA VSS bitcell
-xrep13    VDDA VSS  VDDA VSS RBLR VDDA VSS bitcell
-xrep14    VDDA VSS  VDDA VSS RBLR VDDA VSS bitcell
-xrep15    VDDA VSS  VDDA VSS RBLR VDDA VSS bitcell
+* WWL and WBL on VDDA, WBLB on VSS. Row 15 reads on RWLR, so four stacks
+* discharge RBLR, which carries all 64 cells of the four read bitlines.
 
-* RBLR carries k = 4 data bitline loads. The missing 3 x 16 cells are real
-* unselected cells, so the junctions track the corner.
-xrbload0    VDDA VSS  VDDA VSS RBLR VDDA VSS bitcell
-xrbload1    VDDA VSS  VDDA VSS RBLR VDDA VSS bitcell
-xrbload2    VDDA VSS  VDDA VSS RBLR VDDA VSS bitcell
-xrbload3    VDDA VSS  VDDA VSS RBLR VDDA VSS bitcell
-xrbload4    VDDA VSS  VDDA VSS RBLR VDDA VSS bitcell
-xrbload5    VDDA VSS  VDDA VSS RBLR VDDA VSS bitcell
-xrbload6    VDDA VSS  VDDA VSS RBLR VDDA VSS bitcell
-xrbload7    VDDA VSS  VDDA VSS RBLR VDDA VSS bitcell
-xrbload8    VDDA VSS  VDDA VSS RBLR VDDA VSS bitcell
-xrbload9    VDDA VSS  VDDA VSS RBLR VDDA VSS bitcell
-xrbload10   VDDA VSS  VDDA VSS RBLR VDDA VSS bitcell
-xrbload11   VDDA VSS  VDDA VSS RBLR VDDA VSS bitcell
-xrbload12   VDDA VSS  VDDA VSS RBLR VDDA VSS bitcell
-xrbload13   VDDA VSS  VDDA VSS RBLR VDDA VSS bitcell
-xrbload14   VDDA VSS  VDDA VSS RBLR VDDA VSS bitcell
-xrbload15   VDDA VSS  VDDA VSS RBLR VDDA VSS bitcell
-xrbload16   VDDA VSS  VDDA VSS RBLR VDDA VSS bitcell
-xrbload17   VDDA VSS  VDDA VSS RBLR VDDA VSS bitcell
-xrbload18   VDDA VSS  VDDA VSS RBLR VDDA VSS bitcell
-xrbload19   VDDA VSS  VDDA VSS RBLR VDDA VSS bitcell
-xrbload20   VDDA VSS  VDDA VSS RBLR VDDA VSS bitcell
-xrbload21   VDDA VSS  VDDA VSS RBLR VDDA VSS bitcell
-xrbload22   VDDA VSS  VDDA VSS RBLR VDDA VSS bitcell
-xrbload23   VDDA VSS  VDDA VSS RBLR VDDA VSS bitcell
-xrbload24   VDDA VSS  VDDA VSS RBLR VDDA VSS bitcell
-xrbload25   VDDA VSS  VDDA VSS RBLR VDDA VSS bitcell
-xrbload26   VDDA VSS  VDDA VSS RBLR VDDA VSS bitcell
-xrbload27   VDDA VSS  VDDA VSS RBLR VDDA VSS bitcell
-xrbload28   VDDA VSS  VDDA VSS RBLR VDDA VSS bitcell
-xrbload29   VDDA VSS  VDDA VSS RBLR VDDA VSS bitcell
-xrbload30   VDDA VSS  VDDA VSS RBLR VDDA VSS bitcell
-xrbload31   VDDA VSS  VDDA VSS RBLR VDDA VSS bitcell
-xrbload32   VDDA VSS  VDDA VSS RBLR VDDA VSS bitcell
-xrbload33   VDDA VSS  VDDA VSS RBLR VDDA VSS bitcell
-xrbload34   VDDA VSS  VDDA VSS RBLR VDDA VSS bitcell
-xrbload35   VDDA VSS  VDDA VSS RBLR VDDA VSS bitcell
-xrbload36   VDDA VSS  VDDA VSS RBLR VDDA VSS bitcell
-xrbload37   VDDA VSS  VDDA VSS RBLR VDDA VSS bitcell
-xrbload38   VDDA VSS  VDDA VSS RBLR VDDA VSS bitcell
-xrbload39   VDDA VSS  VDDA VSS RBLR VDDA VSS bitcell
-xrbload40   VDDA VSS  VDDA VSS RBLR VDDA VSS bitcell
-xrbload41   VDDA VSS  VDDA VSS RBLR VDDA VSS bitcell
-xrbload42   VDDA VSS  VDDA VSS RBLR VDDA VSS bitcell
-xrbload43   VDDA VSS  VDDA VSS RBLR VDDA VSS bitcell
-xrbload44   VDDA VSS  VDDA VSS RBLR VDDA VSS bitcell
-xrbload45   VDDA VSS  VDDA VSS RBLR VDDA VSS bitcell
-xrbload46   VDDA VSS  VDDA VSS RBLR VDDA VSS bitcell
-xrbload47   VDDA VSS  VDDA VSS RBLR VDDA VSS bitcell
+xr15p0    VDDA RWLR VDDA VSS RBLR VDDA VSS bitcell
+xr15p1    VDDA RWLR VDDA VSS RBLR VDDA VSS bitcell
+xr15p2    VDDA RWLR VDDA VSS RBLR VDDA VSS bitcell
+xr15p3    VDDA RWLR VDDA VSS RBLR VDDA VSS bitcell
 
-* RWLR carries a full row of 16 read-access gates. The 12 missing gates are
-* cells with Q forced low and RBL on VDDA, so they never conduct.
-xrwload0    VDDA RWLR VSS VDDA VDDA VDDA VSS bitcell
-xrwload1    VDDA RWLR VSS VDDA VDDA VDDA VSS bitcell
-xrwload2    VDDA RWLR VSS VDDA VDDA VDDA VSS bitcell
-xrwload3    VDDA RWLR VSS VDDA VDDA VDDA VSS bitcell
-xrwload4    VDDA RWLR VSS VDDA VDDA VDDA VSS bitcell
-xrwload5    VDDA RWLR VSS VDDA VDDA VDDA VSS bitcell
-xrwload6    VDDA RWLR VSS VDDA VDDA VDDA VSS bitcell
-xrwload7    VDDA RWLR VSS VDDA VDDA VDDA VSS bitcell
-xrwload8    VDDA RWLR VSS VDDA VDDA VDDA VSS bitcell
-xrwload9    VDDA RWLR VSS VDDA VDDA VDDA VSS bitcell
-xrwload10   VDDA RWLR VSS VDDA VDDA VDDA VSS bitcell
-xrwload11   VDDA RWLR VSS VDDA VDDA VDDA VSS bitcell
+xr14p0    VDDA VSS  VDDA VSS RBLR VDDA VSS bitcell
+xr14p1    VDDA VSS  VDDA VSS RBLR VDDA VSS bitcell
+xr14p2    VDDA VSS  VDDA VSS RBLR VDDA VSS bitcell
+xr14p3    VDDA VSS  VDDA VSS RBLR VDDA VSS bitcell
+
+xr13p0    VDDA VSS  VDDA VSS RBLR VDDA VSS bitcell
+xr13p1    VDDA VSS  VDDA VSS RBLR VDDA VSS bitcell
+xr13p2    VDDA VSS  VDDA VSS RBLR VDDA VSS bitcell
+xr13p3    VDDA VSS  VDDA VSS RBLR VDDA VSS bitcell
+
+xr12p0    VDDA VSS  VDDA VSS RBLR VDDA VSS bitcell
+xr12p1    VDDA VSS  VDDA VSS RBLR VDDA VSS bitcell
+xr12p2    VDDA VSS  VDDA VSS RBLR VDDA VSS bitcell
+xr12p3    VDDA VSS  VDDA VSS RBLR VDDA VSS bitcell
+
+xr11p0    VDDA VSS  VDDA VSS RBLR VDDA VSS bitcell
+xr11p1    VDDA VSS  VDDA VSS RBLR VDDA VSS bitcell
+xr11p2    VDDA VSS  VDDA VSS RBLR VDDA VSS bitcell
+xr11p3    VDDA VSS  VDDA VSS RBLR VDDA VSS bitcell
+
+xr10p0    VDDA VSS  VDDA VSS RBLR VDDA VSS bitcell
+xr10p1    VDDA VSS  VDDA VSS RBLR VDDA VSS bitcell
+xr10p2    VDDA VSS  VDDA VSS RBLR VDDA VSS bitcell
+xr10p3    VDDA VSS  VDDA VSS RBLR VDDA VSS bitcell
+
+xr9p0     VDDA VSS  VDDA VSS RBLR VDDA VSS bitcell
+xr9p1     VDDA VSS  VDDA VSS RBLR VDDA VSS bitcell
+xr9p2     VDDA VSS  VDDA VSS RBLR VDDA VSS bitcell
+xr9p3     VDDA VSS  VDDA VSS RBLR VDDA VSS bitcell
+
+xr8p0     VDDA VSS  VDDA VSS RBLR VDDA VSS bitcell
+xr8p1     VDDA VSS  VDDA VSS RBLR VDDA VSS bitcell
+xr8p2     VDDA VSS  VDDA VSS RBLR VDDA VSS bitcell
+xr8p3     VDDA VSS  VDDA VSS RBLR VDDA VSS bitcell
+
+xr7p0     VDDA VSS  VDDA VSS RBLR VDDA VSS bitcell
+xr7p1     VDDA VSS  VDDA VSS RBLR VDDA VSS bitcell
+xr7p2     VDDA VSS  VDDA VSS RBLR VDDA VSS bitcell
+xr7p3     VDDA VSS  VDDA VSS RBLR VDDA VSS bitcell
+
+xr6p0     VDDA VSS  VDDA VSS RBLR VDDA VSS bitcell
+xr6p1     VDDA VSS  VDDA VSS RBLR VDDA VSS bitcell
+xr6p2     VDDA VSS  VDDA VSS RBLR VDDA VSS bitcell
+xr6p3     VDDA VSS  VDDA VSS RBLR VDDA VSS bitcell
+
+xr5p0     VDDA VSS  VDDA VSS RBLR VDDA VSS bitcell
+xr5p1     VDDA VSS  VDDA VSS RBLR VDDA VSS bitcell
+xr5p2     VDDA VSS  VDDA VSS RBLR VDDA VSS bitcell
+xr5p3     VDDA VSS  VDDA VSS RBLR VDDA VSS bitcell
+
+xr4p0     VDDA VSS  VDDA VSS RBLR VDDA VSS bitcell
+xr4p1     VDDA VSS  VDDA VSS RBLR VDDA VSS bitcell
+xr4p2     VDDA VSS  VDDA VSS RBLR VDDA VSS bitcell
+xr4p3     VDDA VSS  VDDA VSS RBLR VDDA VSS bitcell
+
+xr3p0     VDDA VSS  VDDA VSS RBLR VDDA VSS bitcell
+xr3p1     VDDA VSS  VDDA VSS RBLR VDDA VSS bitcell
+xr3p2     VDDA VSS  VDDA VSS RBLR VDDA VSS bitcell
+xr3p3     VDDA VSS  VDDA VSS RBLR VDDA VSS bitcell
+
+xr2p0     VDDA VSS  VDDA VSS RBLR VDDA VSS bitcell
+xr2p1     VDDA VSS  VDDA VSS RBLR VDDA VSS bitcell
+xr2p2     VDDA VSS  VDDA VSS RBLR VDDA VSS bitcell
+xr2p3     VDDA VSS  VDDA VSS RBLR VDDA VSS bitcell
+
+xr1p0     VDDA VSS  VDDA VSS RBLR VDDA VSS bitcell
+xr1p1     VDDA VSS  VDDA VSS RBLR VDDA VSS bitcell
+xr1p2     VDDA VSS  VDDA VSS RBLR VDDA VSS bitcell
+xr1p3     VDDA VSS  VDDA VSS RBLR VDDA VSS bitcell
+
+xr0p0     VDDA VSS  VDDA VSS RBLR VDDA VSS bitcell
+xr0p1     VDDA VSS  VDDA VSS RBLR VDDA VSS bitcell
+xr0p2     VDDA VSS  VDDA VSS RBLR VDDA VSS bitcell
+xr0p3     VDDA VSS  VDDA VSS RBLR VDDA VSS bitcell
 
 * ----------------------------------------------------------------------------
-* Wire loads
+* Dummy columns at both outer edges
 * ----------------------------------------------------------------------------
-cwwl15    WWL[15]   VSS  20f
-cwwl14    WWL[14]   VSS  20f
-cwwl13    WWL[13]   VSS  20f
-cwwl12    WWL[12]   VSS  20f
-cwwl11    WWL[11]   VSS  20f
-cwwl10    WWL[10]   VSS  20f
-cwwl9     WWL[9]    VSS  20f
-cwwl8     WWL[8]    VSS  20f
-cwwl7     WWL[7]    VSS  20f
-cwwl6     WWL[6]    VSS  20f
-cwwl5     WWL[5]    VSS  20f
-cwwl4     WWL[4]    VSS  20f
-cwwl3     WWL[3]    VSS  20f
-cwwl2     WWL[2]    VSS  20f
-cwwl1     WWL[1]    VSS  20f
-cwwl0     WWL[0]    VSS  20f
-crwl15    RWL[15]   VSS  20f
-crwl14    RWL[14]   VSS  20f
-crwl13    RWL[13]   VSS  20f
-crwl12    RWL[12]   VSS  20f
-crwl11    RWL[11]   VSS  20f
-crwl10    RWL[10]   VSS  20f
-crwl9     RWL[9]    VSS  20f
-crwl8     RWL[8]    VSS  20f
-crwl7     RWL[7]    VSS  20f
-crwl6     RWL[6]    VSS  20f
-crwl5     RWL[5]    VSS  20f
-crwl4     RWL[4]    VSS  20f
-crwl3     RWL[3]    VSS  20f
-crwl2     RWL[2]    VSS  20f
-crwl1     RWL[1]    VSS  20f
-crwl0     RWL[0]    VSS  20f
-cwbl15    WBL[15]   VSS  10f
-cwbl14    WBL[14]   VSS  10f
-cwbl13    WBL[13]   VSS  10f
-cwbl12    WBL[12]   VSS  10f
-cwbl11    WBL[11]   VSS  10f
-cwbl10    WBL[10]   VSS  10f
-cwbl9     WBL[9]    VSS  10f
-cwbl8     WBL[8]    VSS  10f
-cwbl7     WBL[7]    VSS  10f
-cwbl6     WBL[6]    VSS  10f
-cwbl5     WBL[5]    VSS  10f
-cwbl4     WBL[4]    VSS  10f
-cwbl3     WBL[3]    VSS  10f
-cwbl2     WBL[2]    VSS  10f
-cwbl1     WBL[1]    VSS  10f
-cwbl0     WBL[0]    VSS  10f
-cwblb15   WBLB[15]  VSS  10f
-cwblb14   WBLB[14]  VSS  10f
-cwblb13   WBLB[13]  VSS  10f
-cwblb12   WBLB[12]  VSS  10f
-cwblb11   WBLB[11]  VSS  10f
-cwblb10   WBLB[10]  VSS  10f
-cwblb9    WBLB[9]   VSS  10f
-cwblb8    WBLB[8]   VSS  10f
-cwblb7    WBLB[7]   VSS  10f
-cwblb6    WBLB[6]   VSS  10f
-cwblb5    WBLB[5]   VSS  10f
-cwblb4    WBLB[4]   VSS  10f
-cwblb3    WBLB[3]   VSS  10f
-cwblb2    WBLB[2]   VSS  10f
-cwblb1    WBLB[1]   VSS  10f
-cwblb0    WBLB[0]   VSS  10f
-crbl15    RBL[15]   VSS  10f
-crbl14    RBL[14]   VSS  10f
-crbl13    RBL[13]   VSS  10f
-crbl12    RBL[12]   VSS  10f
-crbl11    RBL[11]   VSS  10f
-crbl10    RBL[10]   VSS  10f
-crbl9     RBL[9]    VSS  10f
-crbl8     RBL[8]    VSS  10f
-crbl7     RBL[7]    VSS  10f
-crbl6     RBL[6]    VSS  10f
-crbl5     RBL[5]    VSS  10f
-crbl4     RBL[4]    VSS  10f
-crbl3     RBL[3]    VSS  10f
-crbl2     RBL[2]    VSS  10f
-crbl1     RBL[1]    VSS  10f
-crbl0     RBL[0]    VSS  10f
-crwlr     RWLR      VSS  20f
-* Four data bitlines of wire
-crblr     RBLR      VSS  40f
-* One rail per row and per column, 17 x 48 um plus 16 x 102 um
-cvdda     VDDA      VSS  490f
+* Written like the replica so that Q is held high. RWL and RBL are on VSS,
+* so the read stack carries no current.
+
+xr15dl    VDDA VSS  VDDA VSS VSS  VDDA VSS bitcell
+xr15dr    VDDA VSS  VDDA VSS VSS  VDDA VSS bitcell
+xr14dl    VDDA VSS  VDDA VSS VSS  VDDA VSS bitcell
+xr14dr    VDDA VSS  VDDA VSS VSS  VDDA VSS bitcell
+xr13dl    VDDA VSS  VDDA VSS VSS  VDDA VSS bitcell
+xr13dr    VDDA VSS  VDDA VSS VSS  VDDA VSS bitcell
+xr12dl    VDDA VSS  VDDA VSS VSS  VDDA VSS bitcell
+xr12dr    VDDA VSS  VDDA VSS VSS  VDDA VSS bitcell
+xr11dl    VDDA VSS  VDDA VSS VSS  VDDA VSS bitcell
+xr11dr    VDDA VSS  VDDA VSS VSS  VDDA VSS bitcell
+xr10dl    VDDA VSS  VDDA VSS VSS  VDDA VSS bitcell
+xr10dr    VDDA VSS  VDDA VSS VSS  VDDA VSS bitcell
+xr9dl     VDDA VSS  VDDA VSS VSS  VDDA VSS bitcell
+xr9dr     VDDA VSS  VDDA VSS VSS  VDDA VSS bitcell
+xr8dl     VDDA VSS  VDDA VSS VSS  VDDA VSS bitcell
+xr8dr     VDDA VSS  VDDA VSS VSS  VDDA VSS bitcell
+xr7dl     VDDA VSS  VDDA VSS VSS  VDDA VSS bitcell
+xr7dr     VDDA VSS  VDDA VSS VSS  VDDA VSS bitcell
+xr6dl     VDDA VSS  VDDA VSS VSS  VDDA VSS bitcell
+xr6dr     VDDA VSS  VDDA VSS VSS  VDDA VSS bitcell
+xr5dl     VDDA VSS  VDDA VSS VSS  VDDA VSS bitcell
+xr5dr     VDDA VSS  VDDA VSS VSS  VDDA VSS bitcell
+xr4dl     VDDA VSS  VDDA VSS VSS  VDDA VSS bitcell
+xr4dr     VDDA VSS  VDDA VSS VSS  VDDA VSS bitcell
+xr3dl     VDDA VSS  VDDA VSS VSS  VDDA VSS bitcell
+xr3dr     VDDA VSS  VDDA VSS VSS  VDDA VSS bitcell
+xr2dl     VDDA VSS  VDDA VSS VSS  VDDA VSS bitcell
+xr2dr     VDDA VSS  VDDA VSS VSS  VDDA VSS bitcell
+xr1dl     VDDA VSS  VDDA VSS VSS  VDDA VSS bitcell
+xr1dr     VDDA VSS  VDDA VSS VSS  VDDA VSS bitcell
+xr0dl     VDDA VSS  VDDA VSS VSS  VDDA VSS bitcell
+xr0dr     VDDA VSS  VDDA VSS VSS  VDDA VSS bitcell
 
 .ends array
