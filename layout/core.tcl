@@ -72,7 +72,7 @@ set xRWLc    [expr {$xReadR + 0.285}]
 load bitcell -silent
 
 # wells and diffusion
-rect nwell [expr {$xVDDA - 0.42}] -0.10 [expr {$xVDDA + 0.42}] [expr {$H + 0.33}]
+rect nwell [expr {$xVDDA - 0.42}] -0.10 [expr {$xVDDA + 0.42}] [expr {$H + 0.39}]
 rect pdiff $xPmos 0.14 $xPmosR 1.99
 rect ndiff $xLeft -0.145 $xLeftR 1.79
 rect ndiff $xLeftN 1.79 $xLeftR [expr {$H + 0.145}]
@@ -80,7 +80,7 @@ rect ndiff $xRight -0.145 $xRightR 1.20
 rect ndiff $xRight 1.20 $xRightN [expr {$H + 0.145}]
 rect ndiff $xRead -0.145 $xReadR [expr {$H + 0.145}]
 rect psd $xTap -0.205 $xTapR 0.205
-rect nsd [expr {$xVDDA - 0.205}] [expr {$H - 0.145}] [expr {$xVDDA + 0.205}] [expr {$H + 0.145}]
+rect nsd [expr {$xVDDA - 0.145}] [expr {$H - 0.205}] [expr {$xVDDA + 0.145}] [expr {$H + 0.205}]
 
 # QB gate: pull-down MPDQ at 0.15, pull-up MPUQ at 0.5, contact in the right gap
 rect poly [expr {$xLeft - 0.13}] [expr {$yQB - 0.075}] [expr {$xLeftR + 0.075}] [expr {$yQB + 0.075}]
@@ -255,6 +255,19 @@ foreach g [concat $dummy $replica] {
             cut via1 [expr {$x0 + $xRBL}] $y 0.26
         }
     }
+}
+
+# Substrate taps left of column 0. The n-well columns cut off the reach of
+# the cells' own taps, so the first left-hand strip needs taps of its own.
+set xEdgeTap [expr {$xTap - $W}]
+set xEdgeTapR [expr {$xTapR - $W}]
+for {set r 0} {$r <= $rows} {incr r 2} {
+    set y [expr {$r * $H}]
+    rect psd $xEdgeTap [expr {$y - 0.205}] $xEdgeTapR [expr {$y + 0.205}]
+    cut psc [expr {($xEdgeTap + $xEdgeTapR) / 2.0}] $y
+    rect li [expr {$xEdgeTap - 0.02}] [expr {$y - 0.085}] [expr {$xEdgeTapR + 0.02}] [expr {$y + 0.085}]
+    cut mcon [expr {($xEdgeTap + $xEdgeTapR) / 2.0}] $y
+    rect m1 [expr {$xEdgeTap - 0.10}] [expr {$y - 0.17}] 0 [expr {$y + 0.17}]
 }
 
 # bitline pins below the array
