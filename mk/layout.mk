@@ -10,6 +10,9 @@ LAYOUT_GDS  := $(LAYOUT_DIR)/bitcell.gds $(LAYOUT_DIR)/array.gds
 
 layout: $(LAYOUT_GDS)
 
+# signoff/array.toml reads the GDS
+signoff: layout
+
 $(LAYOUT_GDS) &: layout/core.tcl
 	@mkdir -p $(LAYOUT_DIR)
 	cd $(LAYOUT_DIR) && magic -dnull -noconsole -rcfile $(MAGIC_RC) $(CURDIR)/layout/core.tcl > core.log 2>&1 \
