@@ -43,7 +43,7 @@ set xPmosR   [expr {$xPmos + 0.42}]
 set xRight   [expr {$xPmosR + $gap}]
 set xRightR  [expr {$xRight + 1.0}]
 set xRightN  [expr {$xRight + 0.6}]
-set xRead    [expr {$xRightR + 0.35}]
+set xRead    [expr {$xRightR + 0.40}]
 set xReadR   [expr {$xRead + 0.79}]
 set xTap     [expr {$xReadR + 0.27}]
 set xTapR    [expr {$xTap + 0.29}]
@@ -52,9 +52,11 @@ set W        [expr {$xTapR + 0.27 - $xLeft}]
 set yQ       0.675
 set yQB      1.455
 set yRWL     1.600
+set yMRD     1.745
 set yWWL     2.160
 set yVDDA    1.065
 set H        [expr {$yWWL + 0.43}]
+set yMRA     [expr {$H - 0.295}]
 
 # track centres: bitlines, VDDA column and the poly contacts in the gaps
 set xWBL     [expr {($xLeftN + $xLeftR) / 2.0}]
@@ -63,7 +65,7 @@ set xRBL     [expr {($xRead + $xReadR) / 2.0}]
 set xVDDA    [expr {($xPmos + $xPmosR) / 2.0}]
 set xGapL    [expr {$xLeftR + 0.285}]
 set xGapR    [expr {$xPmosR + 0.325}]
-set xRWLc    [expr {$xReadR + 0.285}]
+set xRWLc    [expr {$xRightN + 0.505}]
 
 # ----------------------------------------------------------------------------
 # Bitcell
@@ -86,17 +88,20 @@ rect nsd [expr {$xVDDA - 0.145}] [expr {$H - 0.205}] [expr {$xVDDA + 0.145}] [ex
 rect poly [expr {$xLeft - 0.13}] [expr {$yQB - 0.075}] [expr {$xLeftR + 0.075}] [expr {$yQB + 0.075}]
 rect poly [expr {$xLeftR + 0.075}] [expr {$yQB - 0.25}] [expr {$xGapR + 0.165}] [expr {$yQB + 0.25}]
 
-# Q gate: contact in the left gap, MPUQB at 0.5, MPDQB at 0.15, MRD at 0.30
+# Q gate: contact in the left gap, MPUQB at 0.5, MPDQB at 0.15, then up the
+# gap to MRD at 0.30
 rect poly [expr {$xGapL - 0.165}] [expr {$yQ - 0.25}] [expr {$xRight - 0.075}] [expr {$yQ + 0.25}]
 rect poly [expr {$xRight - 0.075}] [expr {$yQ - 0.075}] [expr {$xRightR + 0.075}] [expr {$yQ + 0.075}]
-rect poly [expr {$xRightR + 0.075}] [expr {$yQ - 0.15}] [expr {$xReadR + 0.13}] [expr {$yQ + 0.15}]
+rect poly [expr {$xRightR + 0.075}] [expr {$yQ - 0.075}] [expr {$xRead - 0.075}] [expr {$yMRD + 0.15}]
+rect poly [expr {$xRead - 0.075}] [expr {$yMRD - 0.15}] [expr {$xReadR + 0.13}] [expr {$yMRD + 0.15}]
 
 # write wordline across both access devices, contact in the right gap
 rect poly [expr {$xLeftN - 0.13}] [expr {$yWWL - 0.075}] [expr {$xRightN + 0.13}] [expr {$yWWL + 0.075}]
 rect poly [expr {$xGapR - 0.165}] [expr {$yWWL - 0.135}] [expr {$xGapR + 0.165}] [expr {$yWWL + 0.135}]
 
-# read wordline, contact beyond the read stack
-rect poly [expr {$xRead - 0.13}] [expr {$yRWL - 0.15}] [expr {$xRWLc + 0.165}] [expr {$yRWL + 0.15}]
+# Read wordline next to the RBL contact, which keeps the RBL junction small.
+# Its contact sits between the access device and the read stack.
+rect poly [expr {$xRWLc - 0.165}] [expr {$yMRA - 0.15}] [expr {$xReadR + 0.13}] [expr {$yMRA + 0.15}]
 
 # diffusion contacts
 foreach x [list [expr {$xLeft + 0.16}] [expr {$xLeft + 0.50}] [expr {$xLeft + 0.84}]] {
@@ -120,7 +125,7 @@ cut nsc $xVDDA $H
 cut pc $xGapL $yQ
 cut pc $xGapR $yQB
 cut pc $xGapR $yWWL
-cut pc $xRWLc $yRWL
+cut pc $xRWLc $yMRA
 
 # local interconnect: supply bars, storage nodes, pads
 rect li [expr {$xLeft + 0.075 - 0.08}] -0.085 [expr {$xLeftR - 0.075 + 0.08}] 0.085
@@ -134,7 +139,7 @@ rect li [expr {$xGapR - 0.085}] 0.20 [expr {$xGapR + 0.085}] [expr {$yQB + 0.165
 rect li [expr {$xGapR - 0.085}] 0.815 [expr {$xWBLB + 0.165}] 0.985
 rect li [expr {$xVDDA - 0.085}] [expr {$yVDDA - 0.165}] [expr {$xVDDA + 0.085}] [expr {$yVDDA + 0.165}]
 rect li [expr {$xGapR - 0.085}] [expr {$yWWL - 0.165}] [expr {$xGapR + 0.085}] [expr {$yWWL + 0.165}]
-rect li [expr {$xRWLc - 0.085}] [expr {$yRWL - 0.165}] [expr {$xRWLc + 0.085}] [expr {$yRWL + 0.165}]
+rect li [expr {$xRWLc - 0.085}] [expr {$yRWL - 0.165}] [expr {$xRWLc + 0.085}] [expr {$yMRA + 0.165}]
 foreach x [list $xWBL $xWBLB $xRBL $xVDDA] {
     rect li [expr {$x - 0.085}] [expr {$H - 0.165}] [expr {$x + 0.085}] [expr {$H + 0.165}]
 }
