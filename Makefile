@@ -38,7 +38,7 @@ stimulus:
 # whole macro at typical
 # ----------------------------------------------------------------------------
 
-typ: netlists
+typ: netlists layout
 	@mkdir -p build
 	signoff sim $(CONFIG) checkerboard --corner tt $(AT) | tee build/typ.log
 	@$(PYTHON) -m resumeram.summary build/typ.log checkerboard errors

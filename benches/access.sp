@@ -2,7 +2,6 @@
 * access.sp : clock to Q, sense slack and back-to-back reads
 * ============================================================================
 
-.include ../spice/array.spice
 .include ../spice/resumeram.spice
 .include ../trim/codes.sp
 .include common/drive.inc
@@ -21,7 +20,9 @@
 + v(xmacro.xsense11.rbln) v(xmacro.xsense12.rbln) v(xmacro.xsense13.rbln) v(xmacro.xsense14.rbln)
 + v(xmacro.xsense15.rbln)
 
-.tran 200p {tstop}
+* Every cell, latch, bitline and header node is preset by .ic, so the run
+* skips the whole-macro operating point, which costs minutes.
+.tran 200p {tstop} uic
 
 .control
 set num_threads=1

@@ -2,7 +2,6 @@
 * checkerboard_short.sp : four words through a sleep, then the inverse
 * ============================================================================
 
-.include ../spice/array.spice
 .include ../spice/resumeram.spice
 .include ../trim/codes.sp
 .include common/drive.inc
@@ -18,7 +17,9 @@
 + v(xmacro.wwl10) v(xmacro.rwl11) v(xmacro.wwl11) v(xmacro.rwl12) v(xmacro.wwl12) v(xmacro.rwl13)
 + v(xmacro.wwl13) v(xmacro.rwl14) v(xmacro.wwl14) v(xmacro.rwl15) v(xmacro.wwl15)
 
-.tran 1n {tstop}
+* Every cell, latch, bitline and header node is preset by .ic, so the run
+* skips the whole-macro operating point, which costs minutes.
+.tran 1n {tstop} uic
 
 .control
 set num_threads=1

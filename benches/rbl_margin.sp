@@ -2,7 +2,6 @@
 * rbl_margin.sp : read-bitline margin against fifteen opposite cells
 * ============================================================================
 
-.include ../spice/array.spice
 .include ../spice/resumeram.spice
 .include ../trim/codes.sp
 .include common/drive.inc
@@ -20,7 +19,9 @@
 + v(xmacro.xsense10.rbln) v(xmacro.xsense11.rbln) v(xmacro.xsense12.rbln) v(xmacro.xsense13.rbln)
 + v(xmacro.xsense14.rbln) v(xmacro.xsense15.rbln)
 
-.tran 100p {tstop}
+* Every cell, latch, bitline and header node is preset by .ic, so the run
+* skips the whole-macro operating point, which costs minutes.
+.tran 100p {tstop} uic
 
 .control
 set num_threads=1

@@ -2,7 +2,6 @@
 * wake.sp : wake to first valid read, reads clocked into the wake ramp
 * ============================================================================
 
-.include ../spice/array.spice
 .include ../spice/resumeram.spice
 .include ../trim/codes.sp
 .include common/drive.inc
@@ -16,7 +15,9 @@
 + v(xmacro.rbl6) v(xmacro.rbl7) v(xmacro.rbl8) v(xmacro.rbl9) v(xmacro.rbl10) v(xmacro.rbl11)
 + v(xmacro.rbl12) v(xmacro.rbl13) v(xmacro.rbl14) v(xmacro.rbl15)
 
-.tran 1n {tstop}
+* Every cell, latch, bitline and header node is preset by .ic, so the run
+* skips the whole-macro operating point, which costs minutes.
+.tran 1n {tstop} uic
 
 .control
 set num_threads=1

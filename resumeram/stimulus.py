@@ -159,8 +159,18 @@ class Sequence:
             one = self.q_start >> bit & 1
             lines.append(f".ic v(q{bit})={'{vdd}' if one else '0'} v({LATCH_NODE.format(column=bit)})={'0' if one else '{vdd}'}")
         high = "{vret}" if self.settled else "{vdd}"
-        if self.settled:
-            lines += ["", "* settled sleep: the array on VRET", ".ic v(xmacro.vdda)={vret}"]
+        lines += ["", "* settled sleep: the array on VRET" if self.settled else "* active idle: the array on VDDM"]
+        lines.append(f".ic v(xmacro.vdda)={high}")
+        header = HEADER_ASLEEP if self.settled else HEADER_AWAKE
+        for group in range(0, len(header), 6):
+            lines.append(".ic " + " ".join(f"v(xmacro.xheader.{node})={'{vdd}' if level else '0'}"
+                                           for node, level in header[group:group + 6]))
+        lines.append(f".ic v(ready)={'0' if self.settled else '{vdd}'}")
+        write_idle = "0" if self.settled else "{vdd}"
+        for column in range(BITS):
+            lines.append(f".ic v(xmacro.rbl{column})={{vdd}} v(xmacro.wbl{column})={write_idle} "
+                         f"v(xmacro.wblb{column})={write_idle}")
+        lines.append(".ic v(xmacro.rblr)={vdd}")
         if self.cells:
             lines += ["", "* preset cells"]
             for address in sorted(self.cells):
@@ -277,6 +287,12 @@ def write_all(folder):
 
 
 CELL_NODE = "xmacro.xarray.xr{row}c{column}.{node}"
+
+# header nodes at rest, awake and in settled sleep; the bench starts without an operating point
+HEADER_AWAKE = [("sleepb", 1), ("ndo", 1), ("gd", 0), ("gdb", 1), ("nro", 0), ("gr", 1), ("grb", 0),
+                ("rv", 1), ("rvb", 0), ("rdo", 1), ("rb1", 0), ("rb2", 1), ("rb3", 0)]
+HEADER_ASLEEP = [("sleepb", 0), ("ndo", 0), ("gd", 1), ("gdb", 0), ("nro", 1), ("gr", 0), ("grb", 1),
+                 ("rv", 0), ("rvb", 1), ("rdo", 0), ("rb1", 1), ("rb2", 0), ("rb3", 1)]
 LATCH_NODE = "xmacro.xsense{column}.qn"
 
 if __name__ == "__main__":
