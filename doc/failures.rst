@@ -120,3 +120,47 @@ retention measure now prints its active-idle figures whatever happens in
 sleep, the VRET current in active idle is a row of its own (vret_active), and
 the fault is aimed at that row, where the inverted gate draws current from
 VDDA into VRET.
+
+14. READY detector blind at the slow corner
+===========================================
+
+READY followed the VDD header's gate through a NOR with a skewed inverter on
+VDDA. At ss, 1.1 V, 0 C the inverter's pfet turns off as soon as VDDA is a few
+tens of mV above VRET, so the inverter saw nothing of the ramp and READY was a
+fixed delay that could run ahead of VDDA where the header pfet is slow. The
+inverter was replaced by a replica of the ramp: a pfet of 1/32 of the header's
+width, with the header's length and gate, charges a MIM capacitor of four times
+its share of 2 pF from 0 V, and an nfet-decided inverter on it starts the
+READY delay. The header bench now prints READY's margin over VDDA reaching
+0.9 VDD, 2.2 ns at ff, 70 C and 12 ns at ss, 0 C (nominal).
+
+15. Stale shapes in the layout run
+==================================
+
+The first Magic run of the layout script loaded the `.mag` files of the run
+before, so old and new shapes were merged and DRC reported false contact
+spacing errors. The script now deletes both cells before it draws them.
+
+16. No substrate tap within reach at the array edge
+===================================================
+
+Magic reported 25 latch-up (LU.2) errors on the array. The continuous n-well
+columns cut the cells' own substrate taps off from the left strip of column 0,
+which had no p-tap within 15 um. A column of substrate taps on the VSS rails
+was added to the left of column 0.
+
+17. N-tap implant too close to the bitline implant
+==================================================
+
+KLayout reported 1,056 nsdm.1 errors, where the widened n-tap's implant sat
+0.375 um from the implant of the bitline strips. The n-tap is lengthened along
+the column instead of across it.
+
+18. Read bitline junction three times too large in the drawn cell
+=================================================================
+
+In the first drawing the read stack sat low in the cell, so each cell hung
+0.78 um2 of drain on RBL, and the extracted RBL discharge took 651 ps against
+288 ps for the schematic at tt (array_rbl bench). The upper read device was
+moved beside the RBL contact and the Q gate taken up the gap to the lower one,
+which cut the drain to 0.23 um2 and the discharge to 515 ps.

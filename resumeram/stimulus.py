@@ -286,7 +286,8 @@ def write_all(folder):
         (folder / f"{name}.inc").write_text(make().include(CELL_NODE))
 
 
-CELL_NODE = "xmacro.xarray.xr{row}c{column}.{node}"
+# cell nodes as the extracted array names them (instance_net)
+CELL_NODE = "xmacro.xarray.xr{row}c{column}_{node}"
 
 # header nodes at rest, awake and in settled sleep; the bench starts without an operating point
 HEADER_AWAKE = [("sleepb", 1), ("ndo", 1), ("gd", 0), ("gdb", 1), ("nro", 0), ("gr", 1), ("grb", 0),
