@@ -360,13 +360,26 @@ def check_second_clocks(waves, sequence, vdd):
 
 
 def energy(waves, sequence, report):
+    """Energy per write and read pair from the macro's own supplies, split by supply and by operation."""
     vdd = supply(waves)
     start, stop = sequence.clocks[0].time - 2e-9, sequence.stop
-    waves.columns["power"] = (waves["v(vdd)"] * current(waves, "vvdd") + waves["v(vddm)"] * current(waves, "vvddm")
-                              + waves["v(vret)"] * current(waves, "vvret"))
+    supplies = {"vdd": "vvdd", "vddm": "vvddm", "vret": "vvret"}
+    for pin, source in supplies.items():
+        waves.columns[f"power_{pin}"] = waves[f"v({pin})"] * current(waves, source)
+    waves.columns["power"] = sum(waves.columns[f"power_{pin}"] for pin in supplies)
     pairs = sum(1 for clock in sequence.clocks if clock.op == "write")
-    return {"e_pair_pj": waves.integral("power", start, stop) / pairs * 1e12,
-            "errors": read_errors(waves, sequence, vdd, report)}
+    if not pairs or pairs != sum(1 for clock in sequence.clocks if clock.op == "read"):
+        raise MeasureError("the energy sequence must hold as many reads as writes")
+    figures = {"e_pair_pj": waves.integral("power", start, stop) / pairs * 1e12}
+    for pin in supplies:
+        figures[f"e_pair_{pin}_pj"] = waves.integral(f"power_{pin}", start, stop) / pairs * 1e12
+    edges = [clock.time - 2e-9 for clock in sequence.clocks] + [stop]
+    for op in ("read", "write"):
+        spent = sum(waves.integral("power", edges[i], edges[i + 1])
+                    for i, clock in enumerate(sequence.clocks) if clock.op == op)
+        figures[f"e_{op}_pj"] = spent / pairs * 1e12
+    figures["errors"] = read_errors(waves, sequence, vdd, report)
+    return figures
 
 
 BENCHES = {"checkerboard": checkerboard, "checkerboard_short": checkerboard_short, "access": access,

@@ -272,3 +272,34 @@ def test_relaunched_wordline_counts_twice():
     waves.columns[name] = waves.columns[name] + ramp(waves.time, clock.time + 14e-9, 0, VDD) - ramp(waves.time, clock.time + 16e-9, 0, VDD)
     counts = measure.wordline_pulses(waves, sequence, VDD)
     assert counts[0] == 2 and max(counts[1:]) == 1
+
+
+def test_energy_split_by_supply_and_operation():
+    clocks = [stimulus.Clock(10e-9 + 20e-9 * i, op, 0, 0x00FF) for i, op in enumerate(["write", "read"] * 2)]
+    sequence = stimulus.Sequence("pairs", clocks, 90e-9)
+    # 10 uA from VDD in write cycles only, 5 uA from VDDM in read cycles only
+    writing = lambda time: sum((time >= clock.time - 2e-9) & (time < clock.time + 18e-9) for clock in clocks if clock.op == "write")
+    reading = lambda time: sum((time >= clock.time - 2e-9) & (time < clock.time + 18e-9) for clock in clocks if clock.op == "read")
+    waves = waves_from(sequence, **{"v(vddm)": lambda time: numpy.full_like(time, VDD),
+                                    "v(vret)": lambda time: numpy.full_like(time, 0.7),
+                                    "i(vvdd)": lambda time: -10e-6 * writing(time),
+                                    "i(vvddm)": lambda time: -5e-6 * reading(time),
+                                    "i(vvret)": lambda time: numpy.zeros_like(time)})
+    figures = measure.energy(waves, sequence, [])
+    assert figures["e_pair_vdd_pj"] == pytest.approx(10e-6 * VDD * 20e-9 * 1e12, rel=0.02)
+    assert figures["e_pair_vddm_pj"] == pytest.approx(5e-6 * VDD * 20e-9 * 1e12, rel=0.02)
+    assert figures["e_write_pj"] == pytest.approx(figures["e_pair_vdd_pj"], rel=0.02)
+    assert figures["e_read_pj"] == pytest.approx(figures["e_pair_vddm_pj"], rel=0.02)
+    assert figures["e_pair_vret_pj"] == pytest.approx(0, abs=1e-6)
+
+
+def test_energy_without_pairs_fails():
+    clocks = [stimulus.Clock(10e-9, "write", 0, 1), stimulus.Clock(30e-9, "write", 1, 2)]
+    sequence = stimulus.Sequence("writes", clocks, 50e-9)
+    waves = waves_from(sequence, **{"v(vddm)": lambda time: numpy.full_like(time, VDD),
+                                    "v(vret)": lambda time: numpy.full_like(time, 0.7),
+                                    "i(vvdd)": lambda time: numpy.full_like(time, -1e-6),
+                                    "i(vvddm)": lambda time: numpy.zeros_like(time),
+                                    "i(vvret)": lambda time: numpy.zeros_like(time)})
+    with pytest.raises(measure.MeasureError):
+        measure.energy(waves, sequence, [])
