@@ -1,61 +1,163 @@
 * ============================================================================
-* column_read.sp : one data column against the replica, for mismatch
+* column_read.sp : one column read through the macro's decoder and timer
 * ============================================================================
+
+* Row 0 is read. Its cell holds 1 and the 15 cells below it in the column hold
+* 0. The replica column, the row-line loads and the wire loads are those of the
+* array and top netlists. The other 15 columns appear as their sense stages on
+* PREB and SAE, 15 real cells on RWL0, and capacitors on the quiet row lines
+* and on the write drivers' pins (about 1.4 fF of CLK, 3 fF of WEN and 2.5 fF
+* of SLEEP each).
 
 .include ../trim/codes.sp
 
 * ----------------------------------------------------------------------------
-* supplies and timing inputs
+* Supplies and drive
 * ----------------------------------------------------------------------------
-vvdd    vdd    0 {vdd}
-vbench  vbench 0 {vdd}
-vclk    sclk   0 pulse(0 {vdd} 5n 100p 100p 10n 20n)
-vdec    sdec   0 pulse(0 {vdd} 8n 100p 100p 6n 20n)
-xbclk   sclk   0 0 vbench vbench clk sky130_fd_sc_hd__buf_2
-xbdec   sdec   0 0 vbench vbench dec sky130_fd_sc_hd__buf_2
-vt2     t2     0 {vdd*trim_bit2}
-vt1     t1     0 {vdd*trim_bit1}
-vt0     t0     0 {vdd*trim_bit0}
+vvdd     vdd     0  {vdd}
+vbench   vbench  0  {vdd}
+vlow     low     0  0
 
-* DEC_DONE is a delayed CLK here; the decoder is left out to keep 40 samples short.
-xtimer  clk vdd 0 t2 t1 t0 0 vdd dec rwl_en wwl_en wen preb sae rblr vdd 0 timer
-
-* ----------------------------------------------------------------------------
-* row drivers, one for the data row and one for the replica row
-* ----------------------------------------------------------------------------
-xdrvd1  rwl_en 0 0 vdd vdd rwlb  sky130_fd_sc_hd__inv_2
-xdrvd2  rwlb   0 0 vdd vdd rwl   sky130_fd_sc_hd__inv_8
-xdrvr1  rwl_en 0 0 vdd vdd rwlrb sky130_fd_sc_hd__inv_2
-xdrvr2  rwlrb  0 0 vdd vdd rwlr  sky130_fd_sc_hd__inv_8
-* the 15 other cells of the data row, as gate and wire load
-crwl    rwl    0 60f
-crwlr   rwlr   0 20f
+* One read at 2 ns; the next clock edge would be at 22 ns.
+vstim_clk  stim_clk  0  pulse(0 {vdd} 2n 100p 100p 10n 20n)
+xbuf_clk   stim_clk  0 0 vbench vbench clk    sky130_fd_sc_hd__buf_2
+xbuf_ce    vbench    0 0 vbench vbench ce     sky130_fd_sc_hd__buf_2
+xbuf_we    low       0 0 vbench vbench we     sky130_fd_sc_hd__buf_2
+xbuf_sleep low       0 0 vbench vbench sleep  sky130_fd_sc_hd__buf_2
+xbuf_ready vbench    0 0 vbench vbench ready  sky130_fd_sc_hd__buf_2
+xbuf_a0    low       0 0 vbench vbench a0     sky130_fd_sc_hd__buf_2
+xbuf_a1    low       0 0 vbench vbench a1     sky130_fd_sc_hd__buf_2
+xbuf_a2    low       0 0 vbench vbench a2     sky130_fd_sc_hd__buf_2
+xbuf_a3    low       0 0 vbench vbench a3     sky130_fd_sc_hd__buf_2
+vstim_t0   stim_t0   0  {vdd*trim_bit0}
+vstim_t1   stim_t1   0  {vdd*trim_bit1}
+vstim_t2   stim_t2   0  {vdd*trim_bit2}
+xbuf_t0    stim_t0   0 0 vbench vbench trim0  sky130_fd_sc_hd__buf_2
+xbuf_t1    stim_t1   0 0 vbench vbench trim1  sky130_fd_sc_hd__buf_2
+xbuf_t2    stim_t2   0 0 vbench vbench trim2  sky130_fd_sc_hd__buf_2
 
 * ----------------------------------------------------------------------------
-* data column: the selected cell holds 1, fifteen hold 0
+* Decoder and timer, wired as in the macro
 * ----------------------------------------------------------------------------
-xsel    0 rwl 0 0 rbl vdd 0 bitcell
-xoff0   0 0 0 0 rbl vdd 0 bitcell
-xoff1   0 0 0 0 rbl vdd 0 bitcell
-xoff2   0 0 0 0 rbl vdd 0 bitcell
-xoff3   0 0 0 0 rbl vdd 0 bitcell
-xoff4   0 0 0 0 rbl vdd 0 bitcell
-xoff5   0 0 0 0 rbl vdd 0 bitcell
-xoff6   0 0 0 0 rbl vdd 0 bitcell
-xoff7   0 0 0 0 rbl vdd 0 bitcell
-xoff8   0 0 0 0 rbl vdd 0 bitcell
-xoff9   0 0 0 0 rbl vdd 0 bitcell
-xoff10  0 0 0 0 rbl vdd 0 bitcell
-xoff11  0 0 0 0 rbl vdd 0 bitcell
-xoff12  0 0 0 0 rbl vdd 0 bitcell
-xoff13  0 0 0 0 rbl vdd 0 bitcell
-xoff14  0 0 0 0 rbl vdd 0 bitcell
-crbl    rbl    0 10f
-xsense  rbl preb sae q vdd 0 rbl_sense
-cq      q      0 20f
+xdecoder clk a3 a2 a1 a0 rwl_en wwl_en sleep
++ rwl15 rwl14 rwl13 rwl12 rwl11 rwl10 rwl9 rwl8 rwl7 rwl6 rwl5 rwl4 rwl3 rwl2 rwl1 rwl0
++ wwl15 wwl14 wwl13 wwl12 wwl11 wwl10 wwl9 wwl8 wwl7 wwl6 wwl5 wwl4 wwl3 wwl2 wwl1 wwl0
++ rwlr dec_done vdd 0 decoder
+xtimer   clk ce we trim2 trim1 trim0 sleep ready dec_done rwl_en wwl_en wen
++ preb sae rblr vdd 0 timer
+
+cwire_clk       clk       0  15f
+cwire_preb      preb      0  12f
+cwire_sae       sae       0  12f
+cwire_wen       wen       0  12f
+cwire_sleep     sleep     0  15f
+cwire_rwl_en    rwl_en    0  6f
+cwire_wwl_en    wwl_en    0  6f
+cwire_dec_done  dec_done  0  4f
+cwire_ready     ready     0  6f
+
+* the other 15 write drivers
+cdrv_clk        clk       0  21f
+cdrv_wen        wen       0  45f
+cdrv_sleep      sleep     0  38f
 
 * ----------------------------------------------------------------------------
-* replica column as drawn in the array
+* Row lines: wire, and the gates of the other 15 columns
+* ----------------------------------------------------------------------------
+* RWL0 carries 15 real cells; a quiet line carries 15 gate loads as 35 fF.
+crwl0    rwl0    0  20f
+xrow0    low rwl0 vdd vdd vdd vdd 0 bitcell
+xrow1    low rwl0 vdd vdd vdd vdd 0 bitcell
+xrow2    low rwl0 vdd vdd vdd vdd 0 bitcell
+xrow3    low rwl0 vdd vdd vdd vdd 0 bitcell
+xrow4    low rwl0 vdd vdd vdd vdd 0 bitcell
+xrow5    low rwl0 vdd vdd vdd vdd 0 bitcell
+xrow6    low rwl0 vdd vdd vdd vdd 0 bitcell
+xrow7    low rwl0 vdd vdd vdd vdd 0 bitcell
+xrow8    low rwl0 vdd vdd vdd vdd 0 bitcell
+xrow9    low rwl0 vdd vdd vdd vdd 0 bitcell
+xrow10   low rwl0 vdd vdd vdd vdd 0 bitcell
+xrow11   low rwl0 vdd vdd vdd vdd 0 bitcell
+xrow12   low rwl0 vdd vdd vdd vdd 0 bitcell
+xrow13   low rwl0 vdd vdd vdd vdd 0 bitcell
+xrow14   low rwl0 vdd vdd vdd vdd 0 bitcell
+crwl1    rwl1    0  55f
+crwl2    rwl2    0  55f
+crwl3    rwl3    0  55f
+crwl4    rwl4    0  55f
+crwl5    rwl5    0  55f
+crwl6    rwl6    0  55f
+crwl7    rwl7    0  55f
+crwl8    rwl8    0  55f
+crwl9    rwl9    0  55f
+crwl10   rwl10   0  55f
+crwl11   rwl11   0  55f
+crwl12   rwl12   0  55f
+crwl13   rwl13   0  55f
+crwl14   rwl14   0  55f
+crwl15   rwl15   0  55f
+cwwl0    wwl0    0  50f
+cwwl1    wwl1    0  50f
+cwwl2    wwl2    0  50f
+cwwl3    wwl3    0  50f
+cwwl4    wwl4    0  50f
+cwwl5    wwl5    0  50f
+cwwl6    wwl6    0  50f
+cwwl7    wwl7    0  50f
+cwwl8    wwl8    0  50f
+cwwl9    wwl9    0  50f
+cwwl10   wwl10   0  50f
+cwwl11   wwl11   0  50f
+cwwl12   wwl12   0  50f
+cwwl13   wwl13   0  50f
+cwwl14   wwl14   0  50f
+cwwl15   wwl15   0  50f
+
+* ----------------------------------------------------------------------------
+* Data column: row 0 holds 1, rows 1 to 15 hold 0
+* ----------------------------------------------------------------------------
+xwrite   clk low wen sleep wbl wblb vdd 0 write_driver
+xcell0   wwl0   rwl0   wbl wblb rbl vdd 0 bitcell
+xcell1   wwl1   rwl1   wbl wblb rbl vdd 0 bitcell
+xcell2   wwl2   rwl2   wbl wblb rbl vdd 0 bitcell
+xcell3   wwl3   rwl3   wbl wblb rbl vdd 0 bitcell
+xcell4   wwl4   rwl4   wbl wblb rbl vdd 0 bitcell
+xcell5   wwl5   rwl5   wbl wblb rbl vdd 0 bitcell
+xcell6   wwl6   rwl6   wbl wblb rbl vdd 0 bitcell
+xcell7   wwl7   rwl7   wbl wblb rbl vdd 0 bitcell
+xcell8   wwl8   rwl8   wbl wblb rbl vdd 0 bitcell
+xcell9   wwl9   rwl9   wbl wblb rbl vdd 0 bitcell
+xcell10  wwl10  rwl10  wbl wblb rbl vdd 0 bitcell
+xcell11  wwl11  rwl11  wbl wblb rbl vdd 0 bitcell
+xcell12  wwl12  rwl12  wbl wblb rbl vdd 0 bitcell
+xcell13  wwl13  rwl13  wbl wblb rbl vdd 0 bitcell
+xcell14  wwl14  rwl14  wbl wblb rbl vdd 0 bitcell
+xcell15  wwl15  rwl15  wbl wblb rbl vdd 0 bitcell
+crbl     rbl     0  10f
+
+xsense   rbl preb sae q vdd 0 rbl_sense
+xload_q  q 0 0 vbench vbench qload sky130_fd_sc_hd__inv_1
+cwire_q  q       0  20f
+
+* the other 15 sense stages, reading 0
+xcol0    vdd preb sae qx0 vdd 0 rbl_sense
+xcol1    vdd preb sae qx1 vdd 0 rbl_sense
+xcol2    vdd preb sae qx2 vdd 0 rbl_sense
+xcol3    vdd preb sae qx3 vdd 0 rbl_sense
+xcol4    vdd preb sae qx4 vdd 0 rbl_sense
+xcol5    vdd preb sae qx5 vdd 0 rbl_sense
+xcol6    vdd preb sae qx6 vdd 0 rbl_sense
+xcol7    vdd preb sae qx7 vdd 0 rbl_sense
+xcol8    vdd preb sae qx8 vdd 0 rbl_sense
+xcol9    vdd preb sae qx9 vdd 0 rbl_sense
+xcol10   vdd preb sae qx10 vdd 0 rbl_sense
+xcol11   vdd preb sae qx11 vdd 0 rbl_sense
+xcol12   vdd preb sae qx12 vdd 0 rbl_sense
+xcol13   vdd preb sae qx13 vdd 0 rbl_sense
+xcol14   vdd preb sae qx14 vdd 0 rbl_sense
+
+* ----------------------------------------------------------------------------
+* Replica column as in the array
 * ----------------------------------------------------------------------------
 xrep0    vdd rwlr vdd 0 rblr vdd 0 bitcell
 xrep1    vdd rwlr vdd 0 rblr vdd 0 bitcell
@@ -73,104 +175,133 @@ xrep12   vdd 0    vdd 0 rblr vdd 0 bitcell
 xrep13   vdd 0    vdd 0 rblr vdd 0 bitcell
 xrep14   vdd 0    vdd 0 rblr vdd 0 bitcell
 xrep15   vdd 0    vdd 0 rblr vdd 0 bitcell
-xrbload0   vdd 0 vdd 0 rblr vdd 0 bitcell
-xrbload1   vdd 0 vdd 0 rblr vdd 0 bitcell
-xrbload2   vdd 0 vdd 0 rblr vdd 0 bitcell
-xrbload3   vdd 0 vdd 0 rblr vdd 0 bitcell
-xrbload4   vdd 0 vdd 0 rblr vdd 0 bitcell
-xrbload5   vdd 0 vdd 0 rblr vdd 0 bitcell
-xrbload6   vdd 0 vdd 0 rblr vdd 0 bitcell
-xrbload7   vdd 0 vdd 0 rblr vdd 0 bitcell
-xrbload8   vdd 0 vdd 0 rblr vdd 0 bitcell
-xrbload9   vdd 0 vdd 0 rblr vdd 0 bitcell
-xrbload10  vdd 0 vdd 0 rblr vdd 0 bitcell
-xrbload11  vdd 0 vdd 0 rblr vdd 0 bitcell
-xrbload12  vdd 0 vdd 0 rblr vdd 0 bitcell
-xrbload13  vdd 0 vdd 0 rblr vdd 0 bitcell
-xrbload14  vdd 0 vdd 0 rblr vdd 0 bitcell
-xrbload15  vdd 0 vdd 0 rblr vdd 0 bitcell
-xrbload16  vdd 0 vdd 0 rblr vdd 0 bitcell
-xrbload17  vdd 0 vdd 0 rblr vdd 0 bitcell
-xrbload18  vdd 0 vdd 0 rblr vdd 0 bitcell
-xrbload19  vdd 0 vdd 0 rblr vdd 0 bitcell
-xrbload20  vdd 0 vdd 0 rblr vdd 0 bitcell
-xrbload21  vdd 0 vdd 0 rblr vdd 0 bitcell
-xrbload22  vdd 0 vdd 0 rblr vdd 0 bitcell
-xrbload23  vdd 0 vdd 0 rblr vdd 0 bitcell
-xrbload24  vdd 0 vdd 0 rblr vdd 0 bitcell
-xrbload25  vdd 0 vdd 0 rblr vdd 0 bitcell
-xrbload26  vdd 0 vdd 0 rblr vdd 0 bitcell
-xrbload27  vdd 0 vdd 0 rblr vdd 0 bitcell
-xrbload28  vdd 0 vdd 0 rblr vdd 0 bitcell
-xrbload29  vdd 0 vdd 0 rblr vdd 0 bitcell
-xrbload30  vdd 0 vdd 0 rblr vdd 0 bitcell
-xrbload31  vdd 0 vdd 0 rblr vdd 0 bitcell
-xrbload32  vdd 0 vdd 0 rblr vdd 0 bitcell
-xrbload33  vdd 0 vdd 0 rblr vdd 0 bitcell
-xrbload34  vdd 0 vdd 0 rblr vdd 0 bitcell
-xrbload35  vdd 0 vdd 0 rblr vdd 0 bitcell
-xrbload36  vdd 0 vdd 0 rblr vdd 0 bitcell
-xrbload37  vdd 0 vdd 0 rblr vdd 0 bitcell
-xrbload38  vdd 0 vdd 0 rblr vdd 0 bitcell
-xrbload39  vdd 0 vdd 0 rblr vdd 0 bitcell
-xrbload40  vdd 0 vdd 0 rblr vdd 0 bitcell
-xrbload41  vdd 0 vdd 0 rblr vdd 0 bitcell
-xrbload42  vdd 0 vdd 0 rblr vdd 0 bitcell
-xrbload43  vdd 0 vdd 0 rblr vdd 0 bitcell
-xrbload44  vdd 0 vdd 0 rblr vdd 0 bitcell
-xrbload45  vdd 0 vdd 0 rblr vdd 0 bitcell
-xrbload46  vdd 0 vdd 0 rblr vdd 0 bitcell
-xrbload47  vdd 0 vdd 0 rblr vdd 0 bitcell
-xrwload0   vdd rwlr 0 vdd vdd vdd 0 bitcell
-xrwload1   vdd rwlr 0 vdd vdd vdd 0 bitcell
-xrwload2   vdd rwlr 0 vdd vdd vdd 0 bitcell
-xrwload3   vdd rwlr 0 vdd vdd vdd 0 bitcell
-xrwload4   vdd rwlr 0 vdd vdd vdd 0 bitcell
-xrwload5   vdd rwlr 0 vdd vdd vdd 0 bitcell
-xrwload6   vdd rwlr 0 vdd vdd vdd 0 bitcell
-xrwload7   vdd rwlr 0 vdd vdd vdd 0 bitcell
-xrwload8   vdd rwlr 0 vdd vdd vdd 0 bitcell
-xrwload9   vdd rwlr 0 vdd vdd vdd 0 bitcell
-xrwload10  vdd rwlr 0 vdd vdd vdd 0 bitcell
-xrwload11  vdd rwlr 0 vdd vdd vdd 0 bitcell
-crblr   rblr   0 40f
+xrbl0    vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl1    vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl2    vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl3    vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl4    vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl5    vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl6    vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl7    vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl8    vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl9    vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl10   vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl11   vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl12   vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl13   vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl14   vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl15   vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl16   vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl17   vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl18   vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl19   vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl20   vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl21   vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl22   vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl23   vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl24   vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl25   vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl26   vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl27   vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl28   vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl29   vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl30   vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl31   vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl32   vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl33   vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl34   vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl35   vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl36   vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl37   vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl38   vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl39   vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl40   vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl41   vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl42   vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl43   vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl44   vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl45   vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl46   vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl47   vdd 0    vdd 0 rblr vdd 0 bitcell
+xrwl0    vdd rwlr 0 vdd vdd vdd 0 bitcell
+xrwl1    vdd rwlr 0 vdd vdd vdd 0 bitcell
+xrwl2    vdd rwlr 0 vdd vdd vdd 0 bitcell
+xrwl3    vdd rwlr 0 vdd vdd vdd 0 bitcell
+xrwl4    vdd rwlr 0 vdd vdd vdd 0 bitcell
+xrwl5    vdd rwlr 0 vdd vdd vdd 0 bitcell
+xrwl6    vdd rwlr 0 vdd vdd vdd 0 bitcell
+xrwl7    vdd rwlr 0 vdd vdd vdd 0 bitcell
+xrwl8    vdd rwlr 0 vdd vdd vdd 0 bitcell
+xrwl9    vdd rwlr 0 vdd vdd vdd 0 bitcell
+xrwl10   vdd rwlr 0 vdd vdd vdd 0 bitcell
+xrwl11   vdd rwlr 0 vdd vdd vdd 0 bitcell
+crwlr    rwlr    0  20f
+crblr    rblr    0  40f
 
-.ic v(xsel.q)={vdd} v(xsel.qb)=0
-.ic v(xoff0.q)=0 v(xoff0.qb)={vdd}
-.ic v(xoff1.q)=0 v(xoff1.qb)={vdd}
-.ic v(xoff2.q)=0 v(xoff2.qb)={vdd}
-.ic v(xoff3.q)=0 v(xoff3.qb)={vdd}
-.ic v(xoff4.q)=0 v(xoff4.qb)={vdd}
-.ic v(xoff5.q)=0 v(xoff5.qb)={vdd}
-.ic v(xoff6.q)=0 v(xoff6.qb)={vdd}
-.ic v(xoff7.q)=0 v(xoff7.qb)={vdd}
-.ic v(xoff8.q)=0 v(xoff8.qb)={vdd}
-.ic v(xoff9.q)=0 v(xoff9.qb)={vdd}
-.ic v(xoff10.q)=0 v(xoff10.qb)={vdd}
-.ic v(xoff11.q)=0 v(xoff11.qb)={vdd}
-.ic v(xoff12.q)=0 v(xoff12.qb)={vdd}
-.ic v(xoff13.q)=0 v(xoff13.qb)={vdd}
-.ic v(xoff14.q)=0 v(xoff14.qb)={vdd}
-.ic v(xtimer.go)=0 v(xtimer.xgo.s1)={vdd} v(xtimer.ce_q)=0 v(xtimer.xce.s1)={vdd} v(xtimer.sleep_q)=0 v(xtimer.xsleep.s1)={vdd}
-.ic v(xtimer.we_q)=0 v(xtimer.xwe.s1)={vdd} v(q)=0 v(xsense.qn)={vdd}
+* ----------------------------------------------------------------------------
+* Trip of the sense stage, on a slow ramp
+* ----------------------------------------------------------------------------
+* A copy with PREB and SAE high, so its load is on throughout; 55 mV/ns is slow
+* against its output edge. Under mismatch the copy draws its own sample.
+vtrip    rbl_t   0  pwl(0 {vdd} 2n {vdd} 22n 0)
+xtrip    rbl_t vdd vdd q_t vdd 0 rbl_sense
 
-.tran 100p 25n
+* ----------------------------------------------------------------------------
+* Initial state: cells written, Q holding 0
+* ----------------------------------------------------------------------------
+.ic v(xcell0.q)={vdd} v(xcell0.qb)=0
+.ic v(xcell1.q)=0 v(xcell1.qb)={vdd}
+.ic v(xcell2.q)=0 v(xcell2.qb)={vdd}
+.ic v(xcell3.q)=0 v(xcell3.qb)={vdd}
+.ic v(xcell4.q)=0 v(xcell4.qb)={vdd}
+.ic v(xcell5.q)=0 v(xcell5.qb)={vdd}
+.ic v(xcell6.q)=0 v(xcell6.qb)={vdd}
+.ic v(xcell7.q)=0 v(xcell7.qb)={vdd}
+.ic v(xcell8.q)=0 v(xcell8.qb)={vdd}
+.ic v(xcell9.q)=0 v(xcell9.qb)={vdd}
+.ic v(xcell10.q)=0 v(xcell10.qb)={vdd}
+.ic v(xcell11.q)=0 v(xcell11.qb)={vdd}
+.ic v(xcell12.q)=0 v(xcell12.qb)={vdd}
+.ic v(xcell13.q)=0 v(xcell13.qb)={vdd}
+.ic v(xcell14.q)=0 v(xcell14.qb)={vdd}
+.ic v(xcell15.q)=0 v(xcell15.qb)={vdd}
+.ic v(q)=0 v(xsense.qn)={vdd}
+
+.tran 100p 22n
 
 .control
 set num_threads=1
+save clk sae preb rbl rblr rwl0 rwlr q rbl_t xtrip.so vdd
 run
 let vh = 0.5*v(vdd)[0]
-meas tran t_trip when v(xsense.rbln)=vh rise=1
-meas tran v_trip find v(rbl) at=t_trip
+
+* trip, then the read against it
+meas tran t_trip_ramp when v(xtrip.so)=vh rise=1
+meas tran trip_v find v(rbl_t) at=t_trip_ramp
+meas tran sae_max max v(sae) from=2n to=22n
+let launched = sae_max gt vh
+echo "launched = $&launched"
+meas tran t_clk  when v(clk)=vh rise=1
 meas tran t_sae  when v(sae)=vh rise=1
+meas tran t_rwl  when v(rwl0)=vh rise=1
+meas tran t_trip when v(rbl)=trip_v fall=1
 meas tran v_sae  find v(rbl) at=t_sae
-meas tran q_end  find v(q) at=24n
-let low_margin_mv = (v_trip - v_sae)*1000
-let slack_ns = (t_sae - t_trip)*1e9
-let read_ok = q_end gt vh
+meas tran t_q    when v(q)=vh rise=1
+meas tran q_end  find v(q) at=21.9n
+
+let low_margin_mv  = 1000*(trip_v - v_sae)
+let slack_ns       = 1e9*(t_sae - t_trip)
+let read_ok        = q_end gt vh
+let t_rbl_trip_ns  = 1e9*(t_trip - t_rwl)
+let t_sae_q_ns     = 1e9*(t_q - t_sae)
+let t_clk_q_ns     = 1e9*(t_q - t_clk)
+echo "trip_v = $&trip_v"
 echo "low_margin_mv = $&low_margin_mv"
 echo "slack_ns = $&slack_ns"
 echo "read_ok = $&read_ok"
+echo "t_rbl_trip_ns = $&t_rbl_trip_ns"
+echo "t_sae_q_ns = $&t_sae_q_ns"
+echo "t_clk_q_ns = $&t_clk_q_ns"
 .endc
 
 .end

@@ -1,21 +1,21 @@
 * ============================================================================
-* headroom.sp : VDS minus VDSAT of the stacks, header drops
+* headroom.sp : read-stack headroom at the sense trip, header drop
 * ============================================================================
 
 .include ../spice/array.spice
 
 * ----------------------------------------------------------------------------
-* trip point of the skewed inverter
+* trip of the sense stage, PREB and SAE high so its load is on
 * ----------------------------------------------------------------------------
 vvdd   vdd    0 {vdd}
 vtrip  rbl_t  0 {vdd}
 xtrip  rbl_t  vdd vdd q_t vdd 0 rbl_sense
 
 * ----------------------------------------------------------------------------
-* read stack held at the trip point, cell holding 1
+* the two read devices as one of twice the length, at the trip
 * ----------------------------------------------------------------------------
 vrbl   rbl_s  0 {vdd}
-xread  vdd vdd vdd 0 rbl_s vdd 0 bitcell
+xstack rbl_s  vdd 0 0 sky130_fd_pr__nfet_01v8 w=0.79 l=0.60 ad=0.23 as=0.23 pd=2.16 ps=2.16
 
 * ----------------------------------------------------------------------------
 * retention stack: VRET header into the array in sleep
@@ -37,26 +37,23 @@ rphit  phit   0 1meg
 
 .control
 set num_threads=1
-dc vtrip 0 1.4 0.002
+dc vtrip 1.4 0 -0.002
 let half = 0.5*v(vdd)[0]
-meas dc trip when v(xtrip.rbln)=half cross=1
+meas dc trip when v(xtrip.so)=half rise=1
 set tripval = $&trip
 alter vrbl dc = $tripval
 op
+
+* RBL at the trip less the stack's VDSAT
 let pt      = v(phit)
-let vds_acc = v(rbl_s) - v(xread.rdn)
-let vds_drv = v(xread.rdn)
-let sat_acc = @m.xread.xmra.msky130_fd_pr__nfet_01v8[vdsat]
-let sat_drv = @m.xread.xmrd.msky130_fd_pr__nfet_01v8[vdsat]
-let access_margin_phit = (vds_acc - sat_acc)/pt
-let driver_margin_phit = (vds_drv - sat_drv)/pt
-let min_margin_phit = min(access_margin_phit, driver_margin_phit)
-let min_margin_mv = min(vds_acc - sat_acc, vds_drv - sat_drv)*1000
+let vdsat   = @m.xstack.msky130_fd_pr__nfet_01v8[vdsat]
+let min_margin_phit = (v(rbl_s) - vdsat)/pt
+let min_margin_mv   = (v(rbl_s) - vdsat)*1000
+let stack_vdsat_mv  = vdsat*1000
 let retention_drop_phit = (v(vret) - v(vdda))/pt
 let trip_v = $tripval
 echo "trip_v = $&trip_v"
-echo "access_margin_phit = $&access_margin_phit"
-echo "driver_margin_phit = $&driver_margin_phit"
+echo "stack_vdsat_mv = $&stack_vdsat_mv"
 echo "min_margin_phit = $&min_margin_phit"
 echo "min_margin_mv = $&min_margin_mv"
 echo "retention_drop_phit = $&retention_drop_phit"

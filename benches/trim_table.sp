@@ -1,0 +1,348 @@
+* ============================================================================
+* trim_table.sp : sense slack against trim code, nominal and weak cell
+* ============================================================================
+
+* The column read of the column_read bench with a second data column on row 0
+* whose cell is weakened to the weakest cell of 99 % of dice, about 4.4 sigma
+* of one cell's read current (block_read_stack bench, 40 samples, at the sense
+* trip). The weak cell exists in this bench alone. Each code from 0 to 7 is one
+* run; code 7 runs on until RBLR has recovered.
+
+.param code  = 0
+.param trim_bit0 = {code - 2*floor(code/2)}
+.param trim_bit1 = {floor(code/2) - 2*floor(code/4)}
+.param trim_bit2 = {floor(code/4)}
+
+* read devices lengthened per corner: ss 0.79, tt 0.85, ff 0.88, sf 0.89 and
+* fs 0.78 of the nominal stack current at 0.8 V on RBL
+.param lweak = {process_index == 1 ? 0.425 : process_index == 2 ? 0.355 : process_index == 3 ? 0.35 : process_index == 4 ? 0.45 : 0.38}
+
+.subckt bitcell_weak WWL RWL WBL WBLB RBL VDDA VSS
+xpuq   q   qb  vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5  ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpdq   q   qb  vss  vss  sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpuqb  qb  q   vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5  ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpdqb  qb  q   vss  vss  sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xaxq   wbl wwl q    vss  sky130_fd_pr__nfet_01v8 w=0.6  l=0.15 ad=0.17 as=0.17 pd=1.78 ps=1.78
+xaxqb  wblb wwl qb  vss  sky130_fd_pr__nfet_01v8 w=0.6  l=0.15 ad=0.17 as=0.17 pd=1.78 ps=1.78
+xra    rbl rwl rdn  vss  sky130_fd_pr__nfet_01v8 w=0.79 l={lweak} ad=0.23 as=0.23 pd=2.16 ps=2.16
+xrd    rdn q   vss  vss  sky130_fd_pr__nfet_01v8 w=0.79 l={lweak} ad=0.23 as=0.23 pd=2.16 ps=2.16
+.ends
+
+* ----------------------------------------------------------------------------
+* Supplies and drive
+* ----------------------------------------------------------------------------
+vvdd     vdd     0  {vdd}
+vbench   vbench  0  {vdd}
+vlow     low     0  0
+
+* One read at 2 ns; the next clock edge would be at 22 ns.
+vstim_clk  stim_clk  0  pulse(0 {vdd} 2n 100p 100p 10n 20n)
+xbuf_clk   stim_clk  0 0 vbench vbench clk    sky130_fd_sc_hd__buf_2
+xbuf_ce    vbench    0 0 vbench vbench ce     sky130_fd_sc_hd__buf_2
+xbuf_we    low       0 0 vbench vbench we     sky130_fd_sc_hd__buf_2
+xbuf_sleep low       0 0 vbench vbench sleep  sky130_fd_sc_hd__buf_2
+xbuf_ready vbench    0 0 vbench vbench ready  sky130_fd_sc_hd__buf_2
+xbuf_a0    low       0 0 vbench vbench a0     sky130_fd_sc_hd__buf_2
+xbuf_a1    low       0 0 vbench vbench a1     sky130_fd_sc_hd__buf_2
+xbuf_a2    low       0 0 vbench vbench a2     sky130_fd_sc_hd__buf_2
+xbuf_a3    low       0 0 vbench vbench a3     sky130_fd_sc_hd__buf_2
+vstim_t0   stim_t0   0  {vdd*trim_bit0}
+vstim_t1   stim_t1   0  {vdd*trim_bit1}
+vstim_t2   stim_t2   0  {vdd*trim_bit2}
+xbuf_t0    stim_t0   0 0 vbench vbench trim0  sky130_fd_sc_hd__buf_2
+xbuf_t1    stim_t1   0 0 vbench vbench trim1  sky130_fd_sc_hd__buf_2
+xbuf_t2    stim_t2   0 0 vbench vbench trim2  sky130_fd_sc_hd__buf_2
+
+* ----------------------------------------------------------------------------
+* Decoder and timer, wired as in the macro
+* ----------------------------------------------------------------------------
+xdecoder clk a3 a2 a1 a0 rwl_en wwl_en sleep
++ rwl15 rwl14 rwl13 rwl12 rwl11 rwl10 rwl9 rwl8 rwl7 rwl6 rwl5 rwl4 rwl3 rwl2 rwl1 rwl0
++ wwl15 wwl14 wwl13 wwl12 wwl11 wwl10 wwl9 wwl8 wwl7 wwl6 wwl5 wwl4 wwl3 wwl2 wwl1 wwl0
++ rwlr dec_done vdd 0 decoder
+xtimer   clk ce we trim2 trim1 trim0 sleep ready dec_done rwl_en wwl_en wen
++ preb sae rblr vdd 0 timer
+
+cwire_clk       clk       0  15f
+cwire_preb      preb      0  12f
+cwire_sae       sae       0  12f
+cwire_wen       wen       0  12f
+cwire_sleep     sleep     0  15f
+cwire_rwl_en    rwl_en    0  6f
+cwire_wwl_en    wwl_en    0  6f
+cwire_dec_done  dec_done  0  4f
+cwire_ready     ready     0  6f
+
+* the other 15 write drivers
+cdrv_clk        clk       0  21f
+cdrv_wen        wen       0  45f
+cdrv_sleep      sleep     0  38f
+
+* ----------------------------------------------------------------------------
+* Row lines: wire, and the gates of the other 15 columns
+* ----------------------------------------------------------------------------
+* RWL0 carries 14 real cells and the weak column; a quiet line carries 15 gate
+* loads as 35 fF.
+crwl0    rwl0    0  20f
+xrow0    low rwl0 vdd vdd vdd vdd 0 bitcell
+xrow1    low rwl0 vdd vdd vdd vdd 0 bitcell
+xrow2    low rwl0 vdd vdd vdd vdd 0 bitcell
+xrow3    low rwl0 vdd vdd vdd vdd 0 bitcell
+xrow4    low rwl0 vdd vdd vdd vdd 0 bitcell
+xrow5    low rwl0 vdd vdd vdd vdd 0 bitcell
+xrow6    low rwl0 vdd vdd vdd vdd 0 bitcell
+xrow7    low rwl0 vdd vdd vdd vdd 0 bitcell
+xrow8    low rwl0 vdd vdd vdd vdd 0 bitcell
+xrow9    low rwl0 vdd vdd vdd vdd 0 bitcell
+xrow10   low rwl0 vdd vdd vdd vdd 0 bitcell
+xrow11   low rwl0 vdd vdd vdd vdd 0 bitcell
+xrow12   low rwl0 vdd vdd vdd vdd 0 bitcell
+xrow13   low rwl0 vdd vdd vdd vdd 0 bitcell
+xrow14   low rwl0 vdd vdd vdd vdd 0 bitcell
+crwl1    rwl1    0  55f
+crwl2    rwl2    0  55f
+crwl3    rwl3    0  55f
+crwl4    rwl4    0  55f
+crwl5    rwl5    0  55f
+crwl6    rwl6    0  55f
+crwl7    rwl7    0  55f
+crwl8    rwl8    0  55f
+crwl9    rwl9    0  55f
+crwl10   rwl10   0  55f
+crwl11   rwl11   0  55f
+crwl12   rwl12   0  55f
+crwl13   rwl13   0  55f
+crwl14   rwl14   0  55f
+crwl15   rwl15   0  55f
+cwwl0    wwl0    0  50f
+cwwl1    wwl1    0  50f
+cwwl2    wwl2    0  50f
+cwwl3    wwl3    0  50f
+cwwl4    wwl4    0  50f
+cwwl5    wwl5    0  50f
+cwwl6    wwl6    0  50f
+cwwl7    wwl7    0  50f
+cwwl8    wwl8    0  50f
+cwwl9    wwl9    0  50f
+cwwl10   wwl10   0  50f
+cwwl11   wwl11   0  50f
+cwwl12   wwl12   0  50f
+cwwl13   wwl13   0  50f
+cwwl14   wwl14   0  50f
+cwwl15   wwl15   0  50f
+
+* ----------------------------------------------------------------------------
+* Data column: row 0 holds 1, rows 1 to 15 hold 0
+* ----------------------------------------------------------------------------
+xwrite   clk low wen sleep wbl wblb vdd 0 write_driver
+xcell0   wwl0   rwl0   wbl wblb rbl vdd 0 bitcell
+xcell1   wwl1   rwl1   wbl wblb rbl vdd 0 bitcell
+xcell2   wwl2   rwl2   wbl wblb rbl vdd 0 bitcell
+xcell3   wwl3   rwl3   wbl wblb rbl vdd 0 bitcell
+xcell4   wwl4   rwl4   wbl wblb rbl vdd 0 bitcell
+xcell5   wwl5   rwl5   wbl wblb rbl vdd 0 bitcell
+xcell6   wwl6   rwl6   wbl wblb rbl vdd 0 bitcell
+xcell7   wwl7   rwl7   wbl wblb rbl vdd 0 bitcell
+xcell8   wwl8   rwl8   wbl wblb rbl vdd 0 bitcell
+xcell9   wwl9   rwl9   wbl wblb rbl vdd 0 bitcell
+xcell10  wwl10  rwl10  wbl wblb rbl vdd 0 bitcell
+xcell11  wwl11  rwl11  wbl wblb rbl vdd 0 bitcell
+xcell12  wwl12  rwl12  wbl wblb rbl vdd 0 bitcell
+xcell13  wwl13  rwl13  wbl wblb rbl vdd 0 bitcell
+xcell14  wwl14  rwl14  wbl wblb rbl vdd 0 bitcell
+xcell15  wwl15  rwl15  wbl wblb rbl vdd 0 bitcell
+crbl     rbl     0  10f
+
+xsense   rbl preb sae q vdd 0 rbl_sense
+xload_q  q 0 0 vbench vbench qload sky130_fd_sc_hd__inv_1
+cwire_q  q       0  20f
+
+
+* weak column, the same as the data column but for the cell of row 0
+xwcell0  wwl0 rwl0 wbl wblb rblw vdd 0 bitcell_weak
+xwcell1   wwl1   rwl1   wbl wblb rblw vdd 0 bitcell
+xwcell2   wwl2   rwl2   wbl wblb rblw vdd 0 bitcell
+xwcell3   wwl3   rwl3   wbl wblb rblw vdd 0 bitcell
+xwcell4   wwl4   rwl4   wbl wblb rblw vdd 0 bitcell
+xwcell5   wwl5   rwl5   wbl wblb rblw vdd 0 bitcell
+xwcell6   wwl6   rwl6   wbl wblb rblw vdd 0 bitcell
+xwcell7   wwl7   rwl7   wbl wblb rblw vdd 0 bitcell
+xwcell8   wwl8   rwl8   wbl wblb rblw vdd 0 bitcell
+xwcell9   wwl9   rwl9   wbl wblb rblw vdd 0 bitcell
+xwcell10  wwl10  rwl10  wbl wblb rblw vdd 0 bitcell
+xwcell11  wwl11  rwl11  wbl wblb rblw vdd 0 bitcell
+xwcell12  wwl12  rwl12  wbl wblb rblw vdd 0 bitcell
+xwcell13  wwl13  rwl13  wbl wblb rblw vdd 0 bitcell
+xwcell14  wwl14  rwl14  wbl wblb rblw vdd 0 bitcell
+xwcell15  wwl15  rwl15  wbl wblb rblw vdd 0 bitcell
+crblw    rblw    0  10f
+xsensew  rblw preb sae qw vdd 0 rbl_sense
+xload_qw qw 0 0 vbench vbench qloadw sky130_fd_sc_hd__inv_1
+cwire_qw qw      0  20f
+
+* the other 14 sense stages, reading 0
+xcol0    vdd preb sae qx0 vdd 0 rbl_sense
+xcol1    vdd preb sae qx1 vdd 0 rbl_sense
+xcol2    vdd preb sae qx2 vdd 0 rbl_sense
+xcol3    vdd preb sae qx3 vdd 0 rbl_sense
+xcol4    vdd preb sae qx4 vdd 0 rbl_sense
+xcol5    vdd preb sae qx5 vdd 0 rbl_sense
+xcol6    vdd preb sae qx6 vdd 0 rbl_sense
+xcol7    vdd preb sae qx7 vdd 0 rbl_sense
+xcol8    vdd preb sae qx8 vdd 0 rbl_sense
+xcol9    vdd preb sae qx9 vdd 0 rbl_sense
+xcol10   vdd preb sae qx10 vdd 0 rbl_sense
+xcol11   vdd preb sae qx11 vdd 0 rbl_sense
+xcol12   vdd preb sae qx12 vdd 0 rbl_sense
+xcol13   vdd preb sae qx13 vdd 0 rbl_sense
+
+* ----------------------------------------------------------------------------
+* Replica column as in the array
+* ----------------------------------------------------------------------------
+xrep0    vdd rwlr vdd 0 rblr vdd 0 bitcell
+xrep1    vdd rwlr vdd 0 rblr vdd 0 bitcell
+xrep2    vdd rwlr vdd 0 rblr vdd 0 bitcell
+xrep3    vdd rwlr vdd 0 rblr vdd 0 bitcell
+xrep4    vdd 0    vdd 0 rblr vdd 0 bitcell
+xrep5    vdd 0    vdd 0 rblr vdd 0 bitcell
+xrep6    vdd 0    vdd 0 rblr vdd 0 bitcell
+xrep7    vdd 0    vdd 0 rblr vdd 0 bitcell
+xrep8    vdd 0    vdd 0 rblr vdd 0 bitcell
+xrep9    vdd 0    vdd 0 rblr vdd 0 bitcell
+xrep10   vdd 0    vdd 0 rblr vdd 0 bitcell
+xrep11   vdd 0    vdd 0 rblr vdd 0 bitcell
+xrep12   vdd 0    vdd 0 rblr vdd 0 bitcell
+xrep13   vdd 0    vdd 0 rblr vdd 0 bitcell
+xrep14   vdd 0    vdd 0 rblr vdd 0 bitcell
+xrep15   vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl0    vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl1    vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl2    vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl3    vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl4    vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl5    vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl6    vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl7    vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl8    vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl9    vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl10   vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl11   vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl12   vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl13   vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl14   vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl15   vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl16   vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl17   vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl18   vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl19   vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl20   vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl21   vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl22   vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl23   vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl24   vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl25   vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl26   vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl27   vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl28   vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl29   vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl30   vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl31   vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl32   vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl33   vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl34   vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl35   vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl36   vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl37   vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl38   vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl39   vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl40   vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl41   vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl42   vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl43   vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl44   vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl45   vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl46   vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl47   vdd 0    vdd 0 rblr vdd 0 bitcell
+xrwl0    vdd rwlr 0 vdd vdd vdd 0 bitcell
+xrwl1    vdd rwlr 0 vdd vdd vdd 0 bitcell
+xrwl2    vdd rwlr 0 vdd vdd vdd 0 bitcell
+xrwl3    vdd rwlr 0 vdd vdd vdd 0 bitcell
+xrwl4    vdd rwlr 0 vdd vdd vdd 0 bitcell
+xrwl5    vdd rwlr 0 vdd vdd vdd 0 bitcell
+xrwl6    vdd rwlr 0 vdd vdd vdd 0 bitcell
+xrwl7    vdd rwlr 0 vdd vdd vdd 0 bitcell
+xrwl8    vdd rwlr 0 vdd vdd vdd 0 bitcell
+xrwl9    vdd rwlr 0 vdd vdd vdd 0 bitcell
+xrwl10   vdd rwlr 0 vdd vdd vdd 0 bitcell
+xrwl11   vdd rwlr 0 vdd vdd vdd 0 bitcell
+crwlr    rwlr    0  20f
+crblr    rblr    0  40f
+
+* ----------------------------------------------------------------------------
+* Trip of the sense stage, on a slow ramp
+* ----------------------------------------------------------------------------
+* A copy with PREB and SAE high, so its load is on throughout; 55 mV/ns is slow
+* against its output edge. Under mismatch the copy draws its own sample.
+vtrip    rbl_t   0  pwl(0 {vdd} 2n {vdd} 22n 0)
+xtrip    rbl_t vdd vdd q_t vdd 0 rbl_sense
+
+* ----------------------------------------------------------------------------
+* Initial state: cells written, Q holding 0
+* ----------------------------------------------------------------------------
+.ic v(xcell0.q)={vdd} v(xcell0.qb)=0 v(xwcell0.q)={vdd} v(xwcell0.qb)=0
+.ic v(xcell1.q)=0 v(xcell1.qb)={vdd} v(xwcell1.q)=0 v(xwcell1.qb)={vdd}
+.ic v(xcell2.q)=0 v(xcell2.qb)={vdd} v(xwcell2.q)=0 v(xwcell2.qb)={vdd}
+.ic v(xcell3.q)=0 v(xcell3.qb)={vdd} v(xwcell3.q)=0 v(xwcell3.qb)={vdd}
+.ic v(xcell4.q)=0 v(xcell4.qb)={vdd} v(xwcell4.q)=0 v(xwcell4.qb)={vdd}
+.ic v(xcell5.q)=0 v(xcell5.qb)={vdd} v(xwcell5.q)=0 v(xwcell5.qb)={vdd}
+.ic v(xcell6.q)=0 v(xcell6.qb)={vdd} v(xwcell6.q)=0 v(xwcell6.qb)={vdd}
+.ic v(xcell7.q)=0 v(xcell7.qb)={vdd} v(xwcell7.q)=0 v(xwcell7.qb)={vdd}
+.ic v(xcell8.q)=0 v(xcell8.qb)={vdd} v(xwcell8.q)=0 v(xwcell8.qb)={vdd}
+.ic v(xcell9.q)=0 v(xcell9.qb)={vdd} v(xwcell9.q)=0 v(xwcell9.qb)={vdd}
+.ic v(xcell10.q)=0 v(xcell10.qb)={vdd} v(xwcell10.q)=0 v(xwcell10.qb)={vdd}
+.ic v(xcell11.q)=0 v(xcell11.qb)={vdd} v(xwcell11.q)=0 v(xwcell11.qb)={vdd}
+.ic v(xcell12.q)=0 v(xcell12.qb)={vdd} v(xwcell12.q)=0 v(xwcell12.qb)={vdd}
+.ic v(xcell13.q)=0 v(xcell13.qb)={vdd} v(xwcell13.q)=0 v(xwcell13.qb)={vdd}
+.ic v(xcell14.q)=0 v(xcell14.qb)={vdd} v(xwcell14.q)=0 v(xwcell14.qb)={vdd}
+.ic v(xcell15.q)=0 v(xcell15.qb)={vdd} v(xwcell15.q)=0 v(xwcell15.qb)={vdd}
+.ic v(q)=0 v(xsense.qn)={vdd} v(qw)=0 v(xsensew.qn)={vdd}
+
+.tran 100p 22n
+
+.control
+set num_threads=1
+save clk sae preb rbl rblw rblr q qw rbl_t xtrip.so vdd
+foreach c 0 1 2 3 4 5 6 7
+  alterparam code = $c
+  reset
+  if $c = 7
+    tran 100p 34n
+  else
+    tran 100p 22n
+  end
+  let vh = 0.5*v(vdd)[0]
+  meas tran t_trip_ramp when v(xtrip.so)=vh rise=1
+  meas tran trip_v find v(rbl_t) at=t_trip_ramp
+  meas tran t_sae   when v(sae)=vh rise=1
+  meas tran t_nom   when v(rbl)=trip_v fall=1
+  meas tran t_weak  when v(rblw)=trip_v fall=1
+  meas tran qn_end  find v(q) at=21.9n
+  meas tran qw_end  find v(qw) at=21.9n
+  let slack_nom  = 1e9*(t_sae - t_nom)
+  let slack_weak = 1e9*(t_sae - t_weak)
+  let read_ok = (qn_end gt vh) & (qw_end gt vh)
+  echo "slack_nom_c$c = $&slack_nom"
+  echo "slack_weak_c$c = $&slack_weak"
+  echo "read_ok_c$c = $&read_ok"
+  echo "t_sae_c$c = $&t_sae"
+  if $c = 7
+    let vrec = v(vdd)[0] - 0.02
+    meas tran t_pre when v(preb)=vh fall=1
+    meas tran t_rec when v(rblr)=vrec rise=1
+    let t_rblr_recovery_ns = 1e9*(t_rec - t_pre)
+    echo "t_rblr_recovery_ns = $&t_rblr_recovery_ns"
+  end
+end
+.endc
+
+.end
