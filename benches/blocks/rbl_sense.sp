@@ -37,7 +37,7 @@ xnsae    sae    saed vss vss  sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16
 * Other 15 columns: 20 fF of wire plus their read-access, precharge and SAE gates
 crwl     rwl    0  55f
 cpreb    preb   0  110f
-csae     sae    0  95f
+csae     sae    0  70f
 
 * ----------------------------------------------------------------------------
 * Column A reads 1, column B reads 0
@@ -92,7 +92,7 @@ cqa      qa     0  20f
 cqb      qb     0  20f
 
 * ----------------------------------------------------------------------------
-* Trip point of the skewed inverter
+* Trip of the sense stage, PREB and SAE high so its load is on
 * ----------------------------------------------------------------------------
 vtrip    rblt   0  {vdd}
 xst      rblt   vdd vdd qt vdd vss  rbl_sense
@@ -100,7 +100,7 @@ xst      rblt   vdd vdd qt vdd vss  rbl_sense
 * ----------------------------------------------------------------------------
 * Initial state: columns precharged, latches holding the opposite value
 * ----------------------------------------------------------------------------
-.ic v(rbla)={vdd} v(rblb)={vdd} v(xsa.rbln)=0 v(xsb.rbln)=0
+.ic v(rbla)={vdd} v(rblb)={vdd} v(xsa.so)=0 v(xsb.so)=0
 .ic v(xsa.qn)={vdd} v(qa)=0 v(xsb.qn)=0 v(qb)={vdd}
 .ic v(xa0.q)={vdd} v(xa0.qb)=0 v(xa1.q)=0 v(xa2.q)=0 v(xa3.q)=0 v(xa4.q)=0 v(xa5.q)=0 v(xa6.q)=0 v(xa7.q)=0
 .ic v(xa8.q)=0 v(xa9.q)=0 v(xa10.q)=0 v(xa11.q)=0 v(xa12.q)=0 v(xa13.q)=0 v(xa14.q)=0 v(xa15.q)=0
@@ -113,7 +113,7 @@ xst      rblt   vdd vdd qt vdd vss  rbl_sense
 
 .control
 set num_threads=1
-save rwl preb sae rbla rblb qa qb xsa.rbln xsb.rbln pv rblt xst.rbln
+save rwl preb sae rbla rblb qa qb xsa.so xsb.so pv rblt xst.so
 run
 let vdd   = v(pv)[0]
 let vh    = 0.5*vdd
@@ -122,8 +122,8 @@ set vtop  = $&vdd
 set vhalf = $&vh
 
 * Trip point
-dc vtrip $vtop 0 -1m
-meas dc trip when v(xst.rbln)=$vhalf rise=1
+dc vtrip $vtop 0 -2m
+meas dc trip when v(xst.so)=$vhalf rise=1
 setplot tran1
 let trip = dc1.trip
 
