@@ -3,13 +3,12 @@
 * ============================================================================
 * process_index   0 tt   1 ss   2 ff   3 sf   4 fs
 *
-* Provisional codes, chosen by hand from access bench runs because the model's
-* March C- trim search is not built yet. At codes 4 and 3 the sense slack was
-* 1.03 and 0.93 ns at tt 27 C, 1.74 and 1.61 ns at ss 0 C, 1.61 and 1.46 ns
-* at fs 0 C, 0.74 and 0.73 ns at ff 70 C and 0.80 and 0.77 ns at sf 70 C, so
-* code 0 leaves at least 0.6 ns by extrapolation at every corner. Each corner
-* therefore takes the smallest code, 0, plus one guard step. trim_offset moves
-* the code for the access bench's runs one code below and at code 7.
+* Chosen from the sense slack table of Read trim table, section 3, until
+* the model's trim search exists. Each corner takes the smallest code
+* at which the weakened cell still has positive slack, plus one guard step. The
+* weakened cell keeps 0.42 ns or more at code 0 at every corner, so every
+* corner reads at code 1. trim_offset moves the code for the access bench's
+* runs one code below and at code 7.
 
 .param trim_offset = 0
 .param trim_table  = {process_index == 0 ? 1 : process_index == 1 ? 1 : process_index == 2 ? 1 : process_index == 3 ? 1 : 1}
