@@ -2,8 +2,6 @@
 * headroom.sp : read-stack headroom at the sense trip, header drop
 * ============================================================================
 
-.include ../spice/array.spice
-
 * ----------------------------------------------------------------------------
 * trip of the sense stage, PREB and SAE high so its load is on
 * ----------------------------------------------------------------------------

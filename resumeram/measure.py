@@ -17,9 +17,12 @@ LOW_SHARE  = 0.3
 WAKE_GUARD = 2e-9
 EDGE_TAIL  = 1e-9
 
-# sense stage output of a data column, and its edge when the bitline discharges
-SENSE_NODE = "v(xmacro.xsense{bit}.rbln)"
-SENSE_EDGE = "rise"
+# sense output of a data column, which rises in SAE when its bitline has discharged
+SENSE_NODE = "v(xmacro.xsense{bit}.so)"
+
+# bench copy of the sense stage on a slow ramp, whose output marks the trip
+TRIP_RAMP = "v(rbl_t)"
+TRIP_OUT = "v(xtrip.so)"
 
 
 class MeasureError(ValueError):
@@ -151,11 +154,17 @@ def current(waves, source):
     raise WaveError(f"no current of {source} in the data")
 
 
+def trip_level(waves, vdd):
+    """RBL level at which the sense stage trips, from the bench's copy on a slow ramp."""
+    return waves.at(TRIP_RAMP, waves.cross(TRIP_OUT, vdd / 2, "rise"))
+
+
 def sense_slack(waves, entry, vdd):
-    """SAE rise minus the latest trip of a discharging data bitline, for one read."""
+    """SAE rise minus the latest trip crossing of a discharging data bitline, for one read."""
     start = clock_edge(waves, entry.clock, vdd)
+    trip = trip_level(waves, vdd)
     sae = waves.cross("v(xmacro.sae)", vdd / 2, "rise", start, entry.sample)
-    trips = [waves.cross(SENSE_NODE.format(bit=bit), vdd / 2, SENSE_EDGE, start, entry.sample)
+    trips = [waves.cross(f"v(xmacro.rbl{bit})", trip, "fall", start, entry.sample)
              for bit in range(BITS) if entry.expected >> bit & 1]
     if not trips:
         raise MeasureError(f"the read of word {entry.clock.address} discharges no bitline")
@@ -184,23 +193,25 @@ def pulses(waves, name, vdd, start, stop):
 
 
 def access_split(waves, entry, vdd):
-    """Segments of one read from the CLK pin to the last Q edge, in s, and RBL at the slowest sense trip."""
+    """Segments of one read from the CLK pin to the last Q edge, in s, and RBL where the sense output switches."""
     start = clock_edge(waves, entry.clock, vdd)
+    trip = trip_level(waves, vdd)
     done = waves.cross("v(xmacro.dec_done)", vdd / 2, "rise", start, entry.sample)
     rwl = waves.cross(f"v(xmacro.rwl{entry.clock.address})", vdd / 2, "rise", done, entry.sample)
     discharged = [bit for bit in range(BITS) if entry.expected >> bit & 1]
     if not discharged:
         raise MeasureError(f"the read of word {entry.clock.address} discharges no bitline")
-    trips = {bit: waves.cross(SENSE_NODE.format(bit=bit), vdd / 2, SENSE_EDGE, rwl, entry.sample) for bit in discharged}
+    trips = {bit: waves.cross(f"v(xmacro.rbl{bit})", trip, "fall", rwl, entry.sample) for bit in discharged}
     slowest = max(trips, key=trips.get)
     sae = waves.cross("v(xmacro.sae)", vdd / 2, "rise", rwl, entry.sample)
+    switched = {bit: waves.cross(SENSE_NODE.format(bit=bit), vdd / 2, "rise", rwl, entry.sample) for bit in discharged}
     edges = q_edges(waves, entry, vdd, start)
     moved = edges["rise"] + edges["fall"]
     if not moved:
         raise MeasureError(f"the read of word {entry.clock.address} moves no Q bit")
     return {"clk_to_dec_done": done - start, "dec_done_to_rwl": rwl - done, "rwl_to_trip": trips[slowest] - rwl,
             "trip_to_sae": sae - trips[slowest], "sae_to_q": max(moved) - sae,
-            "rbl_at_trip": min(waves.at(f"v(xmacro.rbl{bit})", trips[bit]) for bit in discharged)}
+            "rbl_at_so": min(waves.at(f"v(xmacro.rbl{bit})", time) for bit, time in switched.items())}
 
 
 def access(runs, sequence, report):
@@ -232,11 +243,12 @@ def access(runs, sequence, report):
     # split of the slowest read at the trimmed code, RBL at the sense trip, and wordline pulses per read
     moving = [entry for entry in sequence.reads() if entry.expected != entry.previous]
     splits = [access_split(trimmed, entry, vdd) for entry in moving]
-    slowest_split = max(splits, key=lambda split: sum(value for name, value in split.items() if name != "rbl_at_trip"))
+    slowest_split = max(splits, key=lambda split: sum(value for name, value in split.items() if name != "rbl_at_so"))
     for name, value in slowest_split.items():
-        if name != "rbl_at_trip":
+        if name != "rbl_at_so":
             figures[f"{name}_ns"] = value * 1e9
-    figures["rbl_at_trip_v"] = min(split["rbl_at_trip"] for split in splits)
+    figures["rbl_at_so_v"] = min(split["rbl_at_so"] for split in splits)
+    figures["trip_v"] = trip_level(trimmed, vdd)
     figures["clk_edge_ns"] = rise_time(trimmed, "v(clk)", vdd, 0.0, sequence.clocks[0].time + 1e-9) * 1e9
     counts = []
     for waves in runs:
@@ -248,22 +260,18 @@ def access(runs, sequence, report):
 
 
 def rbl_margin(waves, sequence, report):
+    """Both sides of the bitline margin at SAE against the sense stage's trip."""
     vdd = supply(waves)
     (entry,) = sequence.reads()
     start = clock_edge(waves, entry.clock, vdd)
     sae = waves.cross("v(xmacro.sae)", vdd / 2, "rise", start, entry.sample)
-    low, trips = [], []
-    for bit in range(BITS):
-        if entry.expected >> bit & 1:
-            trip_time = waves.cross(SENSE_NODE.format(bit=bit), vdd / 2, SENSE_EDGE, start, entry.sample)
-            trip = waves.at(f"v(xmacro.rbl{bit})", trip_time)
-            trips.append(trip)
-            low.append(trip - waves.at(f"v(xmacro.rbl{bit})", sae))
-    if not trips or len(trips) == BITS:
+    trip = trip_level(waves, vdd)
+    low = [trip - waves.at(f"v(xmacro.rbl{bit})", sae) for bit in range(BITS) if entry.expected >> bit & 1]
+    high = [waves.at(f"v(xmacro.rbl{bit})", sae) - trip for bit in range(BITS) if not entry.expected >> bit & 1]
+    if not low or not high:
         raise MeasureError("the margin read needs columns reading both values")
-    high = [waves.at(f"v(xmacro.rbl{bit})", sae) - max(trips) for bit in range(BITS) if not entry.expected >> bit & 1]
     return {"margin_mv": min(min(high), min(low)) * 1e3, "margin_high_mv": min(high) * 1e3,
-            "margin_low_mv": min(low) * 1e3, "trip_v": max(trips), "errors": read_errors(waves, sequence, vdd, report)}
+            "margin_low_mv": min(low) * 1e3, "trip_v": trip, "errors": read_errors(waves, sequence, vdd, report)}
 
 
 def settled_window(waves, sequence, vdd, tolerance=0.02, shortest=100e-9):

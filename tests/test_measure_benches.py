@@ -98,19 +98,25 @@ def test_energy_known_answer():
 
 
 # bitline margin
+def trip_columns(time, trip):
+    """The bench's trip copy: a ramp from VDD down at 0.1 V/ns from 2 ns, switching as it passes trip."""
+    ramp_level = numpy.clip(VDD - (time - 2e-9) * 1e8, 0, VDD)
+    crossing = 2e-9 + (VDD - trip) / 1e8
+    return {"v(rbl_t)": ramp_level, "v(xtrip.so)": ramp(time, crossing - 0.1e-9, 0, VDD)}
+
+
 def margin_waves(trip=0.8, high=1.1, low=0.6):
     sequence = stimulus.rbl_margin()
     extra = {"v(xmacro.sae)": lambda time: ramp(time, 16e-9, 0, VDD)}
     for bit in range(stimulus.BITS):
         if sequence.cells[stimulus.MARGIN_ROW] >> bit & 1:
-            # falls from VDD at 1 V/ns from 14 ns, through the trip at 14.4 ns and to low at 16.1 ns
+            # falls from VDD at 1 V/ns from 14 ns to low at 16.1 ns
             extra[f"v(xmacro.rbl{bit})"] = lambda time: numpy.clip(VDD - (time - 14e-9) * 1e9 * (VDD - low) / 2.1, 0, VDD)
-            crossing = 14e-9 + (VDD - trip) / (VDD - low) * 2.1e-9
-            extra[f"v(xmacro.xsense{bit}.rbln)"] = lambda time, crossing=crossing: ramp(time, crossing - 0.1e-9, 0, VDD)
         else:
             extra[f"v(xmacro.rbl{bit})"] = lambda time: numpy.full_like(time, high)
-            extra[f"v(xmacro.xsense{bit}.rbln)"] = lambda time: numpy.zeros_like(time)
-    return sequence, waves_from(sequence, **extra)
+    sequence, waves = sequence, waves_from(sequence, **extra)
+    waves.columns |= trip_columns(waves.time, trip)
+    return sequence, waves
 
 
 def test_margin_high_side_known_answer():
@@ -196,7 +202,9 @@ def test_late_selected_pulse_is_no_glitch():
 
 
 # access split, clock edge and wordline pulses
-def split_waves(trips=None, dec=2e-9, rwl=3.5e-9, sae=6e-9, access=7e-9):
+def split_waves(trips=None, dec=2e-9, rwl=3.5e-9, sae=6e-9, access=7e-9, trip=0.75):
+    """Bitlines fall 0.3 V/ns from the wordline edge, each at its own start, and every sense output rises
+    0.2 ns after SAE."""
     sequence = stimulus.access()
     entry = sequence.reads()[1]
     trips = trips or {}
@@ -206,9 +214,10 @@ def split_waves(trips=None, dec=2e-9, rwl=3.5e-9, sae=6e-9, access=7e-9):
     columns["v(xmacro.rwl15)"] = ramp(time, start + rwl, 0, VDD)
     columns["v(xmacro.sae)"] = ramp(time, start + sae, 0, VDD)
     for bit in range(stimulus.BITS):
-        crossing = start + trips.get(bit, 5e-9)
-        columns[f"v(xmacro.rbl{bit})"] = numpy.clip(VDD - (time - start - rwl) * 1e9 * 0.3, 0, VDD)
-        columns[measure.SENSE_NODE.format(bit=bit).lower()] = ramp(time, crossing - 0.1e-9, 0, VDD)
+        begin = start + rwl + trips.get(bit, 0.0)
+        columns[f"v(xmacro.rbl{bit})"] = numpy.clip(VDD - (time - begin) * 1e9 * 0.3, 0, VDD)
+        columns[measure.SENSE_NODE.format(bit=bit).lower()] = ramp(time, start + sae + 0.1e-9, 0, VDD)
+    columns |= trip_columns(time, trip)
     return entry, Waves(time, columns)
 
 
@@ -217,19 +226,35 @@ def test_access_split_known_answer():
     split = measure.access_split(waves, entry, VDD)
     assert split["clk_to_dec_done"] == pytest.approx(2.0e-9, abs=0.05e-9)
     assert split["dec_done_to_rwl"] == pytest.approx(1.5e-9, abs=0.05e-9)
+    # 0.45 V of swing to the 0.75 V trip at 0.3 V/ns is 1.5 ns, from the wordline start 0.1 ns before its half
     assert split["rwl_to_trip"] == pytest.approx(1.4e-9, abs=0.05e-9)
     assert split["trip_to_sae"] == pytest.approx(1.1e-9, abs=0.05e-9)
     assert split["sae_to_q"] == pytest.approx(1.1e-9, abs=0.05e-9)
-    # RBL falls 0.3 V/ns from 3.5 ns, so at the 5.0 ns trip it sits 0.45 V below VDD
-    assert split["rbl_at_trip"] == pytest.approx(VDD - 0.45, abs=0.02)
+    # the sense outputs switch at 6.2 ns, 2.7 ns into the fall: 0.81 V below VDD
+    assert split["rbl_at_so"] == pytest.approx(VDD - 0.81, abs=0.02)
 
 
 @pytest.mark.parametrize("slow, fast", [(0, 15), (15, 0)])
 def test_access_split_takes_the_slowest_trip_both_orders(slow, fast):
-    entry, waves = split_waves(trips={slow: 5.5e-9, fast: 4.5e-9})
+    entry, waves = split_waves(trips={slow: 0.5e-9, fast: -0.5e-9})
     split = measure.access_split(waves, entry, VDD)
     assert split["rwl_to_trip"] == pytest.approx(1.9e-9, abs=0.05e-9)
-    assert split["rbl_at_trip"] == pytest.approx(VDD - 0.6, abs=0.02)
+    # the lowest bitline at the switch is the fast column, 3.2 ns into its fall
+    assert split["rbl_at_so"] == pytest.approx(VDD - 0.96, abs=0.02)
+
+
+def test_trip_level_known_answer():
+    time = numpy.linspace(0, 20e-9, 4001)
+    waves = Waves(time, trip_columns(time, 0.8))
+    assert measure.trip_level(waves, VDD) == pytest.approx(0.8, abs=0.005)
+
+
+def test_trip_level_without_switching_fails():
+    time = numpy.linspace(0, 20e-9, 4001)
+    columns = trip_columns(time, 0.8)
+    columns["v(xtrip.so)"] = numpy.zeros_like(time)
+    with pytest.raises(measure.MissingEdge):
+        measure.trip_level(Waves(time, columns), VDD)
 
 
 def test_access_split_without_decoder_edge_fails():
