@@ -241,7 +241,7 @@ def access(runs, sequence, report):
     figures["repeat_spread_pct"] = spread
 
     # split of the slowest read at the trimmed code, RBL at the sense trip, and wordline pulses per read
-    moving = [entry for entry in sequence.reads() if entry.expected != entry.previous]
+    moving = [entry for entry in sequence.reads() if entry.expected and entry.expected != entry.previous]
     splits = [access_split(trimmed, entry, vdd) for entry in moving]
     slowest_split = max(splits, key=lambda split: sum(value for name, value in split.items() if name != "rbl_at_so"))
     for name, value in slowest_split.items():
