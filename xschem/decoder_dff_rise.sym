@@ -9,11 +9,8 @@ S {}
 E {}
 B 4 -40 -20 40 80 {}
 L 4 -60 0 -40 0 {}
-B 5 -62.5 -2.5 -57.5 2.5 {name=CKP dir=in}
-T {CKP} -35 -8 0 0 0.15 0.15 {}
-L 4 -60 20 -40 20 {}
-B 5 -62.5 17.5 -57.5 22.5 {name=CKN dir=in}
-T {CKN} -35 12 0 0 0.15 0.15 {}
+B 5 -62.5 -2.5 -57.5 2.5 {name=CK dir=in}
+T {CK} -35 -8 0 0 0.15 0.15 {}
 L 4 40 0 60 0 {}
 B 5 57.5 -2.5 62.5 2.5 {name=Q dir=out}
 T {Q} 5 -8 0 0 0.15 0.15 {}

@@ -12,13 +12,13 @@ C {devices/ipin.sym} -400 -390 0 0 {name=p2 lab=B}
 C {devices/opin.sym} -250 -360 0 0 {name=p3 lab=Y}
 C {devices/iopin.sym} -250 -330 0 0 {name=p4 lab=VDD}
 C {devices/iopin.sym} -250 -300 0 0 {name=p5 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MPA W=2.52 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MPA W=3.36 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=VDD}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l2 lab=PS}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l3 lab=A}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=VDD}
-T {W 2.52: two in series, drive the timer input and wire} 60 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 340 0 0 0 {name=MPB W=2.52 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {W 3.36: two in series, drive the timer input and wire} 60 -50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 340 0 0 0 {name=MPB W=3.36 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 360 -30 0 1 {name=l5 lab=PS}
 C {devices/lab_pin.sym} 360 30 0 1 {name=l6 lab=Y}
 C {devices/lab_pin.sym} 320 0 0 0 {name=l7 lab=B}

@@ -12,13 +12,13 @@ C {devices/ipin.sym} -400 -390 0 0 {name=p2 lab=B}
 C {devices/opin.sym} -250 -360 0 0 {name=p3 lab=Y}
 C {devices/iopin.sym} -250 -330 0 0 {name=p4 lab=VDD}
 C {devices/iopin.sym} -250 -300 0 0 {name=p5 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MPA W=1.26 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MPA W=2.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=VDD}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l2 lab=PS}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l3 lab=A}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=VDD}
-T {W 1.26: two in series, sets the select rise at ss} 60 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 340 0 0 0 {name=MPB W=1.26 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {W 2.0: two in series, sets the select rise at ss} 60 -50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 340 0 0 0 {name=MPB W=2.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 360 -30 0 1 {name=l5 lab=PS}
 C {devices/lab_pin.sym} 360 30 0 1 {name=l6 lab=Y}
 C {devices/lab_pin.sym} 320 0 0 0 {name=l7 lab=B}
