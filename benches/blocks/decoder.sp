@@ -22,7 +22,8 @@ va2     a2_s    0   pwl(0 0 17n 0 17.1n {vdd} 37n {vdd} 37.1n 0 57n 0 57.1n {vdd
 va3     a3_s    0   pwl(0 0 37n 0 37.1n {vdd} 77n {vdd} 77.1n 0)
 vsleep  sleep_s 0   pwl(0 0 100n 0 100.1n {vdd})
 
-xbclk   clk_s   0 0 vbench vbench clk   sky130_fd_sc_hd__buf_2
+xbclk   clk_s   0 0 vbench vbench clk_b sky130_fd_sc_hd__clkbuf_4
+vclkpin clk_b   clk 0
 xba0    a0_s    0 0 vbench vbench a0    sky130_fd_sc_hd__buf_2
 xba1    a1_s    0 0 vbench vbench a1    sky130_fd_sc_hd__buf_2
 xba2    a2_s    0 0 vbench vbench a2    sky130_fd_sc_hd__buf_2
@@ -41,16 +42,28 @@ cdone   dec_done 0 10f
 xdut clk a3 a2 a1 a0 rwl_en wwl_en sleep
 +    rwl15 rwl14 rwl13 rwl12 rwl11 rwl10 rwl9 rwl8 rwl7 rwl6 rwl5 rwl4 rwl3 rwl2 rwl1 rwl0
 +    wwl15 wwl14 wwl13 wwl12 wwl11 wwl10 wwl9 wwl8 wwl7 wwl6 wwl5 wwl4 wwl3 wwl2 wwl1 wwl0
-+    rwlr dec_done vdd vss decoder
++    rwlr dec_done clki vdd vss decoder
+
+* CLKI also clocks the timer's three registers and the 16 data registers: a
+* local inverter and a slave tail each, and the line across the macro
+xckp    ckb_x clki vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 m=19
+xckn    ckb_x clki vss vss sky130_fd_pr__nfet_01v8 W=2.10 L=0.15 nf=1 ad=0.61 as=0.61 pd=4.78 ps=4.78 m=19
+cckb    ckb_x vss 1f
+cclki   clki  vss 15f
 
 * ----------------------------------------------------------------------------
 * Wordline loads
 * ----------------------------------------------------------------------------
-* A read wordline sees 16 read-access gates (0.84/0.30), a write wordline
-* 32 write-access gates (0.6/0.15), each with 15 fF of wire.
+* A read wordline sees 16 read-access gates (0.79/0.30) and 20 fF of wire,
+* a write wordline 32 write-access gates (0.6/0.15) and 15 fF. RWLR reaches
+* the four replica cells alone, and the decoder adds the rest of a row.
 .subckt rwl_load wl vss
-xg  vss wl vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.30 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 m=16
-cw  wl  vss 15f
+xg  vss wl vss vss sky130_fd_pr__nfet_01v8 W=0.79 L=0.30 nf=1 ad=0.23 as=0.23 pd=2.16 ps=2.16 m=16
+cw  wl  vss 20f
+.ends
+.subckt rwlr_load wl vss
+xg  vss wl vss vss sky130_fd_pr__nfet_01v8 W=0.79 L=0.30 nf=1 ad=0.23 as=0.23 pd=2.16 ps=2.16 m=4
+cw  wl  vss 2f
 .ends
 .subckt wwl_load wl vss
 xg  vss wl vss vss sky130_fd_pr__nfet_01v8 W=0.6 L=0.15 nf=1 ad=0.17 as=0.17 pd=1.78 ps=1.78 m=32
@@ -73,7 +86,7 @@ xlr12 rwl12 vss rwl_load
 xlr13 rwl13 vss rwl_load
 xlr14 rwl14 vss rwl_load
 xlr15 rwl15 vss rwl_load
-xlrr  rwlr  vss rwl_load
+xlrr  rwlr  vss rwlr_load
 
 xlw0  wwl0  vss wwl_load
 xlw1  wwl1  vss wwl_load
@@ -95,9 +108,11 @@ xlw15 wwl15 vss wwl_load
 * ----------------------------------------------------------------------------
 * Register states
 * ----------------------------------------------------------------------------
-.ic v(xdut.aqb0)=0 v(xdut.aqb1)=0 v(xdut.aqb2)=0 v(xdut.aqb3)=0
-.ic v(xdut.xaddr0.m)=0 v(xdut.xaddr1.m)=0 v(xdut.xaddr2.m)=0 v(xdut.xaddr3.m)=0
-.ic v(xdut.dqbr)={vdd} v(xdut.dqbf)=0
+.ic v(xdut.xaddr0.s)={vdd} v(xdut.xaddr0.sb)=0 v(xdut.xaddr0.m)={vdd} v(xdut.xaddr0.mb)=0
+.ic v(xdut.xaddr1.s)={vdd} v(xdut.xaddr1.sb)=0 v(xdut.xaddr1.m)={vdd} v(xdut.xaddr1.mb)=0
+.ic v(xdut.xaddr2.s)={vdd} v(xdut.xaddr2.sb)=0 v(xdut.xaddr2.m)={vdd} v(xdut.xaddr2.mb)=0
+.ic v(xdut.xaddr3.s)={vdd} v(xdut.xaddr3.sb)=0 v(xdut.xaddr3.m)={vdd} v(xdut.xaddr3.mb)=0
+.ic v(xdut.xdff_rise.s)=0 v(xdut.xdff_rise.sb)={vdd} v(xdut.xdff_fall.s)={vdd} v(xdut.xdff_fall.sb)=0
 
 .tran 50p 125n
 
@@ -106,6 +121,10 @@ set num_threads=1
 run
 let vh   = 0.5*v(pv)[0]
 let fail = 0
+
+* CLK pin capacitance from the charge drawn over the first rising edge
+meas tran qpin integ i(vclkpin) from=4.5n to=7.5n
+let clk_pin_cap_ff = 1e15*qpin/v(pv)[0]
 
 * per-cycle timing
 let tclk   = vector(6)
@@ -253,6 +272,7 @@ let rw   = vector(5)
 let rr   = vector(5)
 let er   = vector(5)
 let skew = vector(5)
+let enr  = vector(5)
 let low  = vector(5)
 let k = 0
 while k < 5
@@ -261,6 +281,7 @@ while k < 5
   let rr[k]   = trwlr[k] - tclk[k]
   let er[k]   = trwl[k] - ten[k]
   let skew[k] = abs(trwl[k] - trwlr[k])
+  let enr[k]  = trwlr[k] - ten[k]
   let low[k]  = tclk[k+1] - tfall[k]
   let k = k + 1
 end
@@ -268,6 +289,7 @@ let clk_to_dec_done_ns = 1e9*vecmax(dd)
 let clk_to_rwl_ns      = 1e9*vecmax(rw)
 let clk_to_rwlr_ns     = 1e9*vecmax(rr)
 let en_to_rwl_ns       = 1e9*vecmax(er)
+let rwl_en_to_rwlr_ns  = 1e9*vecmax(enr)
 let rwl_minus_rwlr_ns  = 1e9*vecmax(skew)
 let select_settle_margin_ns = 1e9*vecmin(settle)
 let dec_done_low_margin_ns  = 1e9*vecmin(low)
@@ -275,10 +297,12 @@ let wl_glitch_mv       = 1000*glitch
 let wl_sleep_max_mv    = 1000*sleepmax
 let enable_in_sleep_v  = en_rwl
 let measure_failures   = fail
+echo "clk_pin_cap_ff = $&clk_pin_cap_ff"
 echo "clk_to_dec_done_ns = $&clk_to_dec_done_ns"
 echo "clk_to_rwl_ns = $&clk_to_rwl_ns"
 echo "clk_to_rwlr_ns = $&clk_to_rwlr_ns"
 echo "en_to_rwl_ns = $&en_to_rwl_ns"
+echo "rwl_en_to_rwlr_ns = $&rwl_en_to_rwlr_ns"
 echo "rwl_minus_rwlr_ns = $&rwl_minus_rwlr_ns"
 echo "select_settle_margin_ns = $&select_settle_margin_ns"
 echo "dec_done_low_margin_ns = $&dec_done_low_margin_ns"

@@ -101,7 +101,7 @@ cwen    wen  0 12f
 .save v(xdut.ce_q) v(xdut.armed) v(xdut.clrb) v(xdut.det) v(xdut.det_d1) v(xdut.det_d2)
 .save v(xdut.wwl_on) v(xdut.wwl_off) v(xdut.write_done) v(pv)
 
-.tran 100p 240n
+.tran 200p 240n
 
 .control
 set num_threads=1
@@ -204,6 +204,7 @@ meas tran tpref1 when v(preb)=$&vh fall=1 from=$&t0
 * worst read over the four normal reads
 let dr = vector(4)
 let rr = vector(4)
+let ceq = vector(4)
 let ordr = vector(4)
 let ordr[0] = 0
 let ordr[1] = 1
@@ -216,8 +217,10 @@ while k < 4
   meas tran tda when v(dec)=$&vh rise=1 from=$&ta
   meas tran tea when v(rwl_en)=$&vh rise=1 from=$&ta
   meas tran tra when v(rwlr)=$&vh rise=1 from=$&ta
+  meas tran cea find v(xdut.ce_q) at=$&tda
   let dr[k] = tea - tda
   let rr[k] = tra - tea
+  let ceq[k] = cea
   let k = k + 1
 end
 
@@ -279,6 +282,7 @@ let clk_to_dec_done_ns      = 1e9*(tdec1 - tclk[0])
 let clk_to_control_ns       = 1e9*(tctl1 - tclk[0])
 let dec_done_to_rwl_en_ns   = 1e9*vecmax(dr)
 let rwl_en_to_rwlr_ns       = 1e9*vecmax(rr)
+let ce_q_at_dec_done_v      = vecmin(ceq)
 let clk_to_sae_ns           = 1e9*(tsae1 - tclk[0])
 let sae_width_ns            = 1e9*(tsaef1 - tsae1)
 let sae_to_rwl_en_fall_ns   = 1e9*(trenf1 - tsaef1)
@@ -301,6 +305,7 @@ echo "clk_to_dec_done_ns = $&clk_to_dec_done_ns"
 echo "clk_to_control_ns = $&clk_to_control_ns"
 echo "dec_done_to_rwl_en_ns = $&dec_done_to_rwl_en_ns"
 echo "rwl_en_to_rwlr_ns = $&rwl_en_to_rwlr_ns"
+echo "ce_q_at_dec_done_v = $&ce_q_at_dec_done_v"
 echo "clk_to_sae_ns = $&clk_to_sae_ns"
 echo "sae_width_ns = $&sae_width_ns"
 echo "sae_to_rwl_en_fall_ns = $&sae_to_rwl_en_fall_ns"
@@ -319,7 +324,6 @@ echo "wwl_en_pulses_max = $&wwl_en_pulses_max"
 echo "launch_errors = $&launch_errors"
 echo "reset_slack_ns = $&reset_slack_ns"
 echo "rblr_slack_ns = $&rblr_slack_ns"
-print slack rslack
 .endc
 
 .end

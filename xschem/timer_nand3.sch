@@ -1,45 +1,0 @@
-v {xschem version=3.4.5 file_version=1.2}
-G {}
-K {}
-V {}
-S {}
-E {}
-T {timer_nand3.sch : three-input NAND} -400 -700 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -100 0 0 {name=MPA W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 -130 0 1 {name=l1 lab=VDD}
-C {devices/lab_pin.sym} 20 -70 0 1 {name=l2 lab=Y}
-C {devices/lab_pin.sym} -20 -100 0 0 {name=l3 lab=A}
-C {devices/lab_pin.sym} 20 -100 0 1 {name=l4 lab=VDD}
-T {parallel pull-ups} 60 -110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -100 0 0 {name=MPB W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 320 -130 0 1 {name=l5 lab=VDD}
-C {devices/lab_pin.sym} 320 -70 0 1 {name=l6 lab=Y}
-C {devices/lab_pin.sym} 280 -100 0 0 {name=l7 lab=B}
-C {devices/lab_pin.sym} 320 -100 0 1 {name=l8 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -100 0 0 {name=MPC W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 620 -130 0 1 {name=l9 lab=VDD}
-C {devices/lab_pin.sym} 620 -70 0 1 {name=l10 lab=Y}
-C {devices/lab_pin.sym} 580 -100 0 0 {name=l11 lab=C}
-C {devices/lab_pin.sym} 620 -100 0 1 {name=l12 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=MNA W=1.26 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 70 0 1 {name=l13 lab=Y}
-C {devices/lab_pin.sym} 20 130 0 1 {name=l14 lab=m1}
-C {devices/lab_pin.sym} -20 100 0 0 {name=l15 lab=A}
-C {devices/lab_pin.sym} 20 100 0 1 {name=l16 lab=VSS}
-T {W 1.26: three in series} 60 90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 250 0 0 {name=MNB W=1.26 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 220 0 1 {name=l17 lab=m1}
-C {devices/lab_pin.sym} 20 280 0 1 {name=l18 lab=m2}
-C {devices/lab_pin.sym} -20 250 0 0 {name=l19 lab=B}
-C {devices/lab_pin.sym} 20 250 0 1 {name=l20 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=MNC W=1.26 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 370 0 1 {name=l21 lab=m2}
-C {devices/lab_pin.sym} 20 430 0 1 {name=l22 lab=VSS}
-C {devices/lab_pin.sym} -20 400 0 0 {name=l23 lab=C}
-C {devices/lab_pin.sym} 20 400 0 1 {name=l24 lab=VSS}
-C {devices/ipin.sym} -600 -600 0 0 {name=p1 lab=A}
-C {devices/ipin.sym} -600 -560 0 0 {name=p2 lab=B}
-C {devices/ipin.sym} -600 -520 0 0 {name=p3 lab=C}
-C {devices/opin.sym} -600 -480 0 0 {name=p4 lab=Y}
-C {devices/iopin.sym} -600 -440 0 0 {name=p5 lab=VDD}
-C {devices/iopin.sym} -600 -400 0 0 {name=p6 lab=VSS}
