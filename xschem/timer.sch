@@ -112,7 +112,7 @@ C {devices/lab_pin.sym} 740 800 0 0 {name=l68 lab=clrb}
 C {devices/lab_pin.sym} 860 740 0 1 {name=l69 lab=write_b}
 C {devices/lab_pin.sym} 860 760 0 1 {name=l70 lab=VDD}
 C {devices/lab_pin.sym} 860 780 0 1 {name=l71 lab=VSS}
-C {timer_drv.sym} 1200 740 0 0 {name=xrwlen}
+C {timer_enable.sym} 1200 740 0 0 {name=xrwlen}
 C {devices/lab_pin.sym} 1140 740 0 0 {name=l72 lab=read_b}
 C {devices/lab_pin.sym} 1260 740 0 1 {name=l73 lab=RWL_EN}
 C {devices/lab_pin.sym} 1260 760 0 1 {name=l74 lab=VDD}

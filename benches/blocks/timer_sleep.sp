@@ -15,19 +15,20 @@ vpar    pv      0   {vdd}
 * Edges every 20 ns from 5 ns. Before edge k SLEEP falls at the offset below
 * (ns, from the CLK source edge), and it rises again 8 ns after the edge. CE
 * is high and READY low, so an operation taken at the edge sets the launch
-* latch and waits, and SLEEP rising must clear it.
+* latch and waits, and SLEEP rising must clear it. pin_skew_ns is the offset
+* at the pins for a source offset of 0.
 *   k       0     1     2     3     4     5     6     7
-*   offset -2.0  -1.5  -1.0  -0.5   0.0  +0.5  +1.0  +1.5
+*   offset -3.0  -2.5  -2.25 -2.0  -1.75 -1.5  -1.0   0.0
 vclk    clk_s   0   pulse(0 {vdd} 5n 100p 100p 9.9n 20n)
 vsleep  sleep_s 0   pwl(0 {vdd}
-+    3.0n {vdd}   3.1n 0  13.0n 0  13.1n {vdd}
-+   23.5n {vdd}  23.6n 0  33.0n 0  33.1n {vdd}
-+   44.0n {vdd}  44.1n 0  53.0n 0  53.1n {vdd}
-+   64.5n {vdd}  64.6n 0  73.0n 0  73.1n {vdd}
-+   85.0n {vdd}  85.1n 0  93.0n 0  93.1n {vdd}
-+  105.5n {vdd} 105.6n 0 113.0n 0 113.1n {vdd}
-+  126.0n {vdd} 126.1n 0 133.0n 0 133.1n {vdd}
-+  146.5n {vdd} 146.6n 0 153.0n 0 153.1n {vdd})
++    2.00n {vdd}   2.10n 0  13.0n 0  13.1n {vdd}
++   22.50n {vdd}  22.60n 0  33.0n 0  33.1n {vdd}
++   42.75n {vdd}  42.85n 0  53.0n 0  53.1n {vdd}
++   63.00n {vdd}  63.10n 0  73.0n 0  73.1n {vdd}
++   83.25n {vdd}  83.35n 0  93.0n 0  93.1n {vdd}
++  103.50n {vdd} 103.60n 0 113.0n 0 113.1n {vdd}
++  124.00n {vdd} 124.10n 0 133.0n 0 133.1n {vdd}
++  145.00n {vdd} 145.10n 0 153.0n 0 153.1n {vdd})
 
 xbclk   clk_s   0 0 vbench vbench clk   sky130_fd_sc_hd__clkbuf_4
 xbsleep sleep_s 0 0 vbench vbench sleep sky130_fd_sc_hd__buf_2
@@ -93,29 +94,27 @@ while k < 8
 end
 meas tran rwl_max max v(rwl_en) from=0 to=166n
 
-let taken_at_m20 = taken[0]
-let taken_at_m15 = taken[1]
-let taken_at_m10 = taken[2]
-let taken_at_m05 = taken[3]
-let taken_at_p00 = taken[4]
-let taken_at_p05 = taken[5]
-let taken_at_p10 = taken[6]
-let taken_at_p15 = taken[7]
-let offset_first_ns = offset[0]
-let offset_last_ns  = offset[7]
+let taken_at_m300 = taken[0]
+let taken_at_m250 = taken[1]
+let taken_at_m225 = taken[2]
+let taken_at_m200 = taken[3]
+let taken_at_m175 = taken[4]
+let taken_at_m150 = taken[5]
+let taken_at_m100 = taken[6]
+let taken_at_p000 = taken[7]
+let pin_skew_ns = offset[7]
 let unclean_latch = unclean
 let uncleared_by_sleep = uncleared
 let rwl_en_max_v = rwl_max
-echo "taken_at_m20 = $&taken_at_m20"
-echo "taken_at_m15 = $&taken_at_m15"
-echo "taken_at_m10 = $&taken_at_m10"
-echo "taken_at_m05 = $&taken_at_m05"
-echo "taken_at_p00 = $&taken_at_p00"
-echo "taken_at_p05 = $&taken_at_p05"
-echo "taken_at_p10 = $&taken_at_p10"
-echo "taken_at_p15 = $&taken_at_p15"
-echo "offset_first_ns = $&offset_first_ns"
-echo "offset_last_ns = $&offset_last_ns"
+echo "taken_at_m300 = $&taken_at_m300"
+echo "taken_at_m250 = $&taken_at_m250"
+echo "taken_at_m225 = $&taken_at_m225"
+echo "taken_at_m200 = $&taken_at_m200"
+echo "taken_at_m175 = $&taken_at_m175"
+echo "taken_at_m150 = $&taken_at_m150"
+echo "taken_at_m100 = $&taken_at_m100"
+echo "taken_at_p000 = $&taken_at_p000"
+echo "pin_skew_ns = $&pin_skew_ns"
 echo "unclean_latch = $&unclean_latch"
 echo "uncleared_by_sleep = $&uncleared_by_sleep"
 echo "rwl_en_max_v = $&rwl_en_max_v"
