@@ -174,7 +174,7 @@ C {devices/lab_pin.sym} -60 1660 0 0 {name=l116 lab=sae_b}
 C {devices/lab_pin.sym} 60 1660 0 1 {name=l117 lab=SAE}
 C {devices/lab_pin.sym} 60 1680 0 1 {name=l118 lab=VDD}
 C {devices/lab_pin.sym} 60 1700 0 1 {name=l119 lab=VSS}
-T {read reset, a few steps after SAE has fallen} -60 1780 0 0 0.35 0.35 {}
+T {read reset, one step after SAE has fallen} -60 1780 0 0 0.35 0.35 {}
 C {timer_step.sym} 0 1900 0 0 {name=xrd1}
 C {devices/lab_pin.sym} -60 1900 0 0 {name=l120 lab=det_a}
 C {devices/lab_pin.sym} -60 1920 0 0 {name=l121 lab=det_d1}
@@ -197,106 +197,100 @@ C {devices/lab_pin.sym} 460 2180 0 1 {name=l133 lab=VSS}
 C {timer_step.sym} 800 2140 0 0 {name=xwa2}
 C {devices/lab_pin.sym} 740 2140 0 0 {name=l134 lab=write_a}
 C {devices/lab_pin.sym} 740 2160 0 0 {name=l135 lab=wa_1}
-C {devices/lab_pin.sym} 860 2140 0 1 {name=l136 lab=wa_2}
+C {devices/lab_pin.sym} 860 2140 0 1 {name=l136 lab=wwl_on}
 C {devices/lab_pin.sym} 860 2160 0 1 {name=l137 lab=VDD}
 C {devices/lab_pin.sym} 860 2180 0 1 {name=l138 lab=VSS}
-C {timer_step.sym} 1200 2140 0 0 {name=xwa3}
+C {timer_step.sym} 1200 2140 0 0 {name=xwb1}
 C {devices/lab_pin.sym} 1140 2140 0 0 {name=l139 lab=write_a}
-C {devices/lab_pin.sym} 1140 2160 0 0 {name=l140 lab=wa_2}
-C {devices/lab_pin.sym} 1260 2140 0 1 {name=l141 lab=wwl_on}
+C {devices/lab_pin.sym} 1140 2160 0 0 {name=l140 lab=wwl_on}
+C {devices/lab_pin.sym} 1260 2140 0 1 {name=l141 lab=wb_1}
 C {devices/lab_pin.sym} 1260 2160 0 1 {name=l142 lab=VDD}
 C {devices/lab_pin.sym} 1260 2180 0 1 {name=l143 lab=VSS}
-C {timer_step.sym} 0 2360 0 0 {name=xwb1}
+C {timer_step.sym} 0 2360 0 0 {name=xwb2}
 C {devices/lab_pin.sym} -60 2360 0 0 {name=l144 lab=write_a}
-C {devices/lab_pin.sym} -60 2380 0 0 {name=l145 lab=wwl_on}
-C {devices/lab_pin.sym} 60 2360 0 1 {name=l146 lab=wb_1}
+C {devices/lab_pin.sym} -60 2380 0 0 {name=l145 lab=wb_1}
+C {devices/lab_pin.sym} 60 2360 0 1 {name=l146 lab=wb_2}
 C {devices/lab_pin.sym} 60 2380 0 1 {name=l147 lab=VDD}
 C {devices/lab_pin.sym} 60 2400 0 1 {name=l148 lab=VSS}
-C {timer_step.sym} 400 2360 0 0 {name=xwb2}
+C {timer_step.sym} 400 2360 0 0 {name=xwb3}
 C {devices/lab_pin.sym} 340 2360 0 0 {name=l149 lab=write_a}
-C {devices/lab_pin.sym} 340 2380 0 0 {name=l150 lab=wb_1}
-C {devices/lab_pin.sym} 460 2360 0 1 {name=l151 lab=wb_2}
+C {devices/lab_pin.sym} 340 2380 0 0 {name=l150 lab=wb_2}
+C {devices/lab_pin.sym} 460 2360 0 1 {name=l151 lab=wb_3}
 C {devices/lab_pin.sym} 460 2380 0 1 {name=l152 lab=VDD}
 C {devices/lab_pin.sym} 460 2400 0 1 {name=l153 lab=VSS}
-C {timer_step.sym} 800 2360 0 0 {name=xwb3}
+C {timer_step.sym} 800 2360 0 0 {name=xwb4}
 C {devices/lab_pin.sym} 740 2360 0 0 {name=l154 lab=write_a}
-C {devices/lab_pin.sym} 740 2380 0 0 {name=l155 lab=wb_2}
-C {devices/lab_pin.sym} 860 2360 0 1 {name=l156 lab=wb_3}
+C {devices/lab_pin.sym} 740 2380 0 0 {name=l155 lab=wb_3}
+C {devices/lab_pin.sym} 860 2360 0 1 {name=l156 lab=wb_4}
 C {devices/lab_pin.sym} 860 2380 0 1 {name=l157 lab=VDD}
 C {devices/lab_pin.sym} 860 2400 0 1 {name=l158 lab=VSS}
-C {timer_step.sym} 1200 2360 0 0 {name=xwb4}
+C {timer_step.sym} 1200 2360 0 0 {name=xwb5}
 C {devices/lab_pin.sym} 1140 2360 0 0 {name=l159 lab=write_a}
-C {devices/lab_pin.sym} 1140 2380 0 0 {name=l160 lab=wb_3}
-C {devices/lab_pin.sym} 1260 2360 0 1 {name=l161 lab=wb_4}
+C {devices/lab_pin.sym} 1140 2380 0 0 {name=l160 lab=wb_4}
+C {devices/lab_pin.sym} 1260 2360 0 1 {name=l161 lab=wb_5}
 C {devices/lab_pin.sym} 1260 2380 0 1 {name=l162 lab=VDD}
 C {devices/lab_pin.sym} 1260 2400 0 1 {name=l163 lab=VSS}
-C {timer_step.sym} 0 2580 0 0 {name=xwb5}
+C {timer_step.sym} 0 2580 0 0 {name=xwb6}
 C {devices/lab_pin.sym} -60 2580 0 0 {name=l164 lab=write_a}
-C {devices/lab_pin.sym} -60 2600 0 0 {name=l165 lab=wb_4}
-C {devices/lab_pin.sym} 60 2580 0 1 {name=l166 lab=wb_5}
+C {devices/lab_pin.sym} -60 2600 0 0 {name=l165 lab=wb_5}
+C {devices/lab_pin.sym} 60 2580 0 1 {name=l166 lab=wb_6}
 C {devices/lab_pin.sym} 60 2600 0 1 {name=l167 lab=VDD}
 C {devices/lab_pin.sym} 60 2620 0 1 {name=l168 lab=VSS}
-C {timer_step.sym} 400 2580 0 0 {name=xwb6}
+C {timer_step.sym} 400 2580 0 0 {name=xwb7}
 C {devices/lab_pin.sym} 340 2580 0 0 {name=l169 lab=write_a}
-C {devices/lab_pin.sym} 340 2600 0 0 {name=l170 lab=wb_5}
-C {devices/lab_pin.sym} 460 2580 0 1 {name=l171 lab=wb_6}
+C {devices/lab_pin.sym} 340 2600 0 0 {name=l170 lab=wb_6}
+C {devices/lab_pin.sym} 460 2580 0 1 {name=l171 lab=wb_7}
 C {devices/lab_pin.sym} 460 2600 0 1 {name=l172 lab=VDD}
 C {devices/lab_pin.sym} 460 2620 0 1 {name=l173 lab=VSS}
-C {timer_step.sym} 800 2580 0 0 {name=xwb7}
+C {timer_step.sym} 800 2580 0 0 {name=xwb8}
 C {devices/lab_pin.sym} 740 2580 0 0 {name=l174 lab=write_a}
-C {devices/lab_pin.sym} 740 2600 0 0 {name=l175 lab=wb_6}
-C {devices/lab_pin.sym} 860 2580 0 1 {name=l176 lab=wb_7}
+C {devices/lab_pin.sym} 740 2600 0 0 {name=l175 lab=wb_7}
+C {devices/lab_pin.sym} 860 2580 0 1 {name=l176 lab=wb_8}
 C {devices/lab_pin.sym} 860 2600 0 1 {name=l177 lab=VDD}
 C {devices/lab_pin.sym} 860 2620 0 1 {name=l178 lab=VSS}
-C {timer_step.sym} 1200 2580 0 0 {name=xwb8}
+C {timer_step.sym} 1200 2580 0 0 {name=xwb9}
 C {devices/lab_pin.sym} 1140 2580 0 0 {name=l179 lab=write_a}
-C {devices/lab_pin.sym} 1140 2600 0 0 {name=l180 lab=wb_7}
-C {devices/lab_pin.sym} 1260 2580 0 1 {name=l181 lab=wb_8}
+C {devices/lab_pin.sym} 1140 2600 0 0 {name=l180 lab=wb_8}
+C {devices/lab_pin.sym} 1260 2580 0 1 {name=l181 lab=wb_9}
 C {devices/lab_pin.sym} 1260 2600 0 1 {name=l182 lab=VDD}
 C {devices/lab_pin.sym} 1260 2620 0 1 {name=l183 lab=VSS}
-C {timer_step.sym} 0 2800 0 0 {name=xwb9}
+C {timer_step.sym} 0 2800 0 0 {name=xwb10}
 C {devices/lab_pin.sym} -60 2800 0 0 {name=l184 lab=write_a}
-C {devices/lab_pin.sym} -60 2820 0 0 {name=l185 lab=wb_8}
-C {devices/lab_pin.sym} 60 2800 0 1 {name=l186 lab=wb_9}
+C {devices/lab_pin.sym} -60 2820 0 0 {name=l185 lab=wb_9}
+C {devices/lab_pin.sym} 60 2800 0 1 {name=l186 lab=wb_10}
 C {devices/lab_pin.sym} 60 2820 0 1 {name=l187 lab=VDD}
 C {devices/lab_pin.sym} 60 2840 0 1 {name=l188 lab=VSS}
-C {timer_step.sym} 400 2800 0 0 {name=xwb10}
+C {timer_step.sym} 400 2800 0 0 {name=xwb11}
 C {devices/lab_pin.sym} 340 2800 0 0 {name=l189 lab=write_a}
-C {devices/lab_pin.sym} 340 2820 0 0 {name=l190 lab=wb_9}
-C {devices/lab_pin.sym} 460 2800 0 1 {name=l191 lab=wb_10}
+C {devices/lab_pin.sym} 340 2820 0 0 {name=l190 lab=wb_10}
+C {devices/lab_pin.sym} 460 2800 0 1 {name=l191 lab=wb_11}
 C {devices/lab_pin.sym} 460 2820 0 1 {name=l192 lab=VDD}
 C {devices/lab_pin.sym} 460 2840 0 1 {name=l193 lab=VSS}
-C {timer_step.sym} 800 2800 0 0 {name=xwb11}
+C {timer_step.sym} 800 2800 0 0 {name=xwb12}
 C {devices/lab_pin.sym} 740 2800 0 0 {name=l194 lab=write_a}
-C {devices/lab_pin.sym} 740 2820 0 0 {name=l195 lab=wb_10}
+C {devices/lab_pin.sym} 740 2820 0 0 {name=l195 lab=wb_11}
 C {devices/lab_pin.sym} 860 2800 0 1 {name=l196 lab=wwl_off}
 C {devices/lab_pin.sym} 860 2820 0 1 {name=l197 lab=VDD}
 C {devices/lab_pin.sym} 860 2840 0 1 {name=l198 lab=VSS}
 C {timer_step.sym} 1200 2800 0 0 {name=xwc1}
 C {devices/lab_pin.sym} 1140 2800 0 0 {name=l199 lab=write_a}
 C {devices/lab_pin.sym} 1140 2820 0 0 {name=l200 lab=wwl_off}
-C {devices/lab_pin.sym} 1260 2800 0 1 {name=l201 lab=wc_1}
+C {devices/lab_pin.sym} 1260 2800 0 1 {name=l201 lab=write_done}
 C {devices/lab_pin.sym} 1260 2820 0 1 {name=l202 lab=VDD}
 C {devices/lab_pin.sym} 1260 2840 0 1 {name=l203 lab=VSS}
-C {timer_step.sym} 0 3020 0 0 {name=xwc2}
-C {devices/lab_pin.sym} -60 3020 0 0 {name=l204 lab=write_a}
-C {devices/lab_pin.sym} -60 3040 0 0 {name=l205 lab=wc_1}
-C {devices/lab_pin.sym} 60 3020 0 1 {name=l206 lab=write_done}
-C {devices/lab_pin.sym} 60 3040 0 1 {name=l207 lab=VDD}
-C {devices/lab_pin.sym} 60 3060 0 1 {name=l208 lab=VSS}
-C {timer_inv.sym} 400 3020 0 0 {name=xwwloffb}
-C {devices/lab_pin.sym} 340 3020 0 0 {name=l209 lab=wwl_off}
-C {devices/lab_pin.sym} 460 3020 0 1 {name=l210 lab=wwl_offb}
+C {timer_inv.sym} 0 3020 0 0 {name=xwwloffb}
+C {devices/lab_pin.sym} -60 3020 0 0 {name=l204 lab=wwl_off}
+C {devices/lab_pin.sym} 60 3020 0 1 {name=l205 lab=wwl_offb}
+C {devices/lab_pin.sym} 60 3040 0 1 {name=l206 lab=VDD}
+C {devices/lab_pin.sym} 60 3060 0 1 {name=l207 lab=VSS}
+C {timer_nand2.sym} 400 3020 0 0 {name=xwwlb}
+C {devices/lab_pin.sym} 340 3020 0 0 {name=l208 lab=wwl_on}
+C {devices/lab_pin.sym} 340 3040 0 0 {name=l209 lab=wwl_offb}
+C {devices/lab_pin.sym} 460 3020 0 1 {name=l210 lab=wwl_b}
 C {devices/lab_pin.sym} 460 3040 0 1 {name=l211 lab=VDD}
 C {devices/lab_pin.sym} 460 3060 0 1 {name=l212 lab=VSS}
-C {timer_nand2.sym} 800 3020 0 0 {name=xwwlb}
-C {devices/lab_pin.sym} 740 3020 0 0 {name=l213 lab=wwl_on}
-C {devices/lab_pin.sym} 740 3040 0 0 {name=l214 lab=wwl_offb}
-C {devices/lab_pin.sym} 860 3020 0 1 {name=l215 lab=wwl_b}
-C {devices/lab_pin.sym} 860 3040 0 1 {name=l216 lab=VDD}
-C {devices/lab_pin.sym} 860 3060 0 1 {name=l217 lab=VSS}
-C {timer_drv.sym} 1200 3020 0 0 {name=xwwlen}
-C {devices/lab_pin.sym} 1140 3020 0 0 {name=l218 lab=wwl_b}
-C {devices/lab_pin.sym} 1260 3020 0 1 {name=l219 lab=WWL_EN}
-C {devices/lab_pin.sym} 1260 3040 0 1 {name=l220 lab=VDD}
-C {devices/lab_pin.sym} 1260 3060 0 1 {name=l221 lab=VSS}
+C {timer_drv.sym} 800 3020 0 0 {name=xwwlen}
+C {devices/lab_pin.sym} 740 3020 0 0 {name=l213 lab=wwl_b}
+C {devices/lab_pin.sym} 860 3020 0 1 {name=l214 lab=WWL_EN}
+C {devices/lab_pin.sym} 860 3040 0 1 {name=l215 lab=VDD}
+C {devices/lab_pin.sym} 860 3060 0 1 {name=l216 lab=VSS}

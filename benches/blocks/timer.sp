@@ -300,6 +300,8 @@ let wwl_en_pulses_min       = wmin
 let wwl_en_pulses_max       = wmax
 let launch_errors           = floor(errors + 0.5)
 let reset_slack_ns          = 1e9*vecmin(slack)
+let read_slack_ns           = 1e9*vecmin(slack + 1*(wantr lt 0.5))
+let write_slack_ns          = 1e9*vecmin(slack + 1*(wantw lt 0.5))
 let rblr_slack_ns           = 1e9*vecmin(rslack)
 echo "clk_to_dec_done_ns = $&clk_to_dec_done_ns"
 echo "clk_to_control_ns = $&clk_to_control_ns"
@@ -323,6 +325,8 @@ echo "wwl_en_pulses_min = $&wwl_en_pulses_min"
 echo "wwl_en_pulses_max = $&wwl_en_pulses_max"
 echo "launch_errors = $&launch_errors"
 echo "reset_slack_ns = $&reset_slack_ns"
+echo "read_slack_ns = $&read_slack_ns"
+echo "write_slack_ns = $&write_slack_ns"
 echo "rblr_slack_ns = $&rblr_slack_ns"
 .endc
 
