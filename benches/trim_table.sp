@@ -59,8 +59,8 @@ xbuf_t2    stim_t2   0 0 vbench vbench trim2  sky130_fd_sc_hd__buf_2
 xdecoder clk a3 a2 a1 a0 rwl_en wwl_en sleep
 + rwl15 rwl14 rwl13 rwl12 rwl11 rwl10 rwl9 rwl8 rwl7 rwl6 rwl5 rwl4 rwl3 rwl2 rwl1 rwl0
 + wwl15 wwl14 wwl13 wwl12 wwl11 wwl10 wwl9 wwl8 wwl7 wwl6 wwl5 wwl4 wwl3 wwl2 wwl1 wwl0
-+ rwlr dec_done vdd 0 decoder
-xtimer   clk ce we trim2 trim1 trim0 sleep ready dec_done rwl_en wwl_en wen
++ rwlr dec_done clki vdd 0 decoder
+xtimer   clki ce we trim2 trim1 trim0 sleep ready dec_done rwl_en wwl_en wen
 + preb sae rblr vdd 0 timer
 
 cwire_clk       clk       0  15f

@@ -249,7 +249,8 @@ def access(runs, sequence, report):
             figures[f"{name}_ns"] = value * 1e9
     figures["rbl_at_so_v"] = min(split["rbl_at_so"] for split in splits)
     figures["trip_v"] = trip_level(trimmed, vdd)
-    figures["clk_edge_ns"] = rise_time(trimmed, "v(clk)", vdd, 0.0, sequence.clocks[0].time + 1e-9) * 1e9
+    first = sequence.clocks[0]
+    figures["clk_edge_ns"] = rise_time(trimmed, "v(clk)", vdd, 0.0, first.time + first.high) * 1e9
     counts = []
     for waves in runs:
         for index, entry in enumerate(sequence.reads()):
