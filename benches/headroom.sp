@@ -20,7 +20,7 @@ xstack rbl_s  vdd 0 0 sky130_fd_pr__nfet_01v8 w=0.79 l=0.60 ad=0.23 as=0.23 pd=2
 * ----------------------------------------------------------------------------
 vvret  vret   0 {vret}
 vvddm  vddm   0 {vdd}
-xhead  vdd ready vdda vdd vddm vret 0 header
+xhead  vdd ready sleepi vdda vdd vddm vret 0 header
 xarray
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0

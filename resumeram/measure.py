@@ -16,6 +16,7 @@ HIGH_SHARE = 0.7
 LOW_SHARE  = 0.3
 WAKE_GUARD = 2e-9
 EDGE_TAIL  = 1e-9
+FIRST_AFTER = 2e-9
 
 # sense output of a data column, which rises in SAE when its bitline has discharged
 SENSE_NODE = "v(xmacro.xsense{bit}.so)"
@@ -356,9 +357,17 @@ def wake(waves, sequence, report):
 
 
 def check_second_clocks(waves, sequence, vdd):
-    """The second clock after a wake must come the rule's time after the later of the first clock and READY."""
+    """At the pins, the first clock after a wake must come the rule's 2 ns after SLEEP falls, and the second the
+    rule's time after the later of the first clock and READY."""
     for rise, fall in sequence.sleep:
         after = [clock for clock in sequence.clocks if clock.time > fall]
+        if not after:
+            continue
+        released = waves.cross("v(sleep)", vdd / 2, "fall", fall - 1e-9, after[0].time + 2e-9)
+        first = clock_edge(waves, after[0], vdd)
+        if first - released < FIRST_AFTER - 1e-12:
+            raise MeasureError(f"the first clock after the wake at {fall * 1e9:g} ns reaches the pin "
+                               f"{(first - released) * 1e9:.2f} ns after SLEEP, inside the timing rule; the bench is not valid")
         if len(after) < 2:
             continue
         ready = waves.cross("v(ready)", vdd / 2, "rise", fall, after[1].time)

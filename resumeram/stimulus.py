@@ -166,6 +166,8 @@ class Sequence:
             lines.append(".ic " + " ".join(f"v(xmacro.xheader.{node})={'{vdd}' if level else '0'}"
                                            for node, level in header[group:group + 6]))
         lines.append(f".ic v(ready)={'0' if self.settled else '{vdd}'}")
+        asleep_level = "{vdd}" if self.settled else "0"
+        lines.append(f".ic v(sleep)={asleep_level} v(xmacro.sleepi)={asleep_level}")
         write_idle = "0" if self.settled else "{vdd}"
         for column in range(BITS):
             lines.append(f".ic v(xmacro.rbl{column})={{vdd}} v(xmacro.wbl{column})={write_idle} "
@@ -240,7 +242,7 @@ def retention():
 def wake():
     clocks, sleep, rise = [], [], 0.0
     first_ops = [("read", 0, 0)] * len(WAKE_DELAYS) + [("write", 4, checker(4, True))]
-    for delay, (op, address, data) in zip(WAKE_DELAYS + (2e-9,), first_ops):
+    for delay, (op, address, data) in zip(WAKE_DELAYS + (WAKE_DELAYS[0],), first_ops):
         fall = rise + (SETTLED_WAKE if rise == 0 else WAKE_SETTLE)
         sleep.append((rise, fall))
         clocks += [Clock(fall + delay, op, address, data), Clock(fall + max(delay, READY_BOUND) + SECOND_AFTER, "read", 1)]
@@ -267,7 +269,9 @@ def energy():
 MARGIN_ROW = 7
 RETENTION_SLEEP = 300e-9
 ACTIVE_IDLE = 40e-9
-WAKE_DELAYS = (2e-9, 5e-9, 10e-9, 25e-9)
+# The first read is clocked 2.5 ns after SLEEP falls at the stimulus, which
+# leaves the rule's 2 ns between the pins after the input buffers.
+WAKE_DELAYS = (2.5e-9, 5e-9, 10e-9, 25e-9)
 SETTLED_WAKE = 40e-9
 WAKE_SETTLE = 300e-9
 IGNORED_SLEEP = 100e-9

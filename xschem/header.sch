@@ -9,6 +9,7 @@ T {=======================================================================} 0 -1
 T {=======================================================================} 0 -1270 0 0 0.4 0.4 {}
 C {devices/ipin.sym} 0 -1200 0 0 {name=p1 lab=SLEEP}
 C {devices/opin.sym} 0 -1160 0 0 {name=p2 lab=READY}
+C {devices/opin.sym} 0 -1140 0 0 {name=p8 lab=SLEEPI}
 C {devices/iopin.sym} 0 -1120 0 0 {name=p3 lab=VDDA}
 C {devices/iopin.sym} 0 -1080 0 0 {name=p4 lab=VDD}
 C {devices/iopin.sym} 0 -1040 0 0 {name=p5 lab=VDDM}
@@ -28,13 +29,25 @@ C {devices/lab_pin.sym} 480 -940 0 0 {name=l7 lab=GR}
 C {devices/lab_pin.sym} 520 -940 0 1 {name=l8 lab=VDDA}
 T {W 7.6: 300 nA at phiT/4 drop with 0.7 V drive at sf 70 C (IC 0.06); well on VDDA} 590 -950 0 0 0.2 0.2 {}
 T {Sleep inverter and gate sensing} 1140 -1230 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 -1100 0 0 {name=MPS W=1.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {SLEEP for the periphery} 1140 -1500 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -1420 0 0 {name=MPSI W=4.0 L=0.15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 -1450 0 1 {name=l170 lab=VDD}
+C {devices/lab_pin.sym} 1220 -1390 0 1 {name=l171 lab=SLEEPI}
+C {devices/lab_pin.sym} 1180 -1420 0 0 {name=l172 lab=SLEEPB}
+C {devices/lab_pin.sym} 1220 -1420 0 1 {name=l173 lab=VDD}
+T {drives 16 write drivers, decoder and timer, about 60 fF, so the pin stays light} 1290 -1430 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 -1300 0 0 {name=MNSI W=2.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 -1330 0 1 {name=l174 lab=SLEEPI}
+C {devices/lab_pin.sym} 1220 -1270 0 1 {name=l175 lab=VSS}
+C {devices/lab_pin.sym} 1180 -1300 0 0 {name=l176 lab=SLEEPB}
+C {devices/lab_pin.sym} 1220 -1300 0 1 {name=l177 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -1100 0 0 {name=MPS W=2.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -1130 0 1 {name=l9 lab=VDD}
 C {devices/lab_pin.sym} 1220 -1070 0 1 {name=l10 lab=SLEEPB}
 C {devices/lab_pin.sym} 1180 -1100 0 0 {name=l11 lab=SLEEP}
 C {devices/lab_pin.sym} 1220 -1100 0 1 {name=l12 lab=VDD}
-T {SLEEPB inverter} 1290 -1110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 -940 0 0 {name=MNS W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {SLEEPB inverter, W 2.0 to drive the SLEEPI stage} 1290 -1110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 -940 0 0 {name=MNS W=1.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -970 0 1 {name=l13 lab=SLEEPB}
 C {devices/lab_pin.sym} 1220 -910 0 1 {name=l14 lab=VSS}
 C {devices/lab_pin.sym} 1180 -940 0 0 {name=l15 lab=SLEEP}

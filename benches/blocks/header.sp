@@ -23,7 +23,8 @@ xbuf   slin   0  0  vbuf  vbuf  sleep  sky130_fd_sc_hd__buf_2
 * Header and VDDA load: 272 cells as 2 pF and an off pfet whose leakage
 * tracks corner and temperature, sized for about 300 nA at ff 70 C, 0.7 V
 * ---------------------------------------------------------------------------
-xdut   sleep  ready  vdda  vdd  vddm  vret  vss  header
+xdut   sleep  ready  sleepi vdda  vdd  vddm  vret  vss  header
+csleepi sleepi 0    75f
 cvdda  vdda   0     2p
 vleak  vdda   lk    0
 xleak  0      lk lk lk sky130_fd_pr__pfet_01v8 W=400 L=0.15 nf=20
