@@ -1,5 +1,5 @@
 * ============================================================================
-* headroom.sp : read-stack headroom at the sense trip, header drop
+* headroom.sp : read-stack headroom at the sense trip
 * ============================================================================
 
 * ----------------------------------------------------------------------------
@@ -14,20 +14,6 @@ xtrip  rbl_t  vdd vdd q_t vdd 0 rbl_sense
 * ----------------------------------------------------------------------------
 vrbl   rbl_s  0 {vdd}
 xstack rbl_s  vdd 0 0 sky130_fd_pr__nfet_01v8 w=0.79 l=0.60 ad=0.23 as=0.23 pd=2.16 ps=2.16
-
-* ----------------------------------------------------------------------------
-* retention stack: VRET header into the array in sleep
-* ----------------------------------------------------------------------------
-vvret  vret   0 {vret}
-vvddm  vddm   0 {vdd}
-xhead  vdd ready sleepi vdda vdd vddm vret 0 header
-xarray
-+ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
-+ 0 vdd vdda 0 array
 
 * thermal voltage at the run's temperature
 bphit  phit   0 v=8.617333e-5*(temper+273.15)
@@ -48,13 +34,11 @@ let vdsat   = @m.xstack.msky130_fd_pr__nfet_01v8[vdsat]
 let min_margin_phit = (v(rbl_s) - vdsat)/pt
 let min_margin_mv   = (v(rbl_s) - vdsat)*1000
 let stack_vdsat_mv  = vdsat*1000
-let retention_drop_phit = (v(vret) - v(vdda))/pt
 let trip_v = $tripval
 echo "trip_v = $&trip_v"
 echo "stack_vdsat_mv = $&stack_vdsat_mv"
 echo "min_margin_phit = $&min_margin_phit"
 echo "min_margin_mv = $&min_margin_mv"
-echo "retention_drop_phit = $&retention_drop_phit"
 .endc
 
 .end

@@ -164,3 +164,94 @@ In the first drawing the read stack sat low in the cell, so each cell hung
 288 ps for the schematic at tt (array_rbl bench). The upper read device was
 moved beside the RBL contact and the Q gate taken up the gap to the lower one,
 which cut the drain to 0.23 um2 and the discharge to 515 ps.
+
+19. Trim units cut off by their own switch
+==========================================
+
+The trim units first hung on RBLR through a pfet pass device each. Once RBLR
+had fallen about one pfet threshold below VDD the switch stopped conducting,
+which at ss is almost at once, so the units added nearly nothing (trim table
+bench). The units are now MOS capacitors with their gate on RBLR and their
+plates driven by the TRIM inverters, with no switch in series.
+
+20. Sense load switched late from a NAND
+========================================
+
+The first nfet sense stage opened its pfet load from a NAND of PREB and SAE.
+The NAND's output fell only once SAE passed about 0.85 V, so SAE to Q took
+1.58 ns at ss (read column block bench). The load is now two series pfets on
+the locally inverted PREB and SAE, and the latch's pull-down has no SAE
+device, because the sense output is low whenever SAE is low (1.3 to 1.4 ns).
+
+21. Subcircuit parameter named after an ngspice function
+========================================================
+
+A scratch deck gave a subcircuit a parameter called `ln`. ngspice took it for
+the logarithm inside the kit's model expressions and stopped with "Undefined
+parameter swx_nrds". The parameter was renamed.
+
+22. Delay steps too slow at the slow corner
+===========================================
+
+The timer's first delay lines used long-channel steps whose common input came
+straight from a weak pfet, so each step took 1.6 to 4.4 ns at ss (SAE 7 ns
+wide, WEN to WWL 13 ns, timer block bench). The steps are now minimum length
+with a buffered line input, and each delay is set by its number of steps.
+
+23. Self-reset through series pfets
+===================================
+
+A self-reset built from NOR gates took 3.9 ns from SAE falling to RWL_EN
+falling at ss, which left 0.09 ns before the next edge (timer block bench).
+It is now one clear gate that pulls down through nfets alone and also gates
+the enables directly.
+
+24. Register output falling through a minimum pfet
+==================================================
+
+In the decoder's dummy row registers the falling output went through a
+minimum restoring pfet, so it fell 1.7 ns after CLKI and CLK to DEC_DONE took
+4.1 ns at ss (decoder probe deck). The slave's restoring pfets are now
+1.26 um wide, which gives 3.3 to 3.7 ns, still over the 2.5 ns budget.
+
+25. DEC_DONE gate rebuilt as an AND
+===================================
+
+Rebuilding the DEC_DONE gate as an AND driven from the minimum decoder
+inverter made it slower (3.65 ns against 3.34 ns at ss, decoder probe deck).
+The change was reverted.
+
+26. Write slack eaten by a long wordline line
+=============================================
+
+With 12 steps between WEN and WWL the worst write slack under mismatch fell to
+0.04 ns at ss (timer block bench, 40 samples). The lines from WEN to WWL and
+to the reset are now 2 and 1 steps long, which gives at least 1.45 ns.
+
+27. Timer bench too coarse in time
+==================================
+
+Run with a 1 ns largest step, the timer bench misread its timings by 0.3 to
+1.5 ns. A 200 ps step stays within 0.2 ns of a 100 ps one, so the bench uses
+200 ps.
+
+28. Deferred read lost behind a slow SLEEP pin
+==============================================
+
+In the wake bench at ss the first read, clocked 2 ns after SLEEP fell at the
+stimulus, never launched. SLEEP fanned out to the 16 write drivers, the
+decoder, the timer and the header, about 60 fF, so the kit buffer's edge at
+the pin was slow, SLEEP reached the pin only 0.9 ns before CLK, and the
+timer registered the clock as one in sleep, as the set-up window requires.
+SLEEP is now buffered in the header (SLEEPI) for the rest of the periphery,
+the first read is clocked 2.5 ns after SLEEP at the stimulus, and the wake
+measure refuses a run whose first clock reaches the pin less than 2 ns after
+SLEEP.
+
+29. Header bench overloaded by the array
+========================================
+
+The headroom deck held both the sense-trip sweep and the VRET header with
+the whole array, so every point of its 700-point sweep solved the extracted
+array, and one run took over ten minutes. The header drop now has a deck of
+its own (retention_drop) with one operating point.
