@@ -269,9 +269,9 @@ def energy():
 MARGIN_ROW = 7
 RETENTION_SLEEP = 300e-9
 ACTIVE_IDLE = 40e-9
-# The first read is clocked 2.5 ns after SLEEP falls at the stimulus, which
-# leaves the rule's 2 ns between the pins after the input buffers.
-WAKE_DELAYS = (2.5e-9, 5e-9, 10e-9, 25e-9)
+# The first read is clocked 3.5 ns after SLEEP falls at the stimulus, which
+# leaves the rule's 2.5 ns between the pins after the slower SLEEP buffer at ss.
+WAKE_DELAYS = (3.5e-9, 5e-9, 10e-9, 25e-9)
 SETTLED_WAKE = 40e-9
 WAKE_SETTLE = 300e-9
 IGNORED_SLEEP = 100e-9
