@@ -26,6 +26,8 @@ set num_threads=1
 op
 let retention_drop_phit = (v(vret) - v(vdda))/v(phit)
 let retention_drop_mv = 1000*(v(vret) - v(vdda))
+let i_vret_na = -1e9*i(vvret)
+echo "i_vret_na = $&i_vret_na"
 echo "retention_drop_phit = $&retention_drop_phit"
 echo "retention_drop_mv = $&retention_drop_mv"
 .endc

@@ -226,8 +226,120 @@ runs named in section 2.
        measures
      - passes (from the CI waveform, errors 0 with the rule checked)
 
+   * - 29
+     - The launch flop goes metastable at ss, so 3 of 40 column reads never
+       launch
+     - serious
+     - A reset-dominant launch latch set by DEC_DONE with the registered
+       operation; nfet-written registers clocked by CLK only
+     - rows timer_launch (10 samples at ss) and read_column_launch (40
+       samples at ss and ff); the timer bench with 40 samples at ss, run
+       once outside CI
+     - passes (timer bench, 40 samples at ss: every operation launches
+       once)
+   * - 30
+     - Access time misses at ss (14.35 ns)
+     - serious
+     - CLK buffered inside the macro (CLKI), level launch, nfet sense stage
+     - access at ss 0 and 70 C, which prints the split of the access
+       budget; rows access_time and decoder_clk_to_dec_done
+     - passes for access time (9.7 ns at ss 0 C); the decode share
+       fails its 2.5 ns budget at 3.7 ns
+   * - 31
+     - The sense trip sits near ground at ss, set by a weak pfet
+     - serious
+     - An nfet on RBL against a pfet load opened in the read; the nfet's
+       threshold sets the trip (0.80 V at ss)
+     - headroom (revised rule, at the DC trip of the stage), access prints
+       RBL where the data sense output switches
+     - passes at the trip (20.5 phiT); the data sense output switches only
+       in SAE, when RBL has fallen to about 0.02 V at ss, so RBL at that
+       moment is below the stack's VDSAT
+   * - 32
+     - The trim sets little, so a trim search finds nothing
+     - serious
+     - MOS-capacitor units on RBLR with driven plates, no series switch
+     - trim table at every corner for a nominal and a 4.4 sigma cell
+       (Read trim table, section 3)
+     - fails: the replica's own detection delay (about 1.5 ns at ss)
+       exceeds the weak cell's extra bitline time (0.11 ns), so no code
+       fails and the step is 0.005 to 0.013 ns
+   * - 33
+     - READY is a delay, not a detector
+     - serious
+     - READY follows a replica of the VDDA ramp: a 1/32 header pfet
+       charging a MIM capacitor of four times its share from 0 V
+     - rows header_ready (40 samples at ss, sf and ff, 0 and 70 C),
+       wake_vdda_at_rwl at ss 0 and 70 C and at sf
+     - passes (margin over VDDA at 0.9 VDD at least 1.8 ns at ff, 11 ns
+       at ss, header bench)
+   * - 34
+     - Block benches are never run
+     - moderate
+     - Every block bench carries a project row at the corner that
+       stresses it
+     - the block rows of signoff/resumeram.toml
+     - passes, except decoder_clk_to_dec_done (pending)
+   * - 35
+     - Energy misses with no split
+     - serious
+     - Energy split by supply and by read and write cycle
+     - energy
+     - fails (6.75 pJ at tt, read cycles 3.87 pJ, write cycles 2.89 pJ,
+       VDD 6.68 pJ)
+   * - 36
+     - CI takes 65 minutes
+     - moderate
+     - Benches start without an operating point from .ic presets,
+       retention and the first wake start in settled sleep, decks save only
+       what they measure, faults aim at the header bench
+     - run-cost rows and the README's record of the CI time
+     - see the README's run cost
+   * - 37
+     - The launch latch fires again after its reset
+     - serious
+     - Reset-dominant latch; the self-reset clears the registered
+       operation too
+     - rows timer_launch_held (DEC_DONE held high at ff), timer_relaunch,
+       wordline_pulses_max at every corner
+     - passes (one pulse per operation)
+   * - 38
+     - SLEEP near a clock edge registers an operation
+     - serious
+     - SLEEP rising clears the latch and the registered operation; a
+       set-up rule for SLEEP falling before the first clock
+     - rows timer_sleep_window and timer_sleep_clears (10 samples at ss)
+     - passes
+   * - 39
+     - A top code at 3 sigma saturates the trim
+     - moderate
+     - Code 6 sized for 4.4 sigma of one cell
+     - trim table
+     - fails with finding 32
+   * - 40
+     - The replica did not fit the tiling
+     - moderate
+     - Four replica columns at one edge of a 16 by 22 grid, drawn
+     - LVS of the drawn array (signoff/array.toml)
+     - passes (DRC clean, LVS match)
+   * - 41
+     - Removing VRET last forward-biases the VDD header
+     - moderate
+     - Supply order: VRET removed first or with VDD and VDDM
+     - power bench at ff 70 C and ss 0 C, outside CI
+     - passes (largest forward bias 214 mV at ff, 70 C)
+   * - 42
+     - A read's self-reset reaches into the next read
+     - serious
+     - Delay lines back at rest two gates after their input falls; the
+       reset clears through nfets alone
+     - rows timer_reset_slack and timer_rblr_slack (10 samples at ss),
+       read_cycle_recovery at ss 0 and 70 C
+     - passes (reset slack at least 1.98 ns at ss)
+
 Findings 26 to 28 came from a second reading of the plan and the
-specification, after the first review.
+specification, after the first review. Findings 29 to 42 came from the runs
+of the first release and from a reading of the revised plan.
 
 2. States from the runs
 =======================

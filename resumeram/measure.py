@@ -279,7 +279,7 @@ def rbl_margin(waves, sequence, report):
 def settled_window(waves, sequence, vdd, tolerance=0.02, shortest=100e-9):
     """From VDDA first within tolerance of VRET after SLEEP rises, to SLEEP falling."""
     (rise, fall), = sequence.sleep[:1]
-    asleep = 0.0 if sequence.settled else waves.cross("v(sleep)", vdd / 2, "rise", rise - 1e-9, fall)
+    asleep = waves.cross("v(sleep)", vdd / 2, "rise", rise - 1e-9, fall)
     awake = waves.cross("v(sleep)", vdd / 2, "fall", asleep, fall + 2e-9)
     gap = abs(waves["v(xmacro.vdda)"] - waves["v(vret)"])
     inside = (waves.time >= asleep) & (waves.time < awake) & (gap <= tolerance)

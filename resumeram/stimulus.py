@@ -73,21 +73,14 @@ class Sequence:
         if self.stop <= last.time + last.high:
             raise SequenceError(f"{self.name}: stop at {self.stop * 1e9:g} ns cuts the last clock")
         for rise, fall in self.sleep:
-            if not 0 <= rise < fall < self.stop:
+            if not 0 < rise < fall < self.stop:
                 raise SequenceError(f"{self.name}: sleep interval {rise}, {fall} is out of order")
-        if any(rise == 0 for rise, _ in self.sleep[1:]):
-            raise SequenceError(f"{self.name}: only the first sleep can start at time zero")
         for address, word in self.cells.items():
             if not 0 <= address < WORDS or not 0 <= word <= MASK:
                 raise SequenceError(f"{self.name}: preset word {address}: {word:#x} out of range")
 
     def asleep(self, time):
         return any(rise <= time < fall for rise, fall in self.sleep)
-
-    @property
-    def settled(self):
-        """The run starts in sleep, with VDDA and the cells preset at VRET."""
-        return bool(self.sleep) and self.sleep[0][0] == 0
 
     # -----------------------------------------------------------------------
     # behaviour of the macro
@@ -127,10 +120,7 @@ class Sequence:
                 changes[pin].append((start, level))
             changes["clk"] += [(clock.time, 1), (clock.time + clock.high, 0)]
         for rise, fall in self.sleep:
-            if rise == 0:
-                changes["sleep"] = [(0.0, 1), (fall, 0)]
-            else:
-                changes["sleep"] += [(rise, 1), (fall, 0)]
+            changes["sleep"] += [(rise, 1), (fall, 0)]
         return {pin: sorted(points, key=lambda point: point[0]) for pin, points in changes.items()}
 
     def pwl(self, pin):
@@ -158,28 +148,21 @@ class Sequence:
         for bit in range(BITS):
             one = self.q_start >> bit & 1
             lines.append(f".ic v(q{bit})={'{vdd}' if one else '0'} v({LATCH_NODE.format(column=bit)})={'0' if one else '{vdd}'}")
-        high = "{vret}" if self.settled else "{vdd}"
-        lines += ["", "* settled sleep: the array on VRET" if self.settled else "* active idle: the array on VDDM"]
-        lines.append(f".ic v(xmacro.vdda)={high}")
-        header = HEADER_ASLEEP if self.settled else HEADER_AWAKE
-        for group in range(0, len(header), 6):
+        lines += ["", "* active idle: the array on VDDM, the periphery at rest", ".ic v(xmacro.vdda)={vdd}"]
+        for group in range(0, len(HEADER_AWAKE), 6):
             lines.append(".ic " + " ".join(f"v(xmacro.xheader.{node})={'{vdd}' if level else '0'}"
-                                           for node, level in header[group:group + 6]))
-        lines.append(f".ic v(ready)={'0' if self.settled else '{vdd}'}")
-        asleep_level = "{vdd}" if self.settled else "0"
-        lines.append(f".ic v(sleep)={asleep_level} v(xmacro.sleepi)={asleep_level}")
-        write_idle = "0" if self.settled else "{vdd}"
+                                           for node, level in HEADER_AWAKE[group:group + 6]))
+        lines.append(".ic v(ready)={vdd} v(sleep)=0 v(xmacro.sleepi)=0")
         for column in range(BITS):
-            lines.append(f".ic v(xmacro.rbl{column})={{vdd}} v(xmacro.wbl{column})={write_idle} "
-                         f"v(xmacro.wblb{column})={write_idle}")
+            lines.append(f".ic v(xmacro.rbl{column})={{vdd}} v(xmacro.wbl{column})={{vdd}} v(xmacro.wblb{column})={{vdd}}")
         lines.append(".ic v(xmacro.rblr)={vdd}")
         if self.cells:
             lines += ["", "* preset cells"]
             for address in sorted(self.cells):
                 for bit in range(BITS):
                     one = self.cells[address] >> bit & 1
-                    lines.append(f".ic v({cell_node.format(row=address, column=bit, node='q')})={high if one else '0'}"
-                                 f" v({cell_node.format(row=address, column=bit, node='qb')})={'0' if one else high}")
+                    lines.append(f".ic v({cell_node.format(row=address, column=bit, node='q')})={'{vdd}' if one else '0'}"
+                                 f" v({cell_node.format(row=address, column=bit, node='qb')})={'0' if one else '{vdd}'}")
         return "\n".join(lines) + "\n"
 
 
@@ -234,16 +217,17 @@ def rbl_margin():
 
 
 def retention():
-    clocks = clocks_from(RETENTION_SLEEP + 50e-9, [("read", word, 0) for word in range(WORDS)])
-    return Sequence("retention", clocks, clocks[-1].time + PERIOD + ACTIVE_IDLE, sleep=[(0.0, RETENTION_SLEEP)],
+    sleep_rise, sleep_fall = 30e-9, 30e-9 + RETENTION_SLEEP
+    clocks = clocks_from(sleep_fall + 50e-9, [("read", word, 0) for word in range(WORDS)])
+    return Sequence("retention", clocks, clocks[-1].time + PERIOD + ACTIVE_IDLE, sleep=[(sleep_rise, sleep_fall)],
                     cells={word: checker(word) for word in range(WORDS)}, q_start=checker(0) ^ MASK)
 
 
 def wake():
-    clocks, sleep, rise = [], [], 0.0
+    clocks, sleep, rise = [], [], 5e-9
     first_ops = [("read", 0, 0)] * len(WAKE_DELAYS) + [("write", 4, checker(4, True))]
     for delay, (op, address, data) in zip(WAKE_DELAYS + (WAKE_DELAYS[0],), first_ops):
-        fall = rise + (SETTLED_WAKE if rise == 0 else WAKE_SETTLE)
+        fall = rise + WAKE_SETTLE
         sleep.append((rise, fall))
         clocks += [Clock(fall + delay, op, address, data), Clock(fall + max(delay, READY_BOUND) + SECOND_AFTER, "read", 1)]
         rise = clocks[-1].time + SLEEP_AFTER
@@ -267,12 +251,11 @@ def energy():
 
 
 MARGIN_ROW = 7
-RETENTION_SLEEP = 300e-9
+RETENTION_SLEEP = 1200e-9
 ACTIVE_IDLE = 40e-9
 # The first read is clocked 3.5 ns after SLEEP falls at the stimulus, which
 # leaves the rule's 2.5 ns between the pins after the slower SLEEP buffer at ss.
 WAKE_DELAYS = (3.5e-9, 5e-9, 10e-9, 25e-9)
-SETTLED_WAKE = 40e-9
 WAKE_SETTLE = 300e-9
 IGNORED_SLEEP = 100e-9
 READY_BOUND = 25e-9
@@ -293,11 +276,9 @@ def write_all(folder):
 # cell nodes as the extracted array names them (instance_net)
 CELL_NODE = "xmacro.xarray.xr{row}c{column}_{node}"
 
-# header nodes at rest, awake and in settled sleep; the bench starts without an operating point
+# header nodes at rest in active mode; the benches start without an operating point
 HEADER_AWAKE = [("sleepb", 1), ("ndo", 1), ("gd", 0), ("gdb", 1), ("nro", 0), ("gr", 1), ("grb", 0),
                 ("rv", 1), ("rvb", 0), ("rdo", 1), ("rb1", 0), ("rb2", 1), ("rb3", 0)]
-HEADER_ASLEEP = [("sleepb", 0), ("ndo", 0), ("gd", 1), ("gdb", 0), ("nro", 1), ("gr", 0), ("grb", 1),
-                 ("rv", 0), ("rvb", 1), ("rdo", 0), ("rb1", 1), ("rb2", 0), ("rb3", 1)]
 LATCH_NODE = "xmacro.xsense{column}.qn"
 
 if __name__ == "__main__":
