@@ -53,32 +53,34 @@ partly inverted near the trip.
 Sense slack is the SAE rise less the time the data bitline crosses the trip
 of its sense stage. The table below gives it in ns for codes 0 to 7, for a
 nominal cell and for the weak cell of section 2, from the trim_table bench
-(the column read through the macro's decoder and timer, schematic, no
-mismatch). Positive slack reads correctly, and both cells read 1 at every
-code and corner.
+(the column read through the macro's decoder, with its buffered clock, and
+timer, schematic, no mismatch), one `signoff sim` run a corner of this
+release. Positive slack reads correctly, and both cells read 1 at every code
+and corner.
 
 ==== ====== ======= ====== ======= ====== ======= ====== ======= ====== =======
 Code ss nom ss weak tt nom tt weak ff nom ff weak sf nom sf weak fs nom fs weak
 ==== ====== ======= ====== ======= ====== ======= ====== ======= ====== =======
-0    1.57   1.46    0.75   0.70    0.45   0.42    0.54   0.51    1.15   1.04
-1    1.58   1.47    0.75   0.71    0.46   0.43    0.55   0.52    1.16   1.06
-2    1.59   1.48    0.76   0.71    0.47   0.44    0.56   0.54    1.18   1.07
-3    1.62   1.51    0.76   0.71    0.49   0.46    0.59   0.56    1.20   1.10
-4    1.62   1.51    0.76   0.71    0.49   0.46    0.59   0.56    1.20   1.10
-5    1.64   1.53    0.76   0.72    0.50   0.47    0.60   0.57    1.22   1.11
-6    1.65   1.54    0.77   0.72    0.50   0.48    0.61   0.58    1.22   1.12
-7    1.66   1.55    0.78   0.74    0.51   0.48    0.62   0.60    1.23   1.13
+0    1.91   1.76    0.87   0.79    0.55   0.51    0.65   0.61    1.34   1.20
+1    1.92   1.77    0.87   0.80    0.56   0.52    0.67   0.62    1.36   1.21
+2    1.93   1.78    0.88   0.81    0.57   0.52    0.68   0.64    1.36   1.22
+3    1.95   1.80    0.91   0.84    0.57   0.53    0.69   0.65    1.37   1.23
+4    1.95   1.80    0.92   0.85    0.57   0.53    0.70   0.65    1.37   1.23
+5    1.98   1.83    0.95   0.88    0.58   0.53    0.71   0.66    1.38   1.24
+6    1.99   1.85    0.95   0.88    0.59   0.54    0.72   0.68    1.40   1.25
+7    2.01   1.86    0.96   0.89    0.60   0.55    0.74   0.69    1.42   1.27
 ==== ====== ======= ====== ======= ====== ======= ====== ======= ====== =======
 
-At code 7 RBLR is back within 20 mV of VDD 4.9 ns after PREB falls at ss, 2.6
-ns at fs and 2.1 ns at tt.
+At code 7 RBLR is back within 20 mV of VDD 5.8 ns after PREB falls at ss,
+3.0 ns at fs, 2.4 ns at tt, 2.0 ns at sf and 1.5 ns at ff.
 
 Note that the trim sets little. The replica's own detection (its sense
-output, its latch and Q, the SAE gate and driver) takes 0.45 to 1.57 ns after
-RBLR crosses the trip, while the weak cell reaches the trip only 0.03 to 0.11
-ns after the nominal one. Even a 4.4 sigma cell therefore reads at code 0, and
-the steps (0.005 to 0.013 ns) change the slack by less than the spread between
-corners.
+output, its latch and Q, the SAE gate and driver) takes about 0.5 to 1.9 ns
+after RBLR crosses the trip, while the weak cell reaches the trip only 0.04
+to 0.15 ns after the nominal one. Even a 4.4 sigma cell therefore reads at
+code 0, and a step (0.006 to 0.014 ns) changes the slack by less than the
+spread between corners. The trim stays on the pending list until the
+replica's detection is brought down to the bitline's own time.
 
 4. Codes
 ========
@@ -90,9 +92,9 @@ model's trim search exists.
 ====== ============= ==== ====================
 Corner process_index Code Weak slack at code ns
 ====== ============= ==== ====================
-tt     0             1    0.71
-ss     1             1    1.47
-ff     2             1    0.43
-sf     3             1    0.52
-fs     4             1    1.06
+tt     0             1    0.80
+ss     1             1    1.77
+ff     2             1    0.52
+sf     3             1    0.62
+fs     4             1    1.21
 ====== ============= ==== ====================
