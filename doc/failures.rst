@@ -255,3 +255,18 @@ The headroom deck held both the sense-trip sweep and the VRET header with
 the whole array, so every point of its 700-point sweep solved the extracted
 array, and one run took over ten minutes. The header drop now has a deck of
 its own (retention_drop) with one operating point.
+
+30. Replica cells fighting their ties after a start in sleep
+============================================================
+
+To save the sleep that VDDA needs to fall to VRET, the retention bench was
+first started in settled sleep, with VDDA and the data cells preset at VRET
+and no operating point. The replica and dummy cells cannot be preset by name
+in the extracted array, so they started from 0 V, and about a third of them
+settled in the state opposite to their ties. With their write wordlines at
+VDDA, only 0.7 V in sleep, the access devices could not flip them, so each
+fought its ties and drew about 4 nA: 463 nA from VRET at sf and a 20 mV header
+drop (retention bench, sf). On the chip these cells are written at full
+wordline drive in active mode, which is why the supply order keeps SLEEP low
+until VDD and VDDM are up. The bench now enters sleep from active mode, as
+the first release did, and reads 9.0 nA at ff and 9.3 nA at sf.

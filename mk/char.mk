@@ -56,3 +56,12 @@ sizing:
 	$(MAKE) --no-print-directory char CORNER=ff
 	$(MAKE) --no-print-directory char CORNER=sf
 	$(PYTHON) -m resumeram.sizing build/char
+
+# ----------------------------------------------------------------------------
+# block benches at the corner crossings, outside CI
+# ----------------------------------------------------------------------------
+
+.PHONY: crossings
+
+crossings: netlists layout
+	$(PYTHON) -m resumeram.crossings

@@ -54,26 +54,34 @@ the release's one `.ci/run`. Rows not met and parts not built stay in
 
 | Row | Limit | Figure | Unit | Corner | Netlist | State |
 |---|---|---|---|---|---|---|
-| function_typical | at most 0 | see note | | tt | extracted core | see note |
-| function_corners | at most 0 | 0 | | ss, ff, fs (sf, tt in CI) | extracted core | met |
+| function_typical | at most 0 | 0 | | tt | extracted core | met |
+| function_corners | at most 0 | 0 | | ss, ff, fs (tt and sf in the CI run) | extracted core | met |
 | access_time | at most 12 | 9.72 | ns | ss 0 C (7.17 at 70 C) | extracted core | met |
 | hold_snm | at least 60 | 176.5 | mV | ff 0 C, 3 sigma of 40 | extracted bitcell | met |
 | rbl_margin | at least 150 | 446.9 | mV | ff | extracted core | met |
-| retention_current | at most 400 | see note | nA | ff | extracted core | see note |
+| retention_current | at most 400 | 8.97 | nA | ff | extracted core | met |
 | wake_time | at most 100 | 24.1 | ns | ss | extracted core | met |
 | energy_pair | at most 4 | 6.75 | pJ | tt | extracted core | missed |
 | model_access | at most 15 | | % | tt | | not built |
+| periphery_leakage | reported | 3,600 | nA | ff | extracted core | reported |
 | wake_time_stretch | at most 40 | 24.1 | ns | ss | extracted core | met (stretch) |
 | hold_snm_0v6 | at least 40 | 126.8 | mV | ff 0 C, 3 sigma of 40 | extracted bitcell | met (stretch) |
 | hold_snm_skewed | at least 60 | 130.7 | mV | sf 0 C, 3 sigma of 40 | extracted bitcell | met |
+| retention_sf_drop | at most 7 | 0.067 | mV | sf | extracted core | met |
 | headroom | at least 4 | 20.5 | phiT | ss | schematic | met |
-| headroom_retention | at most 0.25 | 0.063 | phiT | ff, VRET 0.7 | extracted core | met |
+| headroom_retention | at most 0.25 | 0.063 | phiT | ff, VRET 0.7 and 0.6 V | extracted core | met |
+| read_cycle_recovery | at most 20 | 0.005 | mV | ss 0 C | extracted core | met |
+| sense_slack | at least 0 | 1.21 | ns | ss 70 C | extracted core | met |
+| read_column_mismatch | at least 0 | 699.3 | mV | ss, 3 sigma of 40 | schematic | met |
+| read_column_launch | at least 1 | 1 | | ss, every one of 40 | schematic | met |
 | wake_readback | at most 0 | 0 | | ss 0 and 70 C | extracted core | met |
 | wake_vdda_at_rwl | at least 0.9 | 1.00 | | ss 0 and 70 C | extracted core | met |
+| wordline_pulses_max | at most 1 | 1 | | ss, ff, fs | extracted core | met |
+| header_ready | at least 0 | 2.02 | ns | ff 70 C, 40 samples | schematic | met |
 | rbl_sense_high_margin | at least 150 | 434.3 | mV | ff | schematic | met |
-| header_ready | at least 0 | 1.85 | ns | ff 70 C, 40 samples | schematic | met |
 | timer_launch | at most 0 | 0 | | ss, 10 samples | schematic | met |
 | timer_reset_slack | at least 0 | 1.98 | ns | ss, 10 samples | schematic | met |
+| timer_wwl_width | at least 3 | 5.06 | ns | fs | schematic | met |
 | decoder_clk_to_dec_done | at most 2.5 | 3.70 | ns | ss | schematic | missed |
 | decoder_clk_pin | at most 6 | 4.19 | fF | ss | schematic | met |
 | bist rows | | | | | | not built |
