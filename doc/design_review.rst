@@ -98,9 +98,10 @@ runs named in section 2.
      - VDS minus VDSAT of the read stack at its trip point, and the VRET
        header drop against phiT/4. A header is a switch in triode, where
        VDS is below VDSAT by design, so its drop is held to phiT/4 instead
-     - headroom bench (rows headroom, headroom_retention) and
-       retention.vret_drop_mv
-     - fails (read stack -6.5 phiT at ss; header drop 0.12 phiT passes)
+     - headroom bench (row headroom), retention_drop bench (row
+       headroom_retention) and retention.vret_drop_mv
+     - passes (read stack 20.5 phiT at ss by the revised rule; header drop
+       0.063 phiT at ff)
    * - 11
      - VRET powered before VDD back-powers the chip
      - moderate
@@ -132,7 +133,7 @@ runs named in section 2.
      - Read cycle budget; replica precharge sized for the largest trim load
      - access, two reads 20 ns apart at code 7 (row read_cycle_recovery and
        repeat_spread_pct)
-     - fails (RBLR 944 mV low at ss 0 C, code 7)
+     - passes (0.005 mV at ss 0 C, code 7)
    * - 16
      - Header wells not stated
      - moderate
@@ -166,15 +167,15 @@ runs named in section 2.
      - serious
      - Read stack sized by IC for 22 uA at ss; k = 4 replica cells
      - column_read with 40 seeds (row read_column_mismatch)
-     - fails (3 of 40 samples at ss fire no SAE)
+     - passes (every sample launched; 699 mV at ss, mean minus 3 sigma)
    * - 21
      - Benches that could pass a broken macro
      - serious
      - Retention averages only once VDDA has settled, then reads every word.
        Every latch starts set, every measure is checked
      - tests/test_measure_benches.py; the planted fault
-       tests/faults/vret_gate_inverted.patch, which leaves retention_current
-       unmeasured and fails vret_active
+       tests/faults/vret_gate_inverted.patch, now aimed at the header
+       bench's active VRET current (row header_vret_active)
      - passes (unit tests; the fault run is in the CI record)
    * - 22
      - Whole-macro runs exhaust memory together
@@ -194,7 +195,7 @@ runs named in section 2.
      - serious
      - Read stack 0.79/0.30 by IC sizing
      - row read_column_mismatch, 40 seeds at ss and ff
-     - fails (same run as finding 20)
+     - passes (same run as finding 20)
    * - 25
      - Energy split had no line for the clocked registers
      - minor
@@ -261,9 +262,9 @@ runs named in section 2.
      - MOS-capacitor units on RBLR with driven plates, no series switch
      - trim table at every corner for a nominal and a 4.4 sigma cell
        (Read trim table, section 3)
-     - fails: the replica's own detection delay (about 1.5 ns at ss)
-       exceeds the weak cell's extra bitline time (0.11 ns), so no code
-       fails and the step is 0.005 to 0.013 ns
+     - fails: the replica's own detection delay (about 1.9 ns at ss)
+       exceeds the weak cell's extra bitline time (0.15 ns), so no code
+       fails and the step is 0.006 to 0.014 ns
    * - 33
      - READY is a delay, not a detector
      - serious
@@ -344,7 +345,9 @@ of the first release and from a reading of the revised plan.
 2. States from the runs
 =======================
 
-The states were set from one `.ci/run` in a fresh clone, on the schematic
-netlists. Where a row's figure came from that run's waveforms read again by
-the current measurement code, the state says so. A failing test stays in CI
-and its row stays on the pending list.
+The states of findings 1 to 28 were set from the first release's `.ci/run`
+on the schematic netlists, and those of findings 29 to 42 from the single
+`signoff sim` runs of this release (one run a bench and corner, with the
+drawn array extracted in every whole-macro bench), which the README's results
+table lists. A failing test stays in CI and its row stays on the pending
+list.

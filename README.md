@@ -114,19 +114,19 @@ memory, runs `make test` and prints `signoff/pending`.
 ## 4. Pins
 
 The macro has the pins below. Inputs are sampled at the rising edge of CLK.
-The capacitances come from the pins bench (charge over a 0.5 ns edge, extracted
-core, tt) and, for CLK, from the decoder bench at ss.
+The capacitances come from one run of the pins bench at tt (the charge each
+pin draws over a 0.5 ns rising edge and the 2.5 ns after it, extracted core).
 
 | Pin       | Dir    | Description                                                   | Capacitance |
 |-----------|--------|---------------------------------------------------------------|-------------|
-| CLK       | in     | Clock, a rising edge starts one read or write                 | 4.2 fF (ss) |
-| CE        | in     | Chip enable, high for an operation                            | 0.6 fF      |
-| WE        | in     | High for write, low for read                                  | 0.6 fF      |
-| A[3:0]    | in     | Word address                                                  | 0.6 fF      |
-| D[15:0]   | in     | Write data                                                    | 0.6 fF      |
+| CLK       | in     | Clock, a rising edge starts one read or write                 | 6.5 fF      |
+| CE        | in     | Chip enable, high for an operation                            | 2.3 fF      |
+| WE        | in     | High for write, low for read                                  | 2.3 fF      |
+| A[3:0]    | in     | Word address                                                  | 2.3 fF      |
+| D[15:0]   | in     | Write data                                                    | 2.3 fF      |
 | Q[15:0]   | out    | Read data, held until the next read                           |             |
-| TRIM[2:0] | in     | Replica delay code, 0 shortest, 7 longest                     | 1.8 fF      |
-| SLEEP     | in     | High selects retention, asynchronous                          | see note    |
+| TRIM[2:0] | in     | Replica delay code, 0 shortest, 7 longest                     | 1.4 fF      |
+| SLEEP     | in     | High selects retention, asynchronous                          | 11.0 fF     |
 | READY     | out    | High once VDDA has reached VDD after a wake, by a replica of the header's ramp | |
 | VDD       | supply | Periphery, 1.1 to 1.3 V                                       |             |
 | VDDM      | supply | Array supply in active mode, through the VDD header           |             |
@@ -143,7 +143,7 @@ The timing rules below hold at every corner, at the pins.
 | Clock while SLEEP is high       | ignored                                                                 |
 | First clock after SLEEP falls   | 2.5 ns after it at the earliest; the operation is deferred until READY rises |
 | Second clock after SLEEP falls  | at least 20 ns after the later of the first clock and READY rising      |
-| Supply order                    | VDD and VDDM before VRET at power-up, VRET removed first or with them   |
+| Supply order                    | VDD and VDDM before VRET at power-up with SLEEP low, so the replica and dummy cells are written at full wordline drive; VRET removed first or with VDD and VDDM |
 
 ## 5. Design
 
