@@ -30,21 +30,33 @@ class CrossingError(RuntimeError):
 
 
 def figures(text, bench, corner):
-    """Name and value pairs of the bench's nominal line in signoff sim's output."""
-    for line in text.splitlines():
-        if line.startswith(f"{bench} {corner}") and "mismatch" not in line and ":" in line:
-            found = dict(re.findall(r"(\w+)=([-+0-9.eE]+)(?=,|$)", line.split(":", 1)[1]))
-            if not found:
-                raise CrossingError(f"{bench} at {corner}: {line.split(':', 1)[1].strip()[:120]}")
-            return found
-    raise CrossingError(f"{bench} printed no figures at {corner}")
+    """Name and value pairs that a deck printed as 'name = value' in its run log."""
+    found = dict(re.findall(r"^(\w+) = ([-+0-9.eE]+)\s*$", text, re.M))
+    if not found:
+        raise CrossingError(f"{bench} printed no figures at {corner}")
+    return found
 
 
-def run(bench, corner, at, folder):
+def run(bench, corner, at, folder, reuse=False):
+    """One nominal run of the bench at the crossing, read from its run log."""
     out = folder / f"{bench}_{corner}_{at.replace('=', '')}"
-    result = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner, "--at", at, "--out", str(out)],
-                            capture_output=True, text=True)
-    return figures(result.stdout, bench, corner)
+    if not (reuse and nominal_log(out, bench, corner, at)):
+        subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner, "--at", at, "--out", str(out)],
+                       capture_output=True, text=True)
+    log = nominal_log(out, bench, corner, at)
+    if not log:
+        raise CrossingError(f"{bench} left no run log at {corner} {at}")
+    return figures(log.read_text(errors="replace"), bench, corner)
+
+
+def nominal_log(out, bench, corner, at):
+    """The run log of the run without mismatch at the crossing (signoff names it corner_key_value)."""
+    key, value = at.split("=")
+    for folder in (out / "spec" / bench).glob(f"{corner}_{key}_*"):
+        setting = folder.name[len(f"{corner}_{key}_"):]
+        if "_" not in setting and float(setting) == float(value) and (folder / "run.log").is_file():
+            return folder / "run.log"
+    return None
 
 
 def table(results):
@@ -66,6 +78,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m resumeram.crossings")
     parser.add_argument("--out", default="build/crossings")
     parser.add_argument("--doc", default="doc/block_crossings.inc")
+    parser.add_argument("--reuse", action="store_true", help="read the run logs of an earlier call")
     arguments = parser.parse_args(argv)
     folder = pathlib.Path(arguments.out)
     folder.mkdir(parents=True, exist_ok=True)
@@ -73,7 +86,7 @@ def main(argv=None):
     try:
         for bench in BLOCKS:
             for corner, at in CROSSINGS:
-                results[bench, corner, at] = run(bench, corner, at, folder)
+                results[bench, corner, at] = run(bench, corner, at, folder, arguments.reuse)
     except CrossingError as error:
         print(f"crossings: {error}", file=sys.stderr)
         return 1

@@ -1,29 +1,33 @@
 # ============================================================================
-# test_crossings.py : reading signoff sim's figure lines
+# test_crossings.py : reading the figures of a block bench's run log
 # ============================================================================
 
 import pytest
 
 from resumeram import crossings
 
-OUTPUT = """block_timer ss mismatch: launch_errors=0..0(sigma 0)
-block_timer ss temp=0: launch_errors=0, reset_slack_ns=1.9811, wwl_width_ns=6.0557
-row timer_launch, met on the schematic: 0 (at most 0) at ss
+LOG = """Doing analysis at TEMP = 0.000000 and TNOM = 27.000000
+launch_errors = 0
+reset_slack_ns = 1.9811
+wwl_width_ns = 6.05568e+00
+No. of Data Rows : 2110
 """
 
 
-def test_nominal_line_read():
-    figures = crossings.figures(OUTPUT, "block_timer", "ss")
-    assert figures == {"launch_errors": "0", "reset_slack_ns": "1.9811", "wwl_width_ns": "6.0557"}
+def test_figures_read_from_the_log():
+    figures = crossings.figures(LOG, "block_timer", "ss")
+    assert figures["launch_errors"] == "0"
+    assert float(figures["reset_slack_ns"]) == pytest.approx(1.9811)
+    assert float(figures["wwl_width_ns"]) == pytest.approx(6.05568)
+    assert "TEMP" not in figures
 
 
-def test_other_bench_or_corner_fails():
+def test_log_without_figures_fails():
     with pytest.raises(crossings.CrossingError):
-        crossings.figures(OUTPUT, "block_decoder", "ss")
-    with pytest.raises(crossings.CrossingError):
-        crossings.figures(OUTPUT, "block_timer", "ff")
+        crossings.figures("ngspice: exit code -9\n", "block_timer", "ss")
 
 
-def test_error_line_gives_no_figures():
+def test_missing_run_log_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(crossings.subprocess, "run", lambda *args, **kwargs: None)
     with pytest.raises(crossings.CrossingError):
-        crossings.figures("block_timer ss: ngspice: exit code -9; see run.log\n", "block_timer", "ss")
+        crossings.run("block_timer", "ss", "temp=0", tmp_path)
