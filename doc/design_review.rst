@@ -327,8 +327,10 @@ runs named in section 2.
      - Removing VRET last forward-biases the VDD header
      - moderate
      - Supply order: VRET removed first or with VDD and VDDM
-     - power bench at ff 70 C and ss 0 C, outside CI
-     - passes (largest forward bias 214 mV at ff, 70 C)
+     - power bench at ff 70 C and ss 0 C, outside CI (Power-up and
+       power-down, section 2)
+     - passes (largest forward bias 217 mV at ff, 70 C and 426 mV at ss,
+       0 C, both at power-down)
    * - 42
      - A read's self-reset reaches into the next read
      - serious

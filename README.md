@@ -106,6 +106,7 @@ pending list (`signoff/pending`).
 | `make char CORNER=ss` | Sweeps the read-stack, replica and header devices and prints m0, the DIBL coefficient and the subthreshold slope |
 | `make sizing`      | Runs `make char` at ss, ff and sf and prints the sizing table (doc/sizing.rst) |
 | `make stimulus`    | Regenerates the bench stimulus in benches/stim from resumeram/stimulus.py |
+| `make crossings`   | Runs each block bench at the corner crossings and writes doc/block_crossings.inc |
 | `signoff sim signoff/resumeram.toml BENCH --corner ss` | Runs one bench at one corner while designing |
 
 `.ci/run` installs the Python packages, chooses signoff's `-j` from free
@@ -155,7 +156,8 @@ is the 16 by 22 grid of bitcells that LVS compares with the drawing, and
 stack, the replica and the headers are sized by inversion coefficient from
 `make char` (doc/sizing.rst). The review findings and their tests are in
 doc/design_review.rst, the failures met while designing in doc/failures.rst,
-and the trim in doc/trim_table.rst.
+the trim in doc/trim_table.rst, the block benches at the corner crossings in
+doc/block_crossings.rst and the power sequence in doc/power_sequence.rst.
 
 The core is drawn by `layout/core.tcl`: one bitcell, tiled with mirroring so
 that row pairs share their contacts, with one dummy column at each edge, 16
