@@ -17,8 +17,9 @@
 + v(xmacro.wwl10) v(xmacro.rwl11) v(xmacro.wwl11) v(xmacro.rwl12) v(xmacro.wwl12) v(xmacro.rwl13)
 + v(xmacro.wwl13) v(xmacro.rwl14) v(xmacro.wwl14) v(xmacro.rwl15) v(xmacro.wwl15)
 
-* Every cell, latch, bitline and header node is preset by .ic, so the run
-* skips the whole-macro operating point, which costs minutes.
+* Data cells, registers, latches, bitlines and header nodes are preset by .ic,
+* so the run skips the whole-macro operating point, which costs minutes. The
+* replica and dummy cells write themselves through their ties at once.
 .tran 1n {tstop} uic
 
 .control

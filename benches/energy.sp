@@ -12,8 +12,9 @@
 .save v(clk) v(vdd) v(sleep) v(ready) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9)
 + v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(vddm) v(vret) i(vvdd) i(vvddm) i(vvret)
 
-* Every cell, latch, bitline and header node is preset by .ic, so the run
-* skips the whole-macro operating point, which costs minutes.
+* Data cells, registers, latches, bitlines and header nodes are preset by .ic,
+* so the run skips the whole-macro operating point, which costs minutes. The
+* replica and dummy cells write themselves through their ties at once.
 .tran 500p {tstop} uic
 
 .control

@@ -23,8 +23,9 @@ xtrip  rbl_t  vbench vbench q_t vbench 0 rbl_sense
 + v(xmacro.xsense10.so) v(xmacro.xsense11.so) v(xmacro.xsense12.so) v(xmacro.xsense13.so)
 + v(xmacro.xsense14.so) v(xmacro.xsense15.so)
 
-* Every cell, latch, bitline and header node is preset by .ic, so the run
-* skips the whole-macro operating point, which costs minutes.
+* Data cells, registers, latches, bitlines and header nodes are preset by .ic,
+* so the run skips the whole-macro operating point, which costs minutes. The
+* replica and dummy cells write themselves through their ties at once.
 .tran 100p {tstop} uic
 
 .control

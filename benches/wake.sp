@@ -15,8 +15,9 @@
 + v(xmacro.rbl6) v(xmacro.rbl7) v(xmacro.rbl8) v(xmacro.rbl9) v(xmacro.rbl10) v(xmacro.rbl11)
 + v(xmacro.rbl12) v(xmacro.rbl13) v(xmacro.rbl14) v(xmacro.rbl15)
 
-* Every cell, latch, bitline and header node is preset by .ic, so the run
-* skips the whole-macro operating point, which costs minutes.
+* Data cells, registers, latches, bitlines and header nodes are preset by .ic,
+* so the run skips the whole-macro operating point, which costs minutes. The
+* replica and dummy cells write themselves through their ties at once.
 .tran 1n {tstop} uic
 
 .control

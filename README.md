@@ -173,8 +173,10 @@ The benches in `benches/` are plain ngspice decks. Inputs come through kit
 buffers on a supply of their own, CLK through a kit clock buffer
 (sky130_fd_sc_hd__clkbuf_4), each Q drives a kit inverter and 20 fF, and every
 time is taken from the macro's CLK pin at half supply. The whole-macro decks
-start from presets of every cell, register, latch, bitline and header node
-instead of an operating point, and save only what their measure reads.
+start from presets of the data cells, registers, latches, bitlines and header
+nodes instead of an operating point, and save only what their measure reads.
+The replica and dummy cells write themselves through their ties in the first
+nanosecond, with their write wordlines on VDDA at VDD.
 `resumeram/measure.py` turns their waveforms into figures; its tests are in
 `tests/`.
 
