@@ -55,7 +55,7 @@ the release's one `.ci/run`. Rows not met and parts not built stay in
 | Row | Limit | Figure | Unit | Corner | Netlist | State |
 |---|---|---|---|---|---|---|
 | function_typical | at most 0 | 0 | | tt | extracted core | met |
-| function_corners | at most 0 | 0 | | ss, ff, fs (tt and sf in the CI run) | extracted core | met |
+| function_corners | at most 0 | 0 | | all five (the CI run) | extracted core | met |
 | access_time | at most 12 | 9.72 | ns | ss 0 C (7.17 at 70 C) | extracted core | met |
 | hold_snm | at least 60 | 176.5 | mV | ff 0 C, 3 sigma of 40 | extracted bitcell | met |
 | rbl_margin | at least 150 | 446.9 | mV | ff | extracted core | met |
@@ -182,4 +182,25 @@ nanosecond, with their write wordlines on VDDA at VDD.
 
 ## 6. Run cost
 
-See the CI record for this release.
+The table below gives the ngspice analysis time of each whole-macro run, from
+the single `signoff sim` runs of this release (KLU, one thread a run, with up
+to four other whole-macro runs beside it on the 8 cores). Every whole-macro
+run peaks at about 3.9 GB, so CI runs at most five at once.
+
+| Bench                | Runs per pass                         | Simulated ns | Minutes per run |
+|----------------------|---------------------------------------|--------------|-----------------|
+| `checkerboard`       | 1 (tt)                                | 1,290        | 31              |
+| `checkerboard_short` | 5 corners                             | 2,380        | 11 to 15        |
+| `access`             | 2 (ss, 0 and 70 C), 3 runs in each    | 3 x 90       | 1.8             |
+| `rbl_margin`         | 1 (ff)                                | 30           | under 2         |
+| `retention`          | 3 (ff, fs at 70 C, sf)                | 1,640        | 10 to 11        |
+| `wake`               | 3 (ss at 0 and 70 C, sf)              | 2,450        | 18              |
+| `energy`             | 1 (tt)                                | 650          | 18              |
+| `pins`               | 2 (tt, ss)                            | 114          | 3.4             |
+
+The whole `.ci/run` of this release took 76 minutes in a fresh clone on
+this machine, against the 45-minute budget. The checkerboard sets the floor
+at about half an hour. Wake, energy and checkerboard_short at sf miss the
+15-minute aim for one run, and
+the 40-sample column runs at ss and ff add about 50 core-minutes, so the run
+stays on the pending list (run_cost_aim).
