@@ -183,18 +183,19 @@ nanosecond, with their write wordlines on VDDA at VDD.
 ## 6. Run cost
 
 The table below gives the ngspice analysis time of each whole-macro run, from
-the single `signoff sim` runs of this release (KLU, one thread a run, with up
-to four other whole-macro runs beside it on the 8 cores). Every whole-macro
+the single `signoff sim` runs of this release and its `.ci/run` (KLU, one
+thread a run, with up to four other whole-macro runs beside it on the 8
+cores). Every whole-macro
 run peaks at about 3.9 GB, so CI runs at most five at once.
 
 | Bench                | Runs per pass                         | Simulated ns | Minutes per run |
 |----------------------|---------------------------------------|--------------|-----------------|
-| `checkerboard`       | 1 (tt)                                | 1,290        | 31              |
+| `checkerboard`       | 1 (tt)                                | 1,290        | 31 to 35        |
 | `checkerboard_short` | 5 corners                             | 2,380        | 11 to 15        |
 | `access`             | 2 (ss, 0 and 70 C), 3 runs in each    | 3 x 90       | 1.8             |
 | `rbl_margin`         | 1 (ff)                                | 30           | under 2         |
-| `retention`          | 3 (ff, fs at 70 C, sf)                | 1,640        | 10 to 11        |
-| `wake`               | 3 (ss at 0 and 70 C, sf)              | 2,450        | 18              |
+| `retention`          | 3 (ff, fs at 70 C, sf)                | 1,640        | 10 to 12        |
+| `wake`               | 3 (ss at 0 and 70 C, sf)              | 2,450        | 17 to 21        |
 | `energy`             | 1 (tt)                                | 650          | 18              |
 | `pins`               | 2 (tt, ss)                            | 114          | 3.4             |
 
