@@ -254,7 +254,7 @@ def access(runs, sequence, report):
     figures["clk_edge_ns"] = rise_time(trimmed, "v(clk)", vdd, 0.0, first.time + first.high) * 1e9
     counts = []
     for waves in runs:
-        for index, entry in enumerate(sequence.reads()):
+        for entry in sequence.reads():
             start = clock_edge(waves, entry.clock, vdd)
             counts.append(pulses(waves, f"v(xmacro.rwl{entry.clock.address})", vdd, start - 1e-9, entry.sample))
     figures["rwl_pulses_min"], figures["rwl_pulses_max"] = min(counts), max(counts)
