@@ -20,7 +20,9 @@
 * Data cells, registers, latches, bitlines and header nodes are preset by .ic,
 * so the run skips the whole-macro operating point, which costs minutes. The
 * replica and dummy cells write themselves through their ties at once.
-.tran 1n {tstop} uic
+* The largest step is 5 ns so that the quiet sleep costs few points; error
+* control still refines every edge of the active cycles.
+.tran 1n {tstop} 0 5n uic
 
 .control
 set num_threads=1

@@ -15,6 +15,8 @@
 * Data cells, registers, latches, bitlines and header nodes are preset by .ic,
 * so the run skips the whole-macro operating point, which costs minutes. The
 * replica and dummy cells write themselves through their ties at once.
+* The largest step stays 1 ns: a 5 ns cap moved the settled sleep currents,
+* which are nA against the array's capacitive currents, by a factor of five.
 .tran 1n {tstop} uic
 
 .control

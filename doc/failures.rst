@@ -270,3 +270,26 @@ drop (retention bench, sf). On the chip these cells are written at full
 wordline drive in active mode, which is why the supply order keeps SLEEP low
 until VDD and VDDM are up. The bench now enters sleep from active mode, as
 the first release did, and reads 9.0 nA at ff and 9.3 nA at sf.
+
+31. Sleep currents moved by a coarse time step
+==============================================
+
+To cut the cost of long sleeps, the whole-macro decks were given a 5 ns
+largest step in place of the 1 ns that the `.tran` step sets. The retention
+bench then read 44 nA at ff against 9.06 nA at 1 ns (retention bench, ff,
+one run each, with the same options otherwise): the settled sleep currents
+are nA against the capacitive currents of the array's nodes, and the coarse
+step left an error current of that size in the average. The retention deck
+keeps the 1 ns step. The checkerboard_short and wake decks, whose figures are
+errors and edges, take the 5 ns step; against the previous CI run at 1 ns,
+the wake time moved by at most 0.08 ns (ss 70 C) and no error count changed.
+
+32. Column decks measuring the start-up settling
+================================================
+
+column_read and trim_table were moved from an operating point to preset
+latches and `uic`. Nodes that uic leaves unset settle in the first
+nanosecond, and PREB fell through half supply at 0.36 ns, so trim_table took
+that edge as the precharge after the read and reported a 14.6 ns RBLR
+recovery at fs against 2.96 ns. Every crossing in both decks is now taken
+from 1 ns on.

@@ -236,7 +236,10 @@ def wake():
         sleep.append((rise, fall))
         clocks.append(Clock(fall - 3e-9, op, address, checker(address, True) if op == "write" else 0))
         rise = fall + 40e-9
-    clocks += clocks_from(rise + 20e-9, [("read", word, 0) for word in range(WORDS)])
+    # Read back the words that the wakes and the ignored sleeps touched: 2 (a write clocked
+    # in sleep, which must not land), 3 (a read clocked in sleep) and 4 (written right after
+    # a wake). Words 0 and 1 are read after every wake; the retention bench reads back all 16.
+    clocks += clocks_from(rise + 20e-9, [("read", word, 0) for word in WAKE_READBACK])
     return Sequence("wake", clocks, clocks[-1].time + PERIOD, sleep=sleep,
                     cells={word: checker(word) for word in range(WORDS)}, q_start=checker(1))
 
@@ -258,6 +261,7 @@ ACTIVE_IDLE = 40e-9
 WAKE_DELAYS = (3.5e-9, 5e-9, 10e-9, 25e-9)
 WAKE_SETTLE = 300e-9
 IGNORED_SLEEP = 100e-9
+WAKE_READBACK = (2, 3, 4)
 READY_BOUND = 25e-9
 SLEEP_AFTER = 20e-9
 SECOND_AFTER = 20e-9
