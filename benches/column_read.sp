@@ -6,7 +6,7 @@
 * 0. The replica column, the row-line loads and the wire loads are those of the
 * array and top netlists. The other 15 columns appear as their sense stages on
 * PREB and SAE, 15 real cells on RWL0, and capacitors on the quiet row lines
-* and on the write drivers' pins (about 1.4 fF of CLK, 3 fF of WEN and 2.5 fF
+* and on the write drivers' pins (about 1.4 fF of WCLK, 3 fF of WEN and 2.5 fF
 * of SLEEP each).
 
 .include ../trim/codes.sp
@@ -44,7 +44,7 @@ xdecoder clk a3 a2 a1 a0 rwl_en wwl_en sleep
 + wwl15 wwl14 wwl13 wwl12 wwl11 wwl10 wwl9 wwl8 wwl7 wwl6 wwl5 wwl4 wwl3 wwl2 wwl1 wwl0
 + rwlr dec_done clki vdd 0 decoder
 xtimer   clki ce we trim2 trim1 trim0 sleep ready dec_done rwl_en wwl_en wen
-+ preb sae rblr vdd 0 timer
++ preb sae wclk rblr vdd 0 timer
 
 cwire_clk       clk       0  15f
 cwire_preb      preb      0  12f
@@ -57,7 +57,8 @@ cwire_dec_done  dec_done  0  4f
 cwire_ready     ready     0  6f
 
 * the other 15 write drivers
-cdrv_clk        clk       0  21f
+cdrv_clk        wclk      0  21f
+cwire_wclk      wclk      0  15f
 cdrv_wen        wen       0  45f
 cdrv_sleep      sleep     0  38f
 
@@ -116,7 +117,7 @@ cwwl15   wwl15   0  50f
 * ----------------------------------------------------------------------------
 * Data column: row 0 holds 1, rows 1 to 15 hold 0
 * ----------------------------------------------------------------------------
-xwrite   clk low wen sleep wbl wblb vdd 0 write_driver
+xwrite   wclk low wen sleep wbl wblb vdd 0 write_driver
 xcell0   wwl0   rwl0   wbl wblb rbl vdd 0 bitcell
 xcell1   wwl1   rwl1   wbl wblb rbl vdd 0 bitcell
 xcell2   wwl2   rwl2   wbl wblb rbl vdd 0 bitcell
@@ -280,6 +281,7 @@ xtrip    rbl_t vdd vdd q_t vdd 0 rbl_sense
 .ic v(xtimer.xwe.m)=0 v(xtimer.xwe.mb)={vdd} v(xtimer.xwe.s)=0 v(xtimer.xwe.sb)={vdd}
 .ic v(xtimer.xsleep.m)=0 v(xtimer.xsleep.mb)={vdd} v(xtimer.xsleep.s)=0 v(xtimer.xsleep.sb)={vdd}
 .ic v(xtimer.armed)=0 v(xtimer.armb)={vdd} v(xtimer.xreplica.qn)={vdd}
+.ic v(xtimer.xwclk.m)=0 v(xtimer.xwclk.mb)={vdd}
 .ic v(xwrite.xdata.m)=0 v(xwrite.xdata.mb)={vdd} v(xwrite.xdata.s)=0 v(xwrite.xdata.sb)={vdd}
 .ic v(rbl)={vdd} v(rblr)={vdd} v(preb)=0 v(sae)=0
 

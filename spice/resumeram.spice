@@ -8,7 +8,7 @@
 * control
 * ----------------------------------------------------------------------------
 xdecoder  CLK A[3] A[2] A[1] A[0] RWL_EN WWL_EN SLEEPI RWL15 RWL14 RWL13 RWL12 RWL11 RWL10 RWL9 RWL8 RWL7 RWL6 RWL5 RWL4 RWL3 RWL2 RWL1 RWL0 WWL15 WWL14 WWL13 WWL12 WWL11 WWL10 WWL9 WWL8 WWL7 WWL6 WWL5 WWL4 WWL3 WWL2 WWL1 WWL0 RWLR DEC_DONE CLKI VDD VSS decoder
-xtimer    CLKI CE WE TRIM[2] TRIM[1] TRIM[0] SLEEPI READY DEC_DONE RWL_EN WWL_EN WEN PREB SAE RBLR VDD VSS timer
+xtimer    CLKI CE WE TRIM[2] TRIM[1] TRIM[0] SLEEPI READY DEC_DONE RWL_EN WWL_EN WEN PREB SAE WCLK RBLR VDD VSS timer
 xheader   SLEEP READY SLEEPI VDDA VDD VDDM VRET VSS header
 
 * ----------------------------------------------------------------------------
@@ -36,22 +36,22 @@ xsense13  RBL13 PREB SAE Q[13] VDD VSS rbl_sense
 xsense14  RBL14 PREB SAE Q[14] VDD VSS rbl_sense
 xsense15  RBL15 PREB SAE Q[15] VDD VSS rbl_sense
 
-xwrite0   CLKI D[0] WEN SLEEPI WBL0 WBLB0 VDD VSS write_driver
-xwrite1   CLKI D[1] WEN SLEEPI WBL1 WBLB1 VDD VSS write_driver
-xwrite2   CLKI D[2] WEN SLEEPI WBL2 WBLB2 VDD VSS write_driver
-xwrite3   CLKI D[3] WEN SLEEPI WBL3 WBLB3 VDD VSS write_driver
-xwrite4   CLKI D[4] WEN SLEEPI WBL4 WBLB4 VDD VSS write_driver
-xwrite5   CLKI D[5] WEN SLEEPI WBL5 WBLB5 VDD VSS write_driver
-xwrite6   CLKI D[6] WEN SLEEPI WBL6 WBLB6 VDD VSS write_driver
-xwrite7   CLKI D[7] WEN SLEEPI WBL7 WBLB7 VDD VSS write_driver
-xwrite8   CLKI D[8] WEN SLEEPI WBL8 WBLB8 VDD VSS write_driver
-xwrite9   CLKI D[9] WEN SLEEPI WBL9 WBLB9 VDD VSS write_driver
-xwrite10  CLKI D[10] WEN SLEEPI WBL10 WBLB10 VDD VSS write_driver
-xwrite11  CLKI D[11] WEN SLEEPI WBL11 WBLB11 VDD VSS write_driver
-xwrite12  CLKI D[12] WEN SLEEPI WBL12 WBLB12 VDD VSS write_driver
-xwrite13  CLKI D[13] WEN SLEEPI WBL13 WBLB13 VDD VSS write_driver
-xwrite14  CLKI D[14] WEN SLEEPI WBL14 WBLB14 VDD VSS write_driver
-xwrite15  CLKI D[15] WEN SLEEPI WBL15 WBLB15 VDD VSS write_driver
+xwrite0   WCLK D[0] WEN SLEEPI WBL0 WBLB0 VDD VSS write_driver
+xwrite1   WCLK D[1] WEN SLEEPI WBL1 WBLB1 VDD VSS write_driver
+xwrite2   WCLK D[2] WEN SLEEPI WBL2 WBLB2 VDD VSS write_driver
+xwrite3   WCLK D[3] WEN SLEEPI WBL3 WBLB3 VDD VSS write_driver
+xwrite4   WCLK D[4] WEN SLEEPI WBL4 WBLB4 VDD VSS write_driver
+xwrite5   WCLK D[5] WEN SLEEPI WBL5 WBLB5 VDD VSS write_driver
+xwrite6   WCLK D[6] WEN SLEEPI WBL6 WBLB6 VDD VSS write_driver
+xwrite7   WCLK D[7] WEN SLEEPI WBL7 WBLB7 VDD VSS write_driver
+xwrite8   WCLK D[8] WEN SLEEPI WBL8 WBLB8 VDD VSS write_driver
+xwrite9   WCLK D[9] WEN SLEEPI WBL9 WBLB9 VDD VSS write_driver
+xwrite10  WCLK D[10] WEN SLEEPI WBL10 WBLB10 VDD VSS write_driver
+xwrite11  WCLK D[11] WEN SLEEPI WBL11 WBLB11 VDD VSS write_driver
+xwrite12  WCLK D[12] WEN SLEEPI WBL12 WBLB12 VDD VSS write_driver
+xwrite13  WCLK D[13] WEN SLEEPI WBL13 WBLB13 VDD VSS write_driver
+xwrite14  WCLK D[14] WEN SLEEPI WBL14 WBLB14 VDD VSS write_driver
+xwrite15  WCLK D[15] WEN SLEEPI WBL15 WBLB15 VDD VSS write_driver
 
 * ----------------------------------------------------------------------------
 * estimated wire loads
@@ -59,6 +59,7 @@ xwrite15  CLKI D[15] WEN SLEEPI WBL15 WBLB15 VDD VSS write_driver
 * Global lines run the macro width, about 80 um of metal 1 and 2 at about 0.15 fF/um.
 cwire_clk        CLK       VSS 2f
 cwire_clki       CLKI      VSS 15f
+cwire_wclk       WCLK      VSS 15f
 cwire_preb       PREB      VSS 12f
 cwire_sae        SAE       VSS 12f
 cwire_wen        WEN       VSS 12f

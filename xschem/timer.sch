@@ -19,6 +19,7 @@ C {devices/opin.sym} -250 -180 0 0 {name=p9 lab=WWL_EN}
 C {devices/opin.sym} -250 -150 0 0 {name=p10 lab=WEN}
 C {devices/opin.sym} -250 -120 0 0 {name=p11 lab=PREB}
 C {devices/opin.sym} -250 -90 0 0 {name=p12 lab=SAE}
+C {devices/opin.sym} -250 -75 0 0 {name=p16 lab=WCLK}
 C {devices/iopin.sym} -250 -60 0 0 {name=p13 lab=RBLR}
 C {devices/iopin.sym} -250 -30 0 0 {name=p14 lab=VDD}
 C {devices/iopin.sym} -250 0 0 0 {name=p15 lab=VSS}
@@ -42,6 +43,13 @@ C {devices/lab_pin.sym} 460 20 0 1 {name=l11 lab=we_q}
 C {devices/lab_pin.sym} 460 40 0 1 {name=l12 lab=we_qb}
 C {devices/lab_pin.sym} 460 60 0 1 {name=l13 lab=VDD}
 C {devices/lab_pin.sym} 460 80 0 1 {name=l14 lab=VSS}
+C {timer_wclk.sym} 1200 20 0 0 {name=xwclk}
+C {devices/lab_pin.sym} 1140 20 0 0 {name=lw1 lab=CLK}
+C {devices/lab_pin.sym} 1140 40 0 0 {name=lw2 lab=WE}
+C {devices/lab_pin.sym} 1260 20 0 1 {name=lw3 lab=WCLK}
+C {devices/lab_pin.sym} 1260 40 0 1 {name=lw4 lab=VDD}
+C {devices/lab_pin.sym} 1260 60 0 1 {name=lw5 lab=VSS}
+T {clock of the write-data registers, still in reads} 1140 -20 0 0 0.2 0.2 {}
 C {timer_dff.sym} 800 20 0 0 {name=xsleep}
 C {devices/lab_pin.sym} 740 20 0 0 {name=l15 lab=SLEEP}
 C {devices/lab_pin.sym} 740 40 0 0 {name=l16 lab=CLK}

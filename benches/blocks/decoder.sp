@@ -44,10 +44,12 @@ xdut clk a3 a2 a1 a0 rwl_en wwl_en sleep
 +    wwl15 wwl14 wwl13 wwl12 wwl11 wwl10 wwl9 wwl8 wwl7 wwl6 wwl5 wwl4 wwl3 wwl2 wwl1 wwl0
 +    rwlr dec_done clki vdd vss decoder
 
-* CLKI also clocks the timer's three registers and the 16 data registers: a
-* local inverter and a slave tail each, and the line across the macro
-xckp    ckb_x clki vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 m=19
-xckn    ckb_x clki vss vss sky130_fd_pr__nfet_01v8 W=2.10 L=0.15 nf=1 ad=0.61 as=0.61 pd=4.78 ps=4.78 m=19
+* CLKI also clocks the timer's three registers and its write clock gate (NAND
+* input and local inverter, about two registers' load): a local inverter and a
+* slave tail each, and the line across the macro. The 16 data registers hang
+* on the gated WCLK.
+xckp    ckb_x clki vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 m=5
+xckn    ckb_x clki vss vss sky130_fd_pr__nfet_01v8 W=2.10 L=0.15 nf=1 ad=0.61 as=0.61 pd=4.78 ps=4.78 m=5
 cckb    ckb_x vss 1f
 cclki   clki  vss 15f
 

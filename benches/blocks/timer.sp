@@ -55,17 +55,18 @@ cwl_en  rwl_en 0 6f
 cww_en  wwl_en 0 6f
 cdec    dec    0 4f
 
-* 16 data registers on CLKI: a local inverter and a slave tail each, and the
-* line across the macro
-xckp    ckb_x clki vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 m=16
-xckn    ckb_x clki 0   0   sky130_fd_pr__nfet_01v8 W=2.10 L=0.15 nf=1 ad=0.61 as=0.61 pd=4.78 ps=4.78 m=16
+* 16 data registers on the gated WCLK: a local inverter and a slave tail
+* each, and the line across the macro
+xckp    ckb_x wclk vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 m=16
+xckn    ckb_x wclk 0   0   sky130_fd_pr__nfet_01v8 W=2.10 L=0.15 nf=1 ad=0.61 as=0.61 pd=4.78 ps=4.78 m=16
 cckb    ckb_x 0 1f
 cclki   clki  0 15f
+cwclk   wclk  0 15f
 
 * ----------------------------------------------------------------------------
 * Timer
 * ----------------------------------------------------------------------------
-xdut clki ce we t2 t1 t0 sleep ready dec rwl_en wwl_en wen preb sae rblr vdd 0 timer
+xdut clki ce we t2 t1 t0 sleep ready dec rwl_en wwl_en wen preb sae wclk rblr vdd 0 timer
 
 * ----------------------------------------------------------------------------
 * Replica column: four conducting cells and 60 idle loads
@@ -95,6 +96,7 @@ cwen    wen  0 12f
 * ----------------------------------------------------------------------------
 .ic v(xdut.xce.s)=0 v(xdut.xce.sb)={vdd} v(xdut.xwe.s)=0 v(xdut.xwe.sb)={vdd}
 .ic v(xdut.xsleep.s)=0 v(xdut.xsleep.sb)={vdd} v(xdut.armed)=0 v(xdut.armb)={vdd}
+.ic v(xdut.xwclk.m)=0 v(xdut.xwclk.mb)={vdd}
 .ic v(rblr)={vdd}
 
 .save v(clk) v(clki) v(dec) v(ready) v(sleep) v(rwl_en) v(wwl_en) v(wen) v(preb) v(sae) v(rwlr) v(rblr)

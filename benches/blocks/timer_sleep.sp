@@ -43,12 +43,13 @@ xdec clk 0 0 0 0 rwl_en wwl_en sleep
 +    wwl15 wwl14 wwl13 wwl12 wwl11 wwl10 wwl9 wwl8 wwl7 wwl6 wwl5 wwl4 wwl3 wwl2 wwl1 wwl0
 +    rwlr dec clki vdd 0 decoder
 cdec    dec    0 4f
-xckp    ckb_x clki vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 m=16
-xckn    ckb_x clki 0   0   sky130_fd_pr__nfet_01v8 W=2.10 L=0.15 nf=1 ad=0.61 as=0.61 pd=4.78 ps=4.78 m=16
+xckp    ckb_x wclk vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 m=16
+xckn    ckb_x wclk 0   0   sky130_fd_pr__nfet_01v8 W=2.10 L=0.15 nf=1 ad=0.61 as=0.61 pd=4.78 ps=4.78 m=16
 cckb    ckb_x 0 1f
 cclki   clki  0 15f
+cwclk   wclk  0 15f
 
-xdut clki ce 0 0 0 0 sleep ready dec rwl_en wwl_en wen preb sae rblr vdd 0 timer
+xdut clki ce 0 0 0 0 sleep ready dec rwl_en wwl_en wen preb sae wclk rblr vdd 0 timer
 crblr   rblr 0 100f
 
 * ----------------------------------------------------------------------------
@@ -56,6 +57,7 @@ crblr   rblr 0 100f
 * ----------------------------------------------------------------------------
 .ic v(xdut.xce.s)=0 v(xdut.xce.sb)={vdd} v(xdut.xwe.s)=0 v(xdut.xwe.sb)={vdd}
 .ic v(xdut.xsleep.s)={vdd} v(xdut.xsleep.sb)=0 v(xdut.armed)=0 v(xdut.armb)={vdd}
+.ic v(xdut.xwclk.m)=0 v(xdut.xwclk.mb)={vdd}
 
 .save v(clk) v(sleep) v(xdut.armed) v(xdut.ce_q) v(rwl_en) v(pv)
 

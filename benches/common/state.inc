@@ -5,11 +5,13 @@
 * Benches start without an operating point, so both sides of every register
 * and latch are set.
 
-* timer: no operation registered, launch latch clear, replica detector idle
+* timer: no operation registered, launch latch clear, replica detector idle,
+* write clock gate closed
 .ic v(xmacro.xtimer.xce.m)=0 v(xmacro.xtimer.xce.mb)={vdd} v(xmacro.xtimer.xce.s)=0 v(xmacro.xtimer.xce.sb)={vdd}
 .ic v(xmacro.xtimer.xwe.m)=0 v(xmacro.xtimer.xwe.mb)={vdd} v(xmacro.xtimer.xwe.s)=0 v(xmacro.xtimer.xwe.sb)={vdd}
 .ic v(xmacro.xtimer.xsleep.m)=0 v(xmacro.xtimer.xsleep.mb)={vdd} v(xmacro.xtimer.xsleep.s)=0 v(xmacro.xtimer.xsleep.sb)={vdd}
 .ic v(xmacro.xtimer.armed)=0 v(xmacro.xtimer.armb)={vdd} v(xmacro.xtimer.xreplica.qn)={vdd}
+.ic v(xmacro.xtimer.xwclk.m)=0 v(xmacro.xtimer.xwclk.mb)={vdd}
 
 * decoder: address 0, dummy row path at rest
 .ic v(xmacro.xdecoder.xaddr0.m)=0 v(xmacro.xdecoder.xaddr0.mb)={vdd} v(xmacro.xdecoder.xaddr0.s)=0 v(xmacro.xdecoder.xaddr0.sb)={vdd}
