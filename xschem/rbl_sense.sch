@@ -31,19 +31,19 @@ C {devices/lab_pin.sym} -20 -320 0 0 {name=l6 lab=SO}
 C {devices/lab_pin.sym} 20 -290 0 1 {name=l7 lab=RBL}
 C {devices/lab_pin.sym} 20 -320 0 1 {name=l8 lab=VDD}
 T {0.42/0.3: holds RBL against 15 leaking cells at ff and sf, off once SO rises} 60 -340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -140 0 0 {name=MSN W=2.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -140 0 0 {name=MSN W=0.8 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -170 0 1 {name=l9 lab=SO}
 C {devices/lab_pin.sym} -20 -140 0 0 {name=l10 lab=RBL}
 C {devices/lab_pin.sym} 20 -110 0 1 {name=l11 lab=VSS}
 C {devices/lab_pin.sym} 20 -140 0 1 {name=l12 lab=VSS}
-T {2.0/0.15 against the 2.5/0.15 load pair: trip 0.78 V at ss, set by this nfet} 60 -160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -20 0 0 {name=MLD1 W=2.5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {0.8/0.15 against the 1.0/0.15 load pair: the ratio sets the trip; narrow, since the pair fights this nfet through SAE in a column whose RBL stays high} 60 -160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -20 0 0 {name=MLD1 W=1.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -50 0 1 {name=l13 lab=VDD}
 C {devices/lab_pin.sym} -20 -20 0 0 {name=l14 lab=PRE}
 C {devices/lab_pin.sym} 20 10 0 1 {name=l15 lab=LOAD}
 C {devices/lab_pin.sym} 20 -20 0 1 {name=l16 lab=VDD}
 T {load off in precharge, so no current outside a read} 60 -40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 100 0 0 {name=MLD2 W=2.5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 100 0 0 {name=MLD2 W=1.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 70 0 1 {name=l17 lab=LOAD}
 C {devices/lab_pin.sym} -20 100 0 0 {name=l18 lab=SAEB}
 C {devices/lab_pin.sym} 20 130 0 1 {name=l19 lab=SO}
