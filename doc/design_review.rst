@@ -271,9 +271,12 @@ runs named in section 2.
      - READY follows a replica of the VDDA ramp: a 1/32 header pfet
        charging a MIM capacitor of four times its share from 0 V
      - rows header_ready (40 samples at ss, sf and ff, 0 and 70 C),
-       wake_vdda_at_rwl at ss 0 and 70 C and at sf
+       wake_vdda_at_rwl at ss 0 and 70 C and at sf; the wake bench with
+       five mismatch seeds at ss 0 C, outside CI (Wake under mismatch)
      - passes (margin over VDDA at 0.9 VDD at least 1.8 ns at ff, 11 ns
-       at ss, header bench)
+       at ss, header bench); the five-seed run lost one read under the
+       former 2.5 ns first-clock rule and reads in every seed under the
+       4.5 ns rule (Design failures, 35)
    * - 34
      - Block benches are never run
      - moderate
@@ -284,10 +287,13 @@ runs named in section 2.
    * - 35
      - Energy misses with no split
      - serious
-     - Energy split by supply and by read and write cycle
+     - Energy split by supply and by read and write cycle; by block from a
+       diagnostic run with a 0 V source in each block's VDD branch; the
+       write-data registers clocked in writes only (WCLK); the sense stage's
+       nfet and load pair narrowed
      - energy
-     - fails (6.75 pJ at tt, read cycles 3.87 pJ, write cycles 2.89 pJ,
-       VDD 6.68 pJ)
+     - fails after three attempts (6.75, 6.72, then 6.39 pJ at tt; Design
+       failures, 33 and 34); pending with its best figure
    * - 36
      - CI takes 65 minutes
      - moderate

@@ -293,3 +293,51 @@ nanosecond, and PREB fell through half supply at 0.36 ns, so trim_table took
 that edge as the precharge after the read and reported a 14.6 ns RBLR
 recovery at fs against 2.96 ns. Every crossing in both decks is now taken
 from 1 ns on.
+
+33. A write clock gate that saved no energy in the checkerboard
+===============================================================
+
+The sixteen write-data registers were clocked by CLKI in every cycle, and
+the energy split of the previous release (a diagnostic run with a 0 V source
+in each block's VDD branch, four pairs at tt) gave the write drivers 0.40 pJ
+of every read cycle. A clock gate in the timer (timer_wclk, a latch of WE
+open while CLKI is low and a NAND with CLKI) now clocks them only in writes.
+The energy bench at tt moved from 6.73 to 6.72 pJ: read cycles fell by
+0.35 pJ and write cycles rose by 0.31 pJ. The bench drives D to 0 in its
+read cycles, so the registers used to toggle back to 0 in each read and now
+toggle all sixteen bits in each write of the alternating pattern; the energy
+is that of the nfet-written registers' toggles, not of their clock. The gate
+stays: it keeps the registers still in reads whatever D does, and it takes
+16 register loads off CLKI (CLK to DEC_DONE at ss 3.70 to 3.59 ns, decoder
+bench).
+
+34. The sense stage drawing current through SAE
+================================================
+
+In a column whose RBL stays high, the sense nfet (2.0/0.15) fought the load
+pair (2.5/0.15) for the whole SAE pulse: 52 uA a column at tt, 1.2 V
+(a one-stage deck of rbl_sense), an estimated 0.5 pJ a read over the eight
+such columns of a checkerboard read.
+The nfet is now 0.8/0.15 and the load pair 1.0/0.15, in the same ratio, so
+the current is 40 % of what it was. Energy at tt fell from 6.72 to 6.39 pJ
+(energy bench); access time at ss 0 C rose from 9.66 to 10.11 ns, SAE to Q
+from 1.35 to 1.66 ns (access bench), and RBL margin at ff fell from 447 to
+427 mV (rbl_margin bench).
+
+35. A wake read lost in one of five mismatch seeds
+==================================================
+
+The wake bench was run once at ss, 0 C with five fixed mismatch seeds
+(outside CI). In seed 1 the bench's kit buffer brought SLEEP to the pin
+late, the first read's clock followed it by 2.58 ns at the pins, inside the
+2.5 ns timing rule, and the timer still registered that clock as one in
+sleep: the read never launched, and READY came 16 ns later with nothing to
+start. Seeds 2 to 5 had 2.87 to 3.18 ns at the pins and read. The write
+clock gate had just taken 16 register loads off CLKI, so CLKI reaches the
+timer earlier than before against the buffered SLEEPI. The timing rule is
+now 4.5 ns from SLEEP falling to the first clock at the pins, the bench
+clocks its first read 5.5 ns after SLEEP at the stimulus, and the wake
+measure refuses a run whose first clock comes less than 4.5 ns after SLEEP
+at the pins. The operation waits for READY in any case; in the four seeds
+that read under both rules the wake time rose by 0.2 to 0.5 ns, to 24.5 to
+24.8 ns (Wake under mismatch).

@@ -16,7 +16,7 @@ HIGH_SHARE = 0.7
 LOW_SHARE  = 0.3
 WAKE_GUARD = 2e-9
 EDGE_TAIL  = 1e-9
-FIRST_AFTER = 2.5e-9
+FIRST_AFTER = 4.5e-9
 
 # sense output of a data column, which rises in SAE when its bitline has discharged
 SENSE_NODE = "v(xmacro.xsense{bit}.so)"
@@ -357,7 +357,7 @@ def wake(waves, sequence, report):
 
 
 def check_second_clocks(waves, sequence, vdd):
-    """At the pins, the first clock after a wake must come the rule's 2.5 ns after SLEEP falls, and the second the
+    """At the pins, the first clock after a wake must come the rule's 4.5 ns after SLEEP falls, and the second the
     rule's time after the later of the first clock and READY."""
     for rise, fall in sequence.sleep:
         after = [clock for clock in sequence.clocks if clock.time > fall]

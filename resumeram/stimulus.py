@@ -256,9 +256,9 @@ def energy():
 MARGIN_ROW = 7
 RETENTION_SLEEP = 1200e-9
 ACTIVE_IDLE = 40e-9
-# The first read is clocked 3.5 ns after SLEEP falls at the stimulus, which
-# leaves the rule's 2.5 ns between the pins after the slower SLEEP buffer at ss.
-WAKE_DELAYS = (3.5e-9, 5e-9, 10e-9, 25e-9)
+# The first read is clocked 5.5 ns after SLEEP falls at the stimulus, which
+# leaves the rule's 4.5 ns between the pins after the slower SLEEP buffer at ss.
+WAKE_DELAYS = (5.5e-9, 7.5e-9, 10e-9, 25e-9)
 WAKE_SETTLE = 300e-9
 IGNORED_SLEEP = 100e-9
 WAKE_READBACK = (2, 3, 4)

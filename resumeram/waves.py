@@ -41,20 +41,26 @@ class Waves:
         return float(numpy.interp(time, self.time, self[name]))
 
     def cross(self, name, level, edge, start=0.0, stop=math.inf):
-        """First time that the vector crosses level in the direction edge ('rise' or 'fall') within [start, stop]."""
+        """First time that the vector crosses level in the direction edge ('rise' or 'fall') within [start, stop].
+        The wave is interpolated at the window's ends, so a crossing inside the window counts even where the
+        simulator's points on either side of it lie outside."""
         if edge not in ("rise", "fall"):
             raise WaveError(f"edge must be rise or fall, not {edge!r}")
-        values = self[name] - level
+        first, last = max(start, float(self.time[0])), min(stop, float(self.time[-1]))
+        if not first < last:
+            raise MissingEdge(f"{name} never {edge}s through {level:.4g} between {start * 1e9:.3f} and "
+                              f"{min(stop, self.end) * 1e9:.3f} ns")
+        grid, values = self.window(name, first, last)
+        values = values - level
         if edge == "fall":
             values = -values
-        inside = (self.time >= start) & (self.time <= stop)
-        index = numpy.nonzero(inside[1:] & inside[:-1] & (values[:-1] < 0) & (values[1:] >= 0))[0]
+        index = numpy.nonzero((values[:-1] < 0) & (values[1:] >= 0))[0]
         if not len(index):
             raise MissingEdge(f"{name} never {edge}s through {level:.4g} between {start * 1e9:.3f} and "
                               f"{min(stop, self.end) * 1e9:.3f} ns")
         i = index[0]
         share = -values[i] / (values[i + 1] - values[i])
-        return float(self.time[i] + share * (self.time[i + 1] - self.time[i]))
+        return float(grid[i] + share * (grid[i + 1] - grid[i]))
 
     def window(self, name, start, stop):
         if not self.time[0] <= start < stop <= self.time[-1]:

@@ -161,15 +161,15 @@ def wake_waves(ready_delay):
 def test_wake_known_answer():
     sequence, waves = wake_waves(ready_delay=10e-9)
     figures = measure.wake(waves, sequence, [])
-    # ideal Q is valid 6.1 ns after the read clocked 3.5 ns after SLEEP falls
-    assert figures["t_wake_ns"] == pytest.approx(9.6, abs=0.2)
+    # ideal Q is valid 6.1 ns after the read clocked 5.5 ns after SLEEP falls
+    assert figures["t_wake_ns"] == pytest.approx(11.6, abs=0.2)
     assert figures["errors"] == 0
     assert figures["vdda_at_rwl"] == pytest.approx(1.0)
 
 
 def test_wake_first_clock_inside_rule_fails():
     sequence, waves = wake_waves(ready_delay=10e-9)
-    # SLEEP reaches the pin 1.5 ns late, so the first clock follows it by 2 ns
+    # SLEEP reaches the pin 1.5 ns late, so the first clock follows it by 4 ns
     late = numpy.interp(waves.time - 1.5e-9, waves.time, waves.columns["v(sleep)"])
     waves.columns["v(sleep)"] = late
     with pytest.raises(measure.MeasureError, match="first clock"):

@@ -83,3 +83,26 @@ def test_required_vector_missing_fails(tmp_path):
     path.write_text("time v(a)\n0 0.1\n1e-9 0.2\n")
     with pytest.raises(WaveError):
         read(path, required=["v(b)"])
+
+
+# a crossing inside the window whose simulator points lie on both sides of a window end
+@pytest.fixture
+def coarse(tmp_path):
+    time = numpy.array([0.0, 1e-9, 3e-9, 4e-9, 6e-9, 8e-9, 9e-9, 10e-9])
+    columns = {"v(a)": numpy.interp(time, [0, 2e-9, 4e-9, 10e-9], [0.0, 0.0, 1.2, 1.2]),
+               "v(b)": numpy.interp(time, [0, 5e-9, 9e-9, 10e-9], [1.2, 1.2, 0.0, 0.0])}
+    return read(write(tmp_path / "wave.txt", time, columns))
+
+
+def test_crossing_before_a_window_end_between_points(coarse):
+    # v(a) crosses 0.6 V at 3 ns, between its points at 3 and 4 ns: inside a window that ends at 3.5 ns
+    assert coarse.cross("v(a)", 0.6, "rise", 0, 3.5e-9) == pytest.approx(3e-9, rel=1e-6)
+    # v(b) crosses 0.6 V at 7 ns, between its points at 6 and 8 ns: inside a window that starts at 6.5 ns
+    assert coarse.cross("v(b)", 0.6, "fall", 6.5e-9, 10e-9) == pytest.approx(7e-9, rel=1e-6)
+
+
+def test_crossing_after_a_window_end_is_missing(coarse):
+    with pytest.raises(MissingEdge):
+        coarse.cross("v(a)", 0.6, "rise", 0, 2.9e-9)
+    with pytest.raises(MissingEdge):
+        coarse.cross("v(b)", 0.6, "fall", 7.1e-9, 10e-9)

@@ -26,6 +26,7 @@ C {devices/iopin.sym} -250 0 0 0 {name=p15 lab=VSS}
 T {The launch is a reset-dominant latch set by DEC_DONE and the registered operation. The self-reset clears} -400 -660 0 0 0.2 0.2 {}
 T {the latch and the CE register together, so an operation launches once. SLEEP clears both at once.} -400 -640 0 0 0.2 0.2 {}
 T {READY gates the latch output, so an operation taken before READY keeps its set state and starts at READY.} -400 -620 0 0 0.2 0.2 {}
+T {WCLK, the clock of the write-data registers, follows CLK only in a cycle whose WE was high before CLK rose.} -400 -600 0 0 0.2 0.2 {}
 T {control registers, clocked by the buffered clock only} -60 -100 0 0 0.35 0.35 {}
 C {timer_dff.sym} 0 20 0 0 {name=xce}
 C {devices/lab_pin.sym} -60 20 0 0 {name=l1 lab=CE}

@@ -39,7 +39,8 @@ The array runs on the virtual rail VDDA. In active mode the VDD header ties
 VDDA to VDDM, and in sleep the VRET header ties it to VRET. The periphery
 stays on VDD and holds every wordline low in sleep. The clock and SLEEP are
 buffered inside the macro (CLKI from the decoder, SLEEPI from the header), so
-the pins present only a few fF.
+the pins present only a few fF. The timer gates CLKI with WE into WCLK, which clocks
+the sixteen write-data registers in writes only.
 
 ## 2. Results
 
@@ -142,7 +143,7 @@ The timing rules below hold at every corner, at the pins.
 | SLEEP rise                      | at least 20 ns after the last operation starts (the later of its clock edge and READY rising) |
 | SLEEP about a CLK rise          | an operation is taken when SLEEP falls more than 1.4 ns before CLK at the timer, and never when it falls less than 0.75 ns before (ss, 40 samples); SLEEP rising clears any registered operation |
 | Clock while SLEEP is high       | ignored                                                                 |
-| First clock after SLEEP falls   | 2.5 ns after it at the earliest; the operation is deferred until READY rises |
+| First clock after SLEEP falls   | 4.5 ns after it at the earliest; the operation is deferred until READY rises |
 | Second clock after SLEEP falls  | at least 20 ns after the later of the first clock and READY rising      |
 | Supply order                    | VDD and VDDM before VRET at power-up with SLEEP low, so the replica and dummy cells are written at full wordline drive; VRET removed first or with VDD and VDDM |
 
@@ -157,7 +158,8 @@ stack, the replica and the headers are sized by inversion coefficient from
 `make char` (doc/sizing.rst). The review findings and their tests are in
 doc/design_review.rst, the failures met while designing in doc/failures.rst,
 the trim in doc/trim_table.rst, the block benches at the corner crossings in
-doc/block_crossings.rst and the power sequence in doc/power_sequence.rst.
+doc/block_crossings.rst, the power sequence in doc/power_sequence.rst and
+the wake bench under five mismatch seeds in doc/wake_seeds.rst.
 
 The core is drawn by `layout/core.tcl`: one bitcell, tiled with mirroring so
 that row pairs share their contacts, with one dummy column at each edge, 16
