@@ -55,31 +55,34 @@ of its sense stage. The table below gives it in ns for codes 0 to 7, for a
 nominal cell and for the weak cell of section 2, from the trim_table bench
 (the column read through the macro's decoder, with its buffered clock, and
 timer, schematic, no mismatch), one `signoff sim` run a corner of this
-release. Positive slack reads correctly, and both cells read 1 at every code
-and corner.
+release, made with the narrowed sense stage and the write clock gate.
+Positive slack reads correctly, and both cells read 1 at every code and
+corner.
 
 ==== ====== ======= ====== ======= ====== ======= ====== ======= ====== =======
 Code ss nom ss weak tt nom tt weak ff nom ff weak sf nom sf weak fs nom fs weak
 ==== ====== ======= ====== ======= ====== ======= ====== ======= ====== =======
-0    1.91   1.76    0.87   0.79    0.55   0.51    0.65   0.61    1.34   1.20
-1    1.92   1.77    0.87   0.80    0.56   0.52    0.67   0.62    1.36   1.21
-2    1.93   1.78    0.88   0.81    0.57   0.52    0.68   0.64    1.36   1.22
-3    1.95   1.80    0.91   0.84    0.57   0.53    0.69   0.65    1.37   1.23
-4    1.95   1.80    0.92   0.85    0.57   0.53    0.70   0.65    1.37   1.23
-5    1.98   1.83    0.95   0.88    0.58   0.53    0.71   0.66    1.38   1.24
-6    1.99   1.85    0.95   0.88    0.59   0.54    0.72   0.68    1.40   1.25
-7    2.01   1.86    0.96   0.89    0.60   0.55    0.74   0.69    1.42   1.27
+0    2.21   2.08    1.01   0.94    0.62   0.58    0.78   0.74    1.50   1.39
+1    2.23   2.10    1.02   0.95    0.63   0.59    0.80   0.75    1.51   1.40
+2    2.24   2.11    1.03   0.97    0.64   0.60    0.81   0.76    1.52   1.41
+3    2.26   2.13    1.06   0.99    0.65   0.61    0.82   0.78    1.54   1.43
+4    2.27   2.14    1.06   1.00    0.65   0.61    0.82   0.78    1.54   1.43
+5    2.29   2.16    1.09   1.02    0.66   0.63    0.83   0.79    1.56   1.45
+6    2.30   2.17    1.09   1.03    0.68   0.64    0.84   0.79    1.57   1.46
+7    2.31   2.18    1.10   1.03    0.69   0.65    0.84   0.80    1.58   1.47
 ==== ====== ======= ====== ======= ====== ======= ====== ======= ====== =======
 
-At code 7 RBLR is back within 20 mV of VDD 5.8 ns after PREB falls at ss,
-3.0 ns at fs, 2.4 ns at tt, 2.0 ns at sf and 1.5 ns at ff.
+At code 7 RBLR is back within 20 mV of VDD 5.6 ns after PREB falls at ss,
+2.9 ns at fs, 2.4 ns at tt, 2.0 ns at sf and 1.5 ns at ff.
 
 Note that the trim sets little. The replica's own detection (its sense
-output, its latch and Q, the SAE gate and driver) takes about 0.5 to 1.9 ns
-after RBLR crosses the trip, while the weak cell reaches the trip only 0.04
-to 0.15 ns after the nominal one. Even a 4.4 sigma cell therefore reads at
-code 0, and a step (0.006 to 0.014 ns) changes the slack by less than the
-spread between corners. The trim stays on the pending list until the
+output, its latch and Q, the SAE gate and driver) took about 0.5 to 1.9 ns
+after RBLR crosses the trip before the sense stage was narrowed, and about
+0.3 ns more since (trip to SAE 1.61 to 1.91 ns at ss 0 C, access bench),
+while the weak cell reaches the trip only 0.04 to 0.13 ns after the nominal
+one. Even a 4.4 sigma cell therefore reads at
+code 0, and a step (0.009 to 0.014 ns on average) changes the slack by less
+than the spread between corners. The trim stays on the pending list until the
 replica's detection is brought down to the bitline's own time.
 
 4. Codes
@@ -92,9 +95,9 @@ model's trim search exists.
 ====== ============= ==== ====================
 Corner process_index Code Weak slack at code ns
 ====== ============= ==== ====================
-tt     0             1    0.80
-ss     1             1    1.77
-ff     2             1    0.52
-sf     3             1    0.62
-fs     4             1    1.21
+tt     0             1    0.95
+ss     1             1    2.10
+ff     2             1    0.59
+sf     3             1    0.75
+fs     4             1    1.40
 ====== ============= ==== ====================
