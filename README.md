@@ -159,7 +159,8 @@ stack, the replica and the headers are sized by inversion coefficient from
 doc/design_review.rst, the failures met while designing in doc/failures.rst,
 the trim in doc/trim_table.rst, the block benches at the corner crossings in
 doc/block_crossings.rst, the power sequence in doc/power_sequence.rst and
-the wake bench under five mismatch seeds in doc/wake_seeds.rst.
+the wake bench under five mismatch seeds in doc/wake_seeds.rst and the energy
+by block in doc/energy_split.rst.
 
 The core is drawn by `layout/core.tcl`: one bitcell, tiled with mirroring so
 that row pairs share their contacts, with one dummy column at each edge, 16
