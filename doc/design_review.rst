@@ -297,11 +297,14 @@ runs named in section 2.
    * - 36
      - CI takes 65 minutes
      - moderate
-     - Benches start without an operating point from .ic presets,
-       retention and the first wake start in settled sleep, decks save only
-       what they measure, faults aim at the header bench
+     - Benches start without an operating point from .ic presets, decks
+       save only what they measure, faults aim at the header bench; device
+       bypass, steps of up to 5 ns through the sleeps of checkerboard_short
+       and wake, preset latches in the column decks, a three-word wake
+       readback, the longest rows listed first
      - run-cost rows and the README's record of the CI time
-     - see the README's run cost
+     - fails: 49 minutes 25 seconds in a fresh clone (76 before), against
+       45; pending (run_cost_aim)
    * - 37
      - The launch latch fires again after its reset
      - serious

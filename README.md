@@ -48,42 +48,42 @@ The table below gives each row of the specification and of the project with
 its worst figure, the corner that gave it and the netlist it was judged on.
 The whole-macro rows and hold_snm run on the extracted array or bitcell with
 the schematic periphery ("extracted core"); the block rows run on
-schematics. The figures come from single `signoff sim` runs of this release
-(one run a bench and corner, 40 samples where the row has them), made before
-the release's one `.ci/run`. Rows not met and parts not built stay in
-`signoff/pending`.
+schematics. The figures come from the release's `.ci/run` in a fresh clone
+(one run a bench and corner, 40 samples where the row has them). Rows not
+met and parts not built stay in `signoff/pending`.
 
 | Row | Limit | Figure | Unit | Corner | Netlist | State |
 |---|---|---|---|---|---|---|
 | function_typical | at most 0 | 0 | | tt | extracted core | met |
-| function_corners | at most 0 | 0 | | all five (the CI run) | extracted core | met |
-| access_time | at most 12 | 9.72 | ns | ss 0 C (7.17 at 70 C) | extracted core | met |
+| function_corners | at most 0 | 0 | | all five | extracted core | met |
+| access_time | at most 12 | 10.11 | ns | ss 0 C (7.46 at 70 C) | extracted core | met |
 | hold_snm | at least 60 | 176.5 | mV | ff 0 C, 3 sigma of 40 | extracted bitcell | met |
-| rbl_margin | at least 150 | 446.9 | mV | ff | extracted core | met |
-| retention_current | at most 400 | 8.97 | nA | ff | extracted core | met |
-| wake_time | at most 100 | 24.1 | ns | ss | extracted core | met |
-| energy_pair | at most 4 | 6.75 | pJ | tt | extracted core | missed |
+| rbl_margin | at least 150 | 427.2 | mV | ff | extracted core | met |
+| retention_current | at most 400 | 9.07 | nA | ff | extracted core | met |
+| wake_time | at most 100 | 25.1 | ns | ss | extracted core | met |
+| energy_pair | at most 4 | 6.39 | pJ | tt | extracted core | missed |
 | model_access | at most 15 | | % | tt | | not built |
-| periphery_leakage | reported | 3,600 | nA | ff | extracted core | reported |
-| wake_time_stretch | at most 40 | 24.1 | ns | ss | extracted core | met (stretch) |
+| periphery_leakage | reported | 3,614 | nA | ff | extracted core | reported |
+| wake_time_stretch | at most 40 | 25.1 | ns | ss | extracted core | met (stretch) |
 | hold_snm_0v6 | at least 40 | 126.8 | mV | ff 0 C, 3 sigma of 40 | extracted bitcell | met (stretch) |
 | hold_snm_skewed | at least 60 | 130.7 | mV | sf 0 C, 3 sigma of 40 | extracted bitcell | met |
-| retention_sf_drop | at most 7 | 0.067 | mV | sf | extracted core | met |
-| headroom | at least 4 | 20.5 | phiT | ss | schematic | met |
+| retention_skewed | at most 400 | 2.96 | nA | fs 70 C | extracted core | met |
+| retention_sf_drop | at most 7 | 0.024 | mV | sf | extracted core | met |
+| headroom | at least 4 | 22.0 | phiT | ss | schematic | met |
 | headroom_retention | at most 0.25 | 0.063 | phiT | ff, VRET 0.7 and 0.6 V | extracted core | met |
-| read_cycle_recovery | at most 20 | 0.005 | mV | ss 0 C | extracted core | met |
-| sense_slack | at least 0 | 1.21 | ns | ss 70 C | extracted core | met |
-| read_column_mismatch | at least 0 | 699.3 | mV | ss, 3 sigma of 40 | schematic | met |
-| read_column_launch | at least 1 | 1 | | ss, every one of 40 | schematic | met |
-| wake_readback | at most 0 | 0 | | ss 0 and 70 C | extracted core | met |
-| wake_vdda_at_rwl | at least 0.9 | 1.00 | | ss 0 and 70 C | extracted core | met |
-| wordline_pulses_max | at most 1 | 1 | | ss, ff, fs | extracted core | met |
+| read_cycle_recovery | at most 20 | 0.015 | mV | ss 0 C | extracted core | met |
+| sense_slack | at least 0 | 1.44 | ns | ss 70 C | extracted core | met |
+| read_column_mismatch | at least 0 | 568.6 | mV | ff, 3 sigma of 40 | schematic | met |
+| read_column_launch | at least 1 | 1 | | ss and ff, every one of 40 | schematic | met |
+| wake_readback | at most 0 | 0 | | ss 0 and 70 C, sf | extracted core | met |
+| wake_vdda_at_rwl | at least 0.9 | 1.00 | | ss 0 and 70 C, sf | extracted core | met |
+| wordline_pulses_max | at most 1 | 1 | | every corner | extracted core | met |
 | header_ready | at least 0 | 2.02 | ns | ff 70 C, 40 samples | schematic | met |
-| rbl_sense_high_margin | at least 150 | 434.3 | mV | ff | schematic | met |
+| rbl_sense_high_margin | at least 150 | 412.7 | mV | ff | schematic | met |
 | timer_launch | at most 0 | 0 | | ss, 10 samples | schematic | met |
-| timer_reset_slack | at least 0 | 1.98 | ns | ss, 10 samples | schematic | met |
-| timer_wwl_width | at least 3 | 5.06 | ns | fs | schematic | met |
-| decoder_clk_to_dec_done | at most 2.5 | 3.70 | ns | ss | schematic | missed |
+| timer_reset_slack | at least 0 | 2.53 | ns | ss, 10 samples | schematic | met |
+| timer_wwl_width | at least 3 | 4.94 | ns | fs | schematic | met |
+| decoder_clk_to_dec_done | at most 2.5 | 3.59 | ns | ss | schematic | missed |
 | decoder_clk_pin | at most 6 | 4.19 | fF | ss | schematic | met |
 | bist rows | | | | | | not built |
 
@@ -116,16 +116,18 @@ memory, runs `make test` and prints `signoff/pending`.
 ## 4. Pins
 
 The macro has the pins below. Inputs are sampled at the rising edge of CLK.
-The capacitances come from one run of the pins bench at tt (the charge each
-pin draws over a 0.5 ns rising edge and the 2.5 ns after it, extracted core).
+The capacitances come from the pins bench at tt in the release's `.ci/run`
+(the charge each pin draws over a 0.5 ns rising edge and the 2.5 ns after
+it, extracted core). WE also feeds the write clock gate, and D the data
+register's master latch, which stays open outside writes.
 
 | Pin       | Dir    | Description                                                   | Capacitance |
 |-----------|--------|---------------------------------------------------------------|-------------|
 | CLK       | in     | Clock, a rising edge starts one read or write                 | 6.5 fF      |
 | CE        | in     | Chip enable, high for an operation                            | 2.3 fF      |
-| WE        | in     | High for write, low for read                                  | 2.3 fF      |
+| WE        | in     | High for write, low for read                                  | 4.7 fF      |
 | A[3:0]    | in     | Word address                                                  | 2.3 fF      |
-| D[15:0]   | in     | Write data                                                    | 2.3 fF      |
+| D[15:0]   | in     | Write data                                                    | 3.2 fF      |
 | Q[15:0]   | out    | Read data, held until the next read                           |             |
 | TRIM[2:0] | in     | Replica delay code, 0 shortest, 7 longest                     | 1.4 fF      |
 | SLEEP     | in     | High selects retention, asynchronous                          | 11.0 fF     |
@@ -185,26 +187,28 @@ nanosecond, with their write wordlines on VDDA at VDD.
 
 ## 6. Run cost
 
-The table below gives the ngspice analysis time of each whole-macro run, from
-the single `signoff sim` runs of this release and its `.ci/run` (KLU, one
-thread a run, with up to four other whole-macro runs beside it on the 8
-cores). Every whole-macro
-run peaks at about 3.9 GB, so CI runs at most five at once.
+The table below gives the ngspice analysis time of each whole-macro run in
+the release's `.ci/run` (KLU with device bypass, one thread a run, with up
+to four other whole-macro runs beside it on the 8 cores). Every whole-macro
+run peaks at about 3.9 GB, so CI runs at most five at once. The decks whose
+figures are errors and edges (checkerboard_short, wake) take steps of up to
+5 ns through their sleeps; the others keep the 1 ns or finer step of their
+`.tran` line (Design failures, 31).
 
 | Bench                | Runs per pass                         | Simulated ns | Minutes per run |
 |----------------------|---------------------------------------|--------------|-----------------|
-| `checkerboard`       | 1 (tt)                                | 1,290        | 31 to 35        |
-| `checkerboard_short` | 5 corners                             | 2,380        | 11 to 15        |
-| `access`             | 2 (ss, 0 and 70 C), 3 runs in each    | 3 x 90       | 1.8             |
+| `checkerboard`       | 1 (tt)                                | 1,290        | 28              |
+| `checkerboard_short` | 5 corners                             | 2,380        | 6.5 to 7.9      |
+| `access`             | 2 (ss, 0 and 70 C), 3 runs in each    | 3 x 90       | 1.7 to 1.9 (last run) |
 | `rbl_margin`         | 1 (ff)                                | 30           | under 2         |
-| `retention`          | 3 (ff, fs at 70 C, sf)                | 1,640        | 10 to 12        |
-| `wake`               | 3 (ss at 0 and 70 C, sf)              | 2,450        | 17 to 21        |
-| `energy`             | 1 (tt)                                | 650          | 18              |
-| `pins`               | 2 (tt, ss)                            | 114          | 3.4             |
+| `retention`          | 3 (ff, fs at 70 C, sf)                | 1,640        | 10 to 11        |
+| `wake`               | 3 (ss at 0 and 70 C, sf)              | 2,190        | 7.7 to 9.0      |
+| `energy`             | 1 (tt)                                | 650          | 14              |
+| `pins`               | 2 (tt, ss)                            | 114          | about 4         |
 
-The whole `.ci/run` of this release took 76 minutes in a fresh clone on
-this machine, against the 45-minute budget. The checkerboard sets the floor
-at about half an hour. Wake, energy and checkerboard_short at sf miss the
-15-minute aim for one run, and
-the 40-sample column runs at ss and ff add about 50 core-minutes, so the run
-stays on the pending list (run_cost_aim).
+The whole `.ci/run` of this release took 49 minutes 25 seconds in a fresh
+clone on this machine (76 minutes for the previous release), against the
+45-minute budget, with the sign-off's spec check 48 minutes of it. The runs
+add up to about 230 core-minutes, so five slots need 46 minutes even when
+packed without a gap, and the checkerboard alone takes 29 minutes of one
+slot. The run stays on the pending list (run_cost_aim).
