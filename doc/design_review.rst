@@ -100,7 +100,7 @@ runs named in section 2.
        VDS is below VDSAT by design, so its drop is held to phiT/4 instead
      - headroom bench (row headroom), retention_drop bench (row
        headroom_retention) and retention.vret_drop_mv
-     - passes (read stack 20.5 phiT at ss by the revised rule; header drop
+     - passes (read stack 22.0 phiT at ss by the revised rule; header drop
        0.063 phiT at ff)
    * - 11
      - VRET powered before VDD back-powers the chip
@@ -167,7 +167,7 @@ runs named in section 2.
      - serious
      - Read stack sized by IC for 22 uA at ss; k = 4 replica cells
      - column_read with 40 seeds (row read_column_mismatch)
-     - passes (every sample launched; 699 mV at ss, mean minus 3 sigma)
+     - passes (every sample launched; 569 mV at ff, mean minus 3 sigma)
    * - 21
      - Benches that could pass a broken macro
      - serious
@@ -244,17 +244,17 @@ runs named in section 2.
      - CLK buffered inside the macro (CLKI), level launch, nfet sense stage
      - access at ss 0 and 70 C, which prints the split of the access
        budget; rows access_time and decoder_clk_to_dec_done
-     - passes for access time (9.7 ns at ss 0 C); the decode share
-       fails its 2.5 ns budget at 3.7 ns
+     - passes for access time (10.1 ns at ss 0 C); the decode share
+       fails its 2.5 ns budget at 3.6 ns
    * - 31
      - The sense trip sits near ground at ss, set by a weak pfet
      - serious
      - An nfet on RBL against a pfet load opened in the read; the nfet's
-       threshold sets the trip (0.80 V at ss)
+       threshold sets the trip (0.83 V at ss, access bench)
      - headroom (revised rule, at the DC trip of the stage), access prints
        RBL where the data sense output switches
-     - passes at the trip (20.5 phiT); the data sense output switches only
-       in SAE, when RBL has fallen to about 0.02 V at ss, so RBL at that
+     - passes at the trip (22.0 phiT); the data sense output switches only
+       in SAE, when RBL has fallen to about 0.01 V at ss, so RBL at that
        moment is below the stack's VDSAT
    * - 32
      - The trim sets little, so a trim search finds nothing
