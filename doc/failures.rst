@@ -341,3 +341,12 @@ measure refuses a run whose first clock comes less than 4.5 ns after SLEEP
 at the pins. The operation waits for READY in any case; in the four seeds
 that read under both rules the wake time rose by 0.2 to 0.5 ns, to 24.5 to
 24.8 ns (Wake under mismatch).
+
+36. A retention sleep too short to settle
+=========================================
+
+To cut run cost, the retention bench's sleep was shortened from 1,200 to
+700 ns (retention bench, ff, sf and fs, one run each). VDDA was then still
+discharging into VRET when the measure took its settled window: VRET sank
+35 nA at sf and 75 nA at fs, 0 C, and the retention current at ff read
+13.0 nA against 9.07 nA with the full sleep. The bench keeps 1,200 ns.
