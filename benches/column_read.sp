@@ -268,21 +268,8 @@ xtrip    rbl_t vdd vdd q_t vdd 0 rbl_sense
 .ic v(xcell15.q)=0 v(xcell15.qb)={vdd}
 .ic v(q)=0 v(xsense.qn)={vdd}
 
-* Registers and latches: address 0, no operation registered, launch latch
-* clear, replica detector idle, data 0; bitlines precharged, PREB and SAE at
-* rest. With every latch set the run skips the operating point (uic), whose
-* gmin stepping through the unset latches took most of a sample's time.
-.ic v(xdecoder.xaddr0.m)=0 v(xdecoder.xaddr0.mb)={vdd} v(xdecoder.xaddr0.s)=0 v(xdecoder.xaddr0.sb)={vdd}
-.ic v(xdecoder.xaddr1.m)=0 v(xdecoder.xaddr1.mb)={vdd} v(xdecoder.xaddr1.s)=0 v(xdecoder.xaddr1.sb)={vdd}
-.ic v(xdecoder.xaddr2.m)=0 v(xdecoder.xaddr2.mb)={vdd} v(xdecoder.xaddr2.s)=0 v(xdecoder.xaddr2.sb)={vdd}
-.ic v(xdecoder.xaddr3.m)=0 v(xdecoder.xaddr3.mb)={vdd} v(xdecoder.xaddr3.s)=0 v(xdecoder.xaddr3.sb)={vdd}
-.ic v(xdecoder.xdff_rise.s)=0 v(xdecoder.xdff_rise.sb)={vdd} v(xdecoder.xdff_fall.s)={vdd} v(xdecoder.xdff_fall.sb)=0
-.ic v(xtimer.xce.m)=0 v(xtimer.xce.mb)={vdd} v(xtimer.xce.s)=0 v(xtimer.xce.sb)={vdd}
-.ic v(xtimer.xwe.m)=0 v(xtimer.xwe.mb)={vdd} v(xtimer.xwe.s)=0 v(xtimer.xwe.sb)={vdd}
-.ic v(xtimer.xsleep.m)=0 v(xtimer.xsleep.mb)={vdd} v(xtimer.xsleep.s)=0 v(xtimer.xsleep.sb)={vdd}
-.ic v(xtimer.armed)=0 v(xtimer.armb)={vdd} v(xtimer.xreplica.qn)={vdd}
-.ic v(xtimer.xwclk.m)=0 v(xtimer.xwclk.mb)={vdd}
-.ic v(xwrite.xdata.m)=0 v(xwrite.xdata.mb)={vdd} v(xwrite.xdata.s)=0 v(xwrite.xdata.sb)={vdd}
+.include common/column_state.inc
+* bitlines precharged, PREB and SAE at rest
 .ic v(rbl)={vdd} v(rblr)={vdd} v(preb)=0 v(sae)=0
 
 .tran 100p 22n uic
