@@ -6,9 +6,13 @@
 .include common/state.inc
 .include stim/access.inc
 
-* Each input rises in turn through a 0.5 ns ramp, and the charge it draws in
-* the 3 ns after its edge, over VDD, is its capacitance. CLK rises first, with
-* CE low, so no operation starts.
+* Each input rises through a 0.5 ns ramp, and the charge that its own source
+* delivers in the 3 ns after its edge, over VDD, is its capacitance. CLK rises
+* first, with CE low, so no operation starts; with CLK high every register is
+* closed. CE and WE then rise alone, since both drive the timer (together
+* they read WE 2 % low at tt), and the A, D and TRIM pins rise in groups,
+* each pin into a gate of its own, so a group takes the run 4 ns where one pin
+* at a time took 4 ns a pin. SLEEP rises last.
 vvdd   vdd   0 {vdd}
 vvddm  vddm  0 {vdd}
 vvret  vret  0 {vret}
@@ -17,29 +21,29 @@ vpin_clk    clk    0 pwl(0 0 2n 0 2.5n {vdd})
 vpin_ce     ce     0 pwl(0 0 6n 0 6.5n {vdd})
 vpin_we     we     0 pwl(0 0 10n 0 10.5n {vdd})
 vpin_a0     a0     0 pwl(0 0 14n 0 14.5n {vdd})
-vpin_a1     a1     0 pwl(0 0 18n 0 18.5n {vdd})
-vpin_a2     a2     0 pwl(0 0 22n 0 22.5n {vdd})
-vpin_a3     a3     0 pwl(0 0 26n 0 26.5n {vdd})
-vpin_d0     d0     0 pwl(0 0 30n 0 30.5n {vdd})
-vpin_d1     d1     0 pwl(0 0 34n 0 34.5n {vdd})
-vpin_d2     d2     0 pwl(0 0 38n 0 38.5n {vdd})
-vpin_d3     d3     0 pwl(0 0 42n 0 42.5n {vdd})
-vpin_d4     d4     0 pwl(0 0 46n 0 46.5n {vdd})
-vpin_d5     d5     0 pwl(0 0 50n 0 50.5n {vdd})
-vpin_d6     d6     0 pwl(0 0 54n 0 54.5n {vdd})
-vpin_d7     d7     0 pwl(0 0 58n 0 58.5n {vdd})
-vpin_d8     d8     0 pwl(0 0 62n 0 62.5n {vdd})
-vpin_d9     d9     0 pwl(0 0 66n 0 66.5n {vdd})
-vpin_d10    d10    0 pwl(0 0 70n 0 70.5n {vdd})
-vpin_d11    d11    0 pwl(0 0 74n 0 74.5n {vdd})
-vpin_d12    d12    0 pwl(0 0 78n 0 78.5n {vdd})
-vpin_d13    d13    0 pwl(0 0 82n 0 82.5n {vdd})
-vpin_d14    d14    0 pwl(0 0 86n 0 86.5n {vdd})
-vpin_d15    d15    0 pwl(0 0 90n 0 90.5n {vdd})
-vpin_trim0  trim0  0 pwl(0 0 94n 0 94.5n {vdd})
-vpin_trim1  trim1  0 pwl(0 0 98n 0 98.5n {vdd})
-vpin_trim2  trim2  0 pwl(0 0 102n 0 102.5n {vdd})
-vpin_sleep  sleep  0 pwl(0 0 106n 0 106.5n {vdd})
+vpin_a1     a1     0 pwl(0 0 14n 0 14.5n {vdd})
+vpin_a2     a2     0 pwl(0 0 14n 0 14.5n {vdd})
+vpin_a3     a3     0 pwl(0 0 14n 0 14.5n {vdd})
+vpin_d0     d0     0 pwl(0 0 18n 0 18.5n {vdd})
+vpin_d1     d1     0 pwl(0 0 18n 0 18.5n {vdd})
+vpin_d2     d2     0 pwl(0 0 18n 0 18.5n {vdd})
+vpin_d3     d3     0 pwl(0 0 18n 0 18.5n {vdd})
+vpin_d4     d4     0 pwl(0 0 18n 0 18.5n {vdd})
+vpin_d5     d5     0 pwl(0 0 18n 0 18.5n {vdd})
+vpin_d6     d6     0 pwl(0 0 18n 0 18.5n {vdd})
+vpin_d7     d7     0 pwl(0 0 18n 0 18.5n {vdd})
+vpin_d8     d8     0 pwl(0 0 18n 0 18.5n {vdd})
+vpin_d9     d9     0 pwl(0 0 18n 0 18.5n {vdd})
+vpin_d10    d10    0 pwl(0 0 18n 0 18.5n {vdd})
+vpin_d11    d11    0 pwl(0 0 18n 0 18.5n {vdd})
+vpin_d12    d12    0 pwl(0 0 18n 0 18.5n {vdd})
+vpin_d13    d13    0 pwl(0 0 18n 0 18.5n {vdd})
+vpin_d14    d14    0 pwl(0 0 18n 0 18.5n {vdd})
+vpin_d15    d15    0 pwl(0 0 18n 0 18.5n {vdd})
+vpin_trim0  trim0  0 pwl(0 0 22n 0 22.5n {vdd})
+vpin_trim1  trim1  0 pwl(0 0 22n 0 22.5n {vdd})
+vpin_trim2  trim2  0 pwl(0 0 22n 0 22.5n {vdd})
+vpin_sleep  sleep  0 pwl(0 0 26n 0 26.5n {vdd})
 
 xmacro clk ce we a3 a2 a1 a0
 + d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0
@@ -68,7 +72,7 @@ cq15  q15  0 20f
 + i(vpin_d9) i(vpin_d10) i(vpin_d11) i(vpin_d12) i(vpin_d13) i(vpin_d14) i(vpin_d15) i(vpin_trim0)
 + i(vpin_trim1) i(vpin_trim2) i(vpin_sleep)
 
-.tran 100p 112n uic
+.tran 100p 30n uic
 
 .control
 set num_threads=1
@@ -82,51 +86,51 @@ meas tran q_we integ i(vpin_we) from=10n to=13n
 let c_we = -1e15*q_we/vsup
 meas tran q_a0 integ i(vpin_a0) from=14n to=17n
 let c_a0 = -1e15*q_a0/vsup
-meas tran q_a1 integ i(vpin_a1) from=18n to=21n
+meas tran q_a1 integ i(vpin_a1) from=14n to=17n
 let c_a1 = -1e15*q_a1/vsup
-meas tran q_a2 integ i(vpin_a2) from=22n to=25n
+meas tran q_a2 integ i(vpin_a2) from=14n to=17n
 let c_a2 = -1e15*q_a2/vsup
-meas tran q_a3 integ i(vpin_a3) from=26n to=29n
+meas tran q_a3 integ i(vpin_a3) from=14n to=17n
 let c_a3 = -1e15*q_a3/vsup
-meas tran q_d0 integ i(vpin_d0) from=30n to=33n
+meas tran q_d0 integ i(vpin_d0) from=18n to=21n
 let c_d0 = -1e15*q_d0/vsup
-meas tran q_d1 integ i(vpin_d1) from=34n to=37n
+meas tran q_d1 integ i(vpin_d1) from=18n to=21n
 let c_d1 = -1e15*q_d1/vsup
-meas tran q_d2 integ i(vpin_d2) from=38n to=41n
+meas tran q_d2 integ i(vpin_d2) from=18n to=21n
 let c_d2 = -1e15*q_d2/vsup
-meas tran q_d3 integ i(vpin_d3) from=42n to=45n
+meas tran q_d3 integ i(vpin_d3) from=18n to=21n
 let c_d3 = -1e15*q_d3/vsup
-meas tran q_d4 integ i(vpin_d4) from=46n to=49n
+meas tran q_d4 integ i(vpin_d4) from=18n to=21n
 let c_d4 = -1e15*q_d4/vsup
-meas tran q_d5 integ i(vpin_d5) from=50n to=53n
+meas tran q_d5 integ i(vpin_d5) from=18n to=21n
 let c_d5 = -1e15*q_d5/vsup
-meas tran q_d6 integ i(vpin_d6) from=54n to=57n
+meas tran q_d6 integ i(vpin_d6) from=18n to=21n
 let c_d6 = -1e15*q_d6/vsup
-meas tran q_d7 integ i(vpin_d7) from=58n to=61n
+meas tran q_d7 integ i(vpin_d7) from=18n to=21n
 let c_d7 = -1e15*q_d7/vsup
-meas tran q_d8 integ i(vpin_d8) from=62n to=65n
+meas tran q_d8 integ i(vpin_d8) from=18n to=21n
 let c_d8 = -1e15*q_d8/vsup
-meas tran q_d9 integ i(vpin_d9) from=66n to=69n
+meas tran q_d9 integ i(vpin_d9) from=18n to=21n
 let c_d9 = -1e15*q_d9/vsup
-meas tran q_d10 integ i(vpin_d10) from=70n to=73n
+meas tran q_d10 integ i(vpin_d10) from=18n to=21n
 let c_d10 = -1e15*q_d10/vsup
-meas tran q_d11 integ i(vpin_d11) from=74n to=77n
+meas tran q_d11 integ i(vpin_d11) from=18n to=21n
 let c_d11 = -1e15*q_d11/vsup
-meas tran q_d12 integ i(vpin_d12) from=78n to=81n
+meas tran q_d12 integ i(vpin_d12) from=18n to=21n
 let c_d12 = -1e15*q_d12/vsup
-meas tran q_d13 integ i(vpin_d13) from=82n to=85n
+meas tran q_d13 integ i(vpin_d13) from=18n to=21n
 let c_d13 = -1e15*q_d13/vsup
-meas tran q_d14 integ i(vpin_d14) from=86n to=89n
+meas tran q_d14 integ i(vpin_d14) from=18n to=21n
 let c_d14 = -1e15*q_d14/vsup
-meas tran q_d15 integ i(vpin_d15) from=90n to=93n
+meas tran q_d15 integ i(vpin_d15) from=18n to=21n
 let c_d15 = -1e15*q_d15/vsup
-meas tran q_trim0 integ i(vpin_trim0) from=94n to=97n
+meas tran q_trim0 integ i(vpin_trim0) from=22n to=25n
 let c_trim0 = -1e15*q_trim0/vsup
-meas tran q_trim1 integ i(vpin_trim1) from=98n to=101n
+meas tran q_trim1 integ i(vpin_trim1) from=22n to=25n
 let c_trim1 = -1e15*q_trim1/vsup
-meas tran q_trim2 integ i(vpin_trim2) from=102n to=105n
+meas tran q_trim2 integ i(vpin_trim2) from=22n to=25n
 let c_trim2 = -1e15*q_trim2/vsup
-meas tran q_sleep integ i(vpin_sleep) from=106n to=109n
+meas tran q_sleep integ i(vpin_sleep) from=26n to=29n
 let c_sleep = -1e15*q_sleep/vsup
 
 let c_clk_ff = c_clk

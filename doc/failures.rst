@@ -350,3 +350,29 @@ To cut run cost, the retention bench's sleep was shortened from 1,200 to
 discharging into VRET when the measure took its settled window: VRET sank
 35 nA at sf and 75 nA at fs, 0 C, and the retention current at ff read
 13.0 nA against 9.07 nA with the full sleep. The bench keeps 1,200 ns.
+
+37. Sleep currents inflated by the trapezoidal rule
+===================================================
+
+The retention figures moved with the largest step even at 1 ns: the
+retention current at ff read 9.07 nA with a 1 ns cap and 4.11 nA with
+250 ps, while Gear integration gave 3.74 nA with both a 1 ns and a 5 ns cap
+(retention deck at ff, one run each, Simulation accuracy, section 3). The
+trapezoidal rule leaves a ringing capacitor current in the settled average.
+At sf it had even turned the sign: VRET sank 3.6 nA (VDDA 0.14 mV above VRET)
+where the trapezoidal run showed it sourcing 1.9 nA. The retention decks now
+integrate with Gear and a 5 ns cap through the sleep, which also halves
+their sleep cost. The earlier figures of this list and of the previous
+releases' records (9.07 nA, 9.0 nA, 9.3 nA) came from the 1 ns trapezoidal
+runs.
+
+38. Looser tolerances that lost a write
+=======================================
+
+To cut run cost, the energy deck was run at tt, cut to 170 ns, with reltol
+2e-3 and, separately, with trtol 20. reltol 2e-3 saved 27 % of the run but
+made the write pulse's twelve-stage delay line 1.2 ns short in the first
+write, so WWL_EN opened for 1 ns and WWL0 never rose: the word kept its old
+data. With trtol 20 no Q bit moved in the whole run. A reference with a 10 ps cap
+shows the line's true delay (Simulation accuracy, section 1). The benches
+keep ngspice's default tolerances.

@@ -401,7 +401,8 @@ def energy(waves, sequence, report):
 
 
 BENCHES = {"checkerboard": checkerboard, "checkerboard_short": checkerboard_short, "access": access,
-           "rbl_margin": rbl_margin, "retention": retention, "wake": wake, "energy": energy}
+           "rbl_margin": rbl_margin, "retention": retention, "retention_readback": retention, "wake": wake,
+           "energy": energy}
 WAVE_FILES = {"access": ["wave_trim.txt", "wave_below.txt", "wave_code7.txt"]}
 
 

@@ -194,7 +194,7 @@ def checkerboard_short():
     writes = [("write", word, checker(word)) for word in order]
     clocks = clocks_from(10e-9, writes)
     sleep_rise = clocks[-1].time + SLEEP_AFTER
-    sleep_fall = sleep_rise + 2e-6
+    sleep_fall = sleep_rise + SHORT_SLEEP
     rest = [("read", word, 0) for word in order]
     rest += [("write", word, checker(word, True)) for word in order]
     rest += [("read", word, 0) for word in order]
@@ -216,11 +216,18 @@ def rbl_margin():
     return Sequence("rbl_margin", clocks, clocks[-1].time + PERIOD, cells=cells, q_start=0xAAAA)
 
 
-def retention():
+def retention(name="retention", words=None):
+    """Sleep from active mode, wake, read back the given words, then active idle. The retention bench reads
+    words 0 and 1, both polarities in every column; retention_readback reads every word."""
     sleep_rise, sleep_fall = 30e-9, 30e-9 + RETENTION_SLEEP
-    clocks = clocks_from(sleep_fall + 50e-9, [("read", word, 0) for word in range(WORDS)])
-    return Sequence("retention", clocks, clocks[-1].time + PERIOD + ACTIVE_IDLE, sleep=[(sleep_rise, sleep_fall)],
+    words = RETENTION_WORDS if words is None else words
+    clocks = clocks_from(sleep_fall + 50e-9, [("read", word, 0) for word in words])
+    return Sequence(name, clocks, clocks[-1].time + PERIOD + ACTIVE_IDLE, sleep=[(sleep_rise, sleep_fall)],
                     cells={word: checker(word) for word in range(WORDS)}, q_start=checker(0) ^ MASK)
+
+
+def retention_readback():
+    return retention("retention_readback", range(WORDS))
 
 
 def wake():
@@ -238,7 +245,7 @@ def wake():
         rise = fall + 40e-9
     # Read back the words that the wakes and the ignored sleeps touched: 2 (a write clocked
     # in sleep, which must not land), 3 (a read clocked in sleep) and 4 (written right after
-    # a wake). Words 0 and 1 are read after every wake; the retention bench reads back all 16.
+    # a wake). Words 0 and 1 are read after every wake; the retention_readback bench reads back all 16.
     clocks += clocks_from(rise + 20e-9, [("read", word, 0) for word in WAKE_READBACK])
     return Sequence("wake", clocks, clocks[-1].time + PERIOD, sleep=sleep,
                     cells={word: checker(word) for word in range(WORDS)}, q_start=checker(1))
@@ -255,6 +262,10 @@ def energy():
 
 MARGIN_ROW = 7
 RETENTION_SLEEP = 1200e-9
+RETENTION_WORDS = (0, 1)
+# VDDA settles onto VRET within 230 ns at every corner (retention bench, settle_ns), so the
+# checkerboard's sleep holds its words on VRET for most of the microsecond.
+SHORT_SLEEP = 1e-6
 ACTIVE_IDLE = 40e-9
 # The first read is clocked 5.5 ns after SLEEP falls at the stimulus, which
 # leaves the rule's 4.5 ns between the pins after the slower SLEEP buffer at ss.
@@ -267,7 +278,8 @@ SLEEP_AFTER = 20e-9
 SECOND_AFTER = 20e-9
 
 SEQUENCES = {"checkerboard": checkerboard, "checkerboard_short": checkerboard_short, "access": access,
-             "rbl_margin": rbl_margin, "retention": retention, "wake": wake, "energy": energy}
+             "rbl_margin": rbl_margin, "retention": retention, "retention_readback": retention_readback,
+             "wake": wake, "energy": energy}
 
 
 def write_all(folder):
