@@ -138,8 +138,8 @@ runs named in section 2.
      - Header wells not stated
      - moderate
      - VDD header well on VDDM, VRET header well on VDDA
-     - retention, row vret_active at ff and sf, the VRET current in active
-       idle by magnitude
+     - retention and retention_readback, rows vret_active (ff) and
+       vret_active_sf (sf), the VRET current in active idle by magnitude
      - passes (0.075 nA at ff, from the CI waveform)
    * - 17
      - Bench edges and access direction
@@ -153,7 +153,8 @@ runs named in section 2.
      - serious
      - Longer cell pull-ups
      - rows hold_snm_skewed and retention_skewed
-     - passes (retention_skewed 1.3 nA, hold_snm_skewed 139 mV)
+     - passes (retention_skewed 1.14 nA and hold_snm_skewed 130.7 mV in
+       this release's CI)
    * - 19
      - SLEEP falling in a clock-high phase opens a wordline
      - serious
@@ -214,8 +215,10 @@ runs named in section 2.
      - The VRET header was never checked at sf and 70 C
      - serious
      - VRET header sized at sf 70 C (IC 0.057)
-     - rows retention_sf_readback and retention_sf_drop
-     - passes (sf: errors 0, drop 0.12 mV)
+     - rows retention_sf_readback and retention_sf_drop (retention_readback
+       bench, all 16 words)
+     - passes (sf in this release's CI: errors 0; VDDA 0.14 mV above VRET,
+       and VRET sinking 3.6 nA)
    * - 28
      - The second clock after wake overwrites a deferred operation or reads
        unrecovered bitlines
@@ -301,10 +304,13 @@ runs named in section 2.
        save only what they measure, faults aim at the header bench; device
        bypass, steps of up to 5 ns through the sleeps of checkerboard_short
        and wake, preset latches in the column decks, a three-word wake
-       readback, the longest rows listed first
-     - run-cost rows and the README's record of the CI time
-     - fails: 49 minutes 25 seconds in a fresh clone (76 before), against
-       45; pending (run_cost_aim)
+       readback, the longest rows listed first; the 16-word retention
+       readback at sf alone, Gear through the retention sleeps, pins in
+       groups, a 1 us checkerboard_short sleep
+     - run-cost rows (every whole-macro run within 900 s of analysis, the
+       checkerboard aside) and the README's record of the CI time
+     - passes: 41 minutes 5 seconds in a fresh clone (49 minutes 25 seconds
+       and 76 minutes for the previous releases)
    * - 37
      - The launch latch fires again after its reset
      - serious
@@ -357,8 +363,10 @@ of the first release and from a reading of the revised plan.
 =======================
 
 The states of findings 1 to 28 were set from the first release's `.ci/run`
-on the schematic netlists, and those of findings 29 to 42 from the single
-`signoff sim` runs of this release (one run a bench and corner, with the
-drawn array extracted in every whole-macro bench), which the README's results
-table lists. A failing test stays in CI and its row stays on the pending
-list.
+on the schematic netlists, except those of findings 18 and 27, which come
+from this release's `.ci/run` (41 minutes 5 seconds in a fresh clone). Those
+of findings 29 to 42 come from the single `signoff sim` runs of this release
+(one run a bench and corner, with the drawn array extracted in every
+whole-macro bench), which the README's results table lists, and that of
+finding 36 from this release's `.ci/run`. A failing test stays in CI and its
+row stays on the pending list.

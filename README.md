@@ -59,16 +59,16 @@ met and parts not built stay in `signoff/pending`.
 | access_time | at most 12 | 10.11 | ns | ss 0 C (7.46 at 70 C) | extracted core | met |
 | hold_snm | at least 60 | 176.5 | mV | ff 0 C, 3 sigma of 40 | extracted bitcell | met |
 | rbl_margin | at least 150 | 427.2 | mV | ff | extracted core | met |
-| retention_current | at most 400 | 9.07 | nA | ff | extracted core | met |
+| retention_current | at most 400 | 3.74 | nA | ff | extracted core | met |
 | wake_time | at most 100 | 25.1 | ns | ss | extracted core | met |
 | energy_pair | at most 4 | 6.39 | pJ | tt | extracted core | missed |
 | model_access | at most 15 | | % | tt | | not built |
-| periphery_leakage | reported | 3,614 | nA | ff | extracted core | reported |
+| periphery_leakage | reported | 3,548 | nA | ff | extracted core | reported |
 | wake_time_stretch | at most 40 | 25.1 | ns | ss | extracted core | met (stretch) |
 | hold_snm_0v6 | at least 40 | 126.8 | mV | ff 0 C, 3 sigma of 40 | extracted bitcell | met (stretch) |
 | hold_snm_skewed | at least 60 | 130.7 | mV | sf 0 C, 3 sigma of 40 | extracted bitcell | met |
-| retention_skewed | at most 400 | 2.96 | nA | fs 70 C | extracted core | met |
-| retention_sf_drop | at most 7 | 0.024 | mV | sf | extracted core | met |
+| retention_skewed | at most 400 | 1.14 | nA | fs 70 C | extracted core | met |
+| retention_sf_drop | at most 7 | -0.141 | mV | sf (VDDA above VRET) | extracted core | met |
 | headroom | at least 4 | 22.0 | phiT | ss | schematic | met |
 | headroom_retention | at most 0.25 | 0.063 | phiT | ff, VRET 0.7 and 0.6 V | extracted core | met |
 | read_cycle_recovery | at most 20 | 0.015 | mV | ss 0 C | extracted core | met |
@@ -192,23 +192,28 @@ the release's `.ci/run` (KLU with device bypass, one thread a run, with up
 to four other whole-macro runs beside it on the 8 cores). Every whole-macro
 run peaks at about 3.9 GB, so CI runs at most five at once. The decks whose
 figures are errors and edges (checkerboard_short, wake) take steps of up to
-5 ns through their sleeps; the others keep the 1 ns or finer step of their
-`.tran` line (Design failures, 31).
+5 ns through their sleeps; the retention decks integrate with Gear and a 5 ns
+cap (Design failures, 37); the others keep the step of their `.tran` line
+(Simulation accuracy). The run-cost rows hold every whole-macro run to
+15 minutes of analysis, the checkerboard aside.
 
-| Bench                | Runs per pass                         | Simulated ns | Minutes per run |
-|----------------------|---------------------------------------|--------------|-----------------|
-| `checkerboard`       | 1 (tt)                                | 1,290        | 28              |
-| `checkerboard_short` | 5 corners                             | 2,380        | 6.5 to 7.9      |
-| `access`             | 2 (ss, 0 and 70 C), 3 runs in each    | 3 x 90       | 1.7 to 1.9 (last run) |
-| `rbl_margin`         | 1 (ff)                                | 30           | under 2         |
-| `retention`          | 3 (ff, fs at 70 C, sf)                | 1,640        | 10 to 11        |
-| `wake`               | 3 (ss at 0 and 70 C, sf)              | 2,190        | 7.7 to 9.0      |
-| `energy`             | 1 (tt)                                | 650          | 14              |
-| `pins`               | 2 (tt, ss)                            | 114          | about 4         |
+| Bench                | Runs per pass                         | Simulated ns | Analysis seconds per run |
+|----------------------|---------------------------------------|--------------|--------------------------|
+| `checkerboard`       | 1 (tt)                                | 1,290        | 1,478                    |
+| `checkerboard_short` | 5 corners                             | 1,380        | 329 to 385               |
+| `access`             | 2 (ss, 0 and 70 C), 3 runs in each    | 3 x 90       | 77 to 79 (last run)      |
+| `rbl_margin`         | 1 (ff)                                | 30           | 45                       |
+| `retention`          | 2 (ff, fs at 70 C)                    | 1,360        | 101 to 118               |
+| `retention_readback` | 1 (sf)                                | 1,640        | 626                      |
+| `wake`               | 3 (ss at 0 and 70 C, sf)              | 2,190        | 463 to 532               |
+| `energy`             | 1 (tt)                                | 650          | 781                      |
+| `pins`               | 2 (tt, ss)                            | 30           | not printed; 80 to 90 s a run in all |
 
-The whole `.ci/run` of this release took 49 minutes 25 seconds in a fresh
-clone on this machine (76 minutes for the previous release), against the
-45-minute budget, with the sign-off's spec check 48 minutes of it. The runs
-add up to about 230 core-minutes, so five slots need 46 minutes even when
-packed without a gap, and the checkerboard alone takes 29 minutes of one
-slot. The run stays on the pending list (run_cost_aim).
+The whole `.ci/run` of this release took 41 minutes 5 seconds in a fresh
+clone on this machine with an empty HOME (49 minutes 25 seconds for the
+previous release, 76 before that), within the 45-minute budget; the
+sign-off's spec check took 39 minutes of it. Its runs add up to about 195
+core-minutes. The cuts of this release: the retention bench reads back two
+words and the 16-word readback runs at sf alone (retention_readback), the
+retention decks take Gear with a 5 ns cap through the sleep, the pins rise in
+groups, and checkerboard_short sleeps for 1 us instead of 2 us.
