@@ -172,8 +172,9 @@ runs named in section 2.
    * - 21
      - Benches that could pass a broken macro
      - serious
-     - Retention averages only once VDDA has settled, then reads every word.
-       Every latch starts set, every measure is checked
+     - Retention averages only once VDDA has settled, then reads words 0
+       and 1 (every word at sf, retention_readback). Every latch starts set,
+       every measure is checked
      - tests/test_measure_benches.py; the planted fault
        tests/faults/vret_gate_inverted.patch, now aimed at the header
        bench's active VRET current (row header_vret_active)
