@@ -263,8 +263,8 @@ def energy():
 MARGIN_ROW = 7
 RETENTION_SLEEP = 1200e-9
 RETENTION_WORDS = (0, 1)
-# VDDA settles onto VRET within 230 ns at every corner (retention bench, settle_ns), so the
-# checkerboard's sleep holds its words on VRET for most of the microsecond.
+# VDDA settled onto VRET within 230 ns at ff, sf and fs 70 C, the corners the retention benches
+# run (settle_ns), so the checkerboard's sleep holds its words on VRET for most of the microsecond.
 SHORT_SLEEP = 1e-6
 ACTIVE_IDLE = 40e-9
 # The first read is clocked 5.5 ns after SLEEP falls at the stimulus, which

@@ -46,18 +46,21 @@ class Waves:
         simulator's points on either side of it lie outside."""
         if edge not in ("rise", "fall"):
             raise WaveError(f"edge must be rise or fall, not {edge!r}")
-        missing = MissingEdge(f"{name} never {edge}s through {level:.4g} between {start * 1e9:.3f} and "
-                              f"{min(stop, self.end) * 1e9:.3f} ns")
+
+        def missing():
+            return MissingEdge(f"{name} never {edge}s through {level:.4g} between {start * 1e9:.3f} and "
+                               f"{min(stop, self.end) * 1e9:.3f} ns")
+
         first, last = max(start, float(self.time[0])), min(stop, float(self.time[-1]))
         if not first < last:
-            raise missing
+            raise missing()
         grid, values = self.window(name, first, last)
         values = values - level
         if edge == "fall":
             values = -values
         index = numpy.nonzero((values[:-1] < 0) & (values[1:] >= 0))[0]
         if not len(index):
-            raise missing
+            raise missing()
         i = index[0]
         share = -values[i] / (values[i + 1] - values[i])
         return float(grid[i] + share * (grid[i + 1] - grid[i]))

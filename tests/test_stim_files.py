@@ -20,8 +20,8 @@ def test_committed_stimulus_is_current(name):
 
 
 def test_retention_reads_both_polarities_in_every_column():
-    cells = stimulus.retention().cells
-    words = [cells[entry.clock.address] for entry in stimulus.retention().reads()]
+    sequence = stimulus.retention()
+    words = [sequence.cells[entry.clock.address] for entry in sequence.reads()]
     assert len(words) == 2 and words[0] ^ words[1] == stimulus.MASK
 
 
