@@ -25,6 +25,10 @@ SENSE_NODE = "v(xmacro.xsense{bit}.so)"
 TRIP_RAMP = "v(rbl_t)"
 TRIP_OUT = "v(xtrip.so)"
 
+# the read stack as one device of twice the length, on the bench's trip ramp
+STACK_VDSAT = "@m.xstack.msky130_fd_pr__nfet_01v8[vdsat]"
+THERMAL = "v(phit)"
+
 
 class MeasureError(ValueError):
     pass
@@ -215,6 +219,18 @@ def access_split(waves, entry, vdd):
             "rbl_at_so": min(waves.at(f"v(xmacro.rbl{bit})", time) for bit, time in switched.items())}
 
 
+def headroom_at_switch(waves, rbl, vdd):
+    """RBL where a sense output switches less the stack's VDSAT at that drain level, in thermal voltages."""
+    if not 0.0 < rbl < vdd:
+        raise MeasureError(f"RBL at the sense switch, {rbl:.3f} V, is outside the supply")
+    time = waves.cross(TRIP_RAMP, rbl, "fall")
+    vdsat = waves.at(STACK_VDSAT, time)
+    thermal = waves.at(THERMAL, time)
+    if not 0.0 < vdsat < vdd or not 0.01 < thermal < 0.04:
+        raise MeasureError(f"stack VDSAT {vdsat:.3f} V or thermal voltage {thermal:.4f} V out of range")
+    return {"stack_vdsat_mv": vdsat * 1e3, "headroom_at_switch_phit": (rbl - vdsat) / thermal}
+
+
 def access(runs, sequence, report):
     """Runs: the trimmed code, the code below it, and code 7 with reads back to back."""
     trimmed, below, slowest = runs
@@ -249,6 +265,7 @@ def access(runs, sequence, report):
         if name != "rbl_at_so":
             figures[f"{name}_ns"] = value * 1e9
     figures["rbl_at_so_v"] = min(split["rbl_at_so"] for split in splits)
+    figures |= headroom_at_switch(trimmed, figures["rbl_at_so_v"], vdd)
     figures["trip_v"] = trip_level(trimmed, vdd)
     first = sequence.clocks[0]
     figures["clk_edge_ns"] = rise_time(trimmed, "v(clk)", vdd, 0.0, first.time + first.high) * 1e9

@@ -337,3 +337,44 @@ def test_energy_without_pairs_fails():
                                     "i(vvret)": lambda time: numpy.zeros_like(time)})
     with pytest.raises(measure.MeasureError):
         measure.energy(waves, sequence, [])
+
+
+# headroom at the sense switch
+def headroom_waves(vdsat_at_top=0.40, slope=0.1, thermal=0.0235):
+    """The trip ramp falls 0.1 V/ns from 2 ns; the stack's VDSAT falls with its drain level."""
+    time = numpy.linspace(0, 20e-9, 2001)
+    ramp_level = numpy.clip(VDD - (time - 2e-9) * 1e8, 0, VDD)
+    columns = {"v(rbl_t)": ramp_level, "v(phit)": numpy.full_like(time, thermal),
+               measure.STACK_VDSAT.lower(): vdsat_at_top - slope * (VDD - ramp_level)}
+    return Waves(time, columns)
+
+
+def test_headroom_at_switch_known_answer():
+    # VDSAT at a drain of 0.6 V is 0.40 - 0.1 * (VDD - 0.6) = 0.34 V, so the margin is 0.26 V or 11.1 phiT
+    figures = measure.headroom_at_switch(headroom_waves(), 0.6, VDD)
+    assert figures["stack_vdsat_mv"] == pytest.approx(1e3 * (0.40 - 0.1 * (VDD - 0.6)), abs=1)
+    assert figures["headroom_at_switch_phit"] == pytest.approx((0.2 + 0.1 * (VDD - 0.6)) / 0.0235, rel=0.01)
+
+
+def test_headroom_at_switch_goes_negative_below_vdsat():
+    figures = measure.headroom_at_switch(headroom_waves(), 0.2, VDD)
+    assert figures["headroom_at_switch_phit"] == pytest.approx((0.2 - (0.40 - 0.1 * (VDD - 0.2))) / 0.0235, rel=0.01)
+
+
+def test_headroom_at_switch_reads_vdsat_at_the_switch_level():
+    # a VDSAT taken at the wrong drain level moves the figure by a phiT or more
+    high, low = (measure.headroom_at_switch(headroom_waves(slope=0.3), level, VDD) for level in (0.9, 0.5))
+    assert high["stack_vdsat_mv"] - low["stack_vdsat_mv"] == pytest.approx(120, abs=2)
+
+
+@pytest.mark.parametrize("rbl", [-0.1, 0.0, VDD + 0.1])
+def test_headroom_at_switch_rejects_a_level_outside_the_supply(rbl):
+    with pytest.raises(measure.MeasureError):
+        measure.headroom_at_switch(headroom_waves(), rbl, VDD)
+
+
+def test_headroom_at_switch_without_vdsat_fails():
+    waves = headroom_waves()
+    del waves.columns[measure.STACK_VDSAT.lower()]
+    with pytest.raises(WaveError):
+        measure.headroom_at_switch(waves, 0.6, VDD)
