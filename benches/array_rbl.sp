@@ -10,14 +10,21 @@ vbench   vbench  0  {vdd}
 vss      vss     0  0
 
 * ----------------------------------------------------------------------------
-* Read of row 15, column 15: precharge off at 1 ns, RWL[15] up at 2 ns
+* Two reads at once: row 15, column 15 and row 8, column 7
 * ----------------------------------------------------------------------------
+* Row 15 was the array's edge row before the dummy rows were added, and row 8
+* is one of the interior pair that carries RWLR in the replica columns. Each
+* column holds exactly one 1, in the row being read. Precharge ends at 1 ns
+* and both wordlines rise at 2 ns.
 vpre     prein   0  pwl(0 0 1n 0 1.1n {vdd})
 vrwl     rwlin   0  pwl(0 0 2n 0 2.1n {vdd})
 xbpre    prein   vss vss vbench vbench preb     sky130_fd_sc_hd__buf_2
-xbrwl    rwlin   vss vss vbench vbench rwl15    sky130_fd_sc_hd__buf_4
-* Precharge device of the read column
-xpre     rbl15   preb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbrwl15  rwlin   vss vss vbench vbench rwl15    sky130_fd_sc_hd__buf_4
+xbrwl8   rwlin   vss vss vbench vbench rwl8     sky130_fd_sc_hd__buf_4
+
+* precharge devices of the two read columns
+xpre15   rbl15   preb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpre7    rbl7    preb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ----------------------------------------------------------------------------
 * Idle lines: wordlines low, write bitlines high, other read bitlines high
@@ -29,14 +36,14 @@ vrbl     rblhi   0  {vdd}
 
 xarr
 + wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl
-+ rwl15 rwloff rwloff rwloff rwloff rwloff rwloff rwloff rwloff rwloff rwloff rwloff rwloff rwloff rwloff rwloff
++ rwl15 rwloff rwloff rwloff rwloff rwloff rwloff rwl8 rwloff rwloff rwloff rwloff rwloff rwloff rwloff rwloff
 + wbl wbl wbl wbl wbl wbl wbl wbl wbl wbl wbl wbl wbl wbl wbl wbl
 + wbl wbl wbl wbl wbl wbl wbl wbl wbl wbl wbl wbl wbl wbl wbl wbl
-+ rbl15 rblhi rblhi rblhi rblhi rblhi rblhi rblhi rblhi rblhi rblhi rblhi rblhi rblhi rblhi rblhi
++ rbl15 rblhi rblhi rblhi rblhi rblhi rblhi rblhi rbl7 rblhi rblhi rblhi rblhi rblhi rblhi rblhi
 + rwloff rblhi vdda vss array
 
 * ----------------------------------------------------------------------------
-* Stored data: the read cell holds 1, every other data cell 0
+* Stored data: the two read cells hold 1, every other data cell 0
 * ----------------------------------------------------------------------------
 .ic v(xarr.xr0c0.q)=0 v(xarr.xr0c0.qb)={vdd} v(xarr.xr0c1.q)=0 v(xarr.xr0c1.qb)={vdd}
 .ic v(xarr.xr0c2.q)=0 v(xarr.xr0c2.qb)={vdd} v(xarr.xr0c3.q)=0 v(xarr.xr0c3.qb)={vdd}
@@ -105,7 +112,7 @@ xarr
 .ic v(xarr.xr8c0.q)=0 v(xarr.xr8c0.qb)={vdd} v(xarr.xr8c1.q)=0 v(xarr.xr8c1.qb)={vdd}
 .ic v(xarr.xr8c2.q)=0 v(xarr.xr8c2.qb)={vdd} v(xarr.xr8c3.q)=0 v(xarr.xr8c3.qb)={vdd}
 .ic v(xarr.xr8c4.q)=0 v(xarr.xr8c4.qb)={vdd} v(xarr.xr8c5.q)=0 v(xarr.xr8c5.qb)={vdd}
-.ic v(xarr.xr8c6.q)=0 v(xarr.xr8c6.qb)={vdd} v(xarr.xr8c7.q)=0 v(xarr.xr8c7.qb)={vdd}
+.ic v(xarr.xr8c6.q)=0 v(xarr.xr8c6.qb)={vdd} v(xarr.xr8c7.q)={vdd} v(xarr.xr8c7.qb)=0
 .ic v(xarr.xr8c8.q)=0 v(xarr.xr8c8.qb)={vdd} v(xarr.xr8c9.q)=0 v(xarr.xr8c9.qb)={vdd}
 .ic v(xarr.xr8c10.q)=0 v(xarr.xr8c10.qb)={vdd} v(xarr.xr8c11.q)=0 v(xarr.xr8c11.qb)={vdd}
 .ic v(xarr.xr8c12.q)=0 v(xarr.xr8c12.qb)={vdd} v(xarr.xr8c13.q)=0 v(xarr.xr8c13.qb)={vdd}
@@ -171,19 +178,31 @@ xarr
 
 .control
 set num_threads=1
-save vdda rwl15 rbl15 xarr.xr15c15.q
+save vdda rwl15 rwl8 rbl15 rbl7 xarr.xr15c15.q xarr.xr8c7.q
 run
 let vh = 0.5*v(vdda)[0]
-meas tran t_rwl when v(rwl15)=$&vh rise=1
-meas tran t_rbl when v(rbl15)=$&vh fall=1
-meas tran q_end find v(xarr.xr15c15.q) at=5.9n
+let qmin = 0.9*v(vdda)[0]
+meas tran t_rwl15 when v(rwl15)=$&vh rise=1
+meas tran t_rbl15 when v(rbl15)=$&vh fall=1
+meas tran t_rwl8 when v(rwl8)=$&vh rise=1
+meas tran t_rbl7 when v(rbl7)=$&vh fall=1
+meas tran q_edge find v(xarr.xr15c15.q) at=5.9n
+meas tran q_inner find v(xarr.xr8c7.q) at=5.9n
 
-* The read must not disturb the stored 1.
-if q_end < 0.9*v(vdda)[0]
-  echo "array_rbl: read cell lost its value"
+* Neither read may disturb its stored 1.
+if q_edge < qmin
+  echo "array_rbl: row 15 read cell lost its value"
 else
-  let t_discharge_ps = 1e12*(t_rbl - t_rwl)
-  echo "t_discharge_ps = $&t_discharge_ps"
+  if q_inner < qmin
+    echo "array_rbl: row 8 read cell lost its value"
+  else
+    let t_edge_ps = 1e12*(t_rbl15 - t_rwl15)
+    let t_inner_ps = 1e12*(t_rbl7 - t_rwl8)
+    echo "array_rbl: row 15, column 15 (former edge row)"
+    echo "t_discharge_ps = $&t_edge_ps"
+    echo "array_rbl: row 8, column 7 (interior row)"
+    echo "t_discharge_ps = $&t_inner_ps"
+  end
 end
 .endc
 .end
