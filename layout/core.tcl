@@ -207,7 +207,8 @@ set replica      {17 18 19 20}
 set dummy        {0 21}
 set dummyRows    {0 17}
 set replicaRows  {7 8}
-set strapColumns {3 7 11 15 19}
+set strapsVDDA  {3 7 11 15 19}
+set strapsVSS   {5 9 13 21}
 
 # abutment box: edge taps on the left, bitline pins and the RBLR strap below
 set xBoxL   -0.50
@@ -343,9 +344,11 @@ foreach g $dummyRows {
 # ----------------------------------------------------------------------------
 
 # Every data-row cell holds Q high: WWL and WBL on VDDA, WBLB on VSS. The
-# read wordline segments of the replica rows join as RWLR; the others are
-# on VSS. A metal2 piece joins the RWLR segments in each column, and the
-# strap that ties the other segments to VSS is broken around it.
+# read wordline segments of the replica rows join as RWLR on metal1; the
+# others are tied to VSS by a metal2 strap in each column. In the first
+# replica column that strap is broken around a metal2 piece that takes RWLR
+# up to metal3. The other columns' straps pass over the RWLR pads without a
+# via, so RBLR's neighbour there stays a quiet supply.
 set yRwlrLo [expr {min([rowy [lindex $replicaGrid 0] $yRWL], [rowy [lindex $replicaGrid end] $yRWL]) - 0.16}]
 set yRwlrHi [expr {max([rowy [lindex $replicaGrid 0] $yRWL], [rowy [lindex $replicaGrid end] $yRWL]) + 0.16}]
 
@@ -353,11 +356,16 @@ foreach c $replica {
     set x0 [expr {$c * $W}]
     set xW [expr {$x0 + $xGapR}]
     set xR [expr {$x0 + $xRWLc}]
+    set climb [expr {$c == [lindex $replica 0]}]
 
     rect m2 [expr {$xW - 0.14}] -0.16 [expr {$xW + 0.14}] [expr {$top + 0.16}]
-    rect m2 [expr {$xR - 0.14}] -0.16 [expr {$xR + 0.14}] [expr {$yRwlrLo - 0.14}]
-    rect m2 [expr {$xR - 0.14}] $yRwlrLo [expr {$xR + 0.14}] $yRwlrHi
-    rect m2 [expr {$xR - 0.14}] [expr {$yRwlrHi + 0.14}] [expr {$xR + 0.14}] [expr {$top + 0.16}]
+    if {$climb} {
+        rect m2 [expr {$xR - 0.14}] -0.16 [expr {$xR + 0.14}] [expr {$yRwlrLo - 0.14}]
+        rect m2 [expr {$xR - 0.14}] $yRwlrLo [expr {$xR + 0.14}] $yRwlrHi
+        rect m2 [expr {$xR - 0.14}] [expr {$yRwlrHi + 0.14}] [expr {$xR + 0.14}] [expr {$top + 0.16}]
+    } else {
+        rect m2 [expr {$xR - 0.14}] -0.16 [expr {$xR + 0.14}] [expr {$top + 0.16}]
+    }
 
     for {set g 0} {$g < $rows} {incr g} {
         cut via1 $xW [rowy $g $yVDDA] 0.26
@@ -365,11 +373,13 @@ foreach c $replica {
         if {![isDummyRow $g]} {
             cut via1 $xW [rowy $g $yWWL] 0.26
         }
-        cut via1 $xR [rowy $g $yRWL] 0.26
+        if {$climb || [lsearch $replicaGrid $g] < 0} {
+            cut via1 $xR [rowy $g $yRWL] 0.26
+        }
     }
     foreach y $railsVSS {
         cut via1 [expr {$x0 + $xWBLB}] $y 0.26
-        if {$y < $yRwlrLo - 0.40 || $y > $yRwlrHi + 0.40} {
+        if {!$climb || $y < $yRwlrLo - 0.40 || $y > $yRwlrHi + 0.40} {
             cut via1 $xR $y 0.26
         }
     }
@@ -381,12 +391,16 @@ foreach g $replicaGrid {
     rowrect m1 $g $xSegL [expr {$yRWL - 0.115}] $xSegR [expr {$yRWL + 0.115}]
 }
 
-# RWLR down to the bottom edge on metal3 from the first replica column
-set xRwlr [expr {[lindex $replica 0] * $W + $xRWLc}]
-set yRwlr [expr {($yRwlrLo + $yRwlrHi) / 2.0}]
+# RWLR climbs to metal3 in the first replica column and steps over to the
+# WWL contact's track, which is on VDDA there, so that its run to the bottom
+# edge keeps away from the column's read bitline.
+set xRwlr  [expr {[lindex $replica 0] * $W + $xRWLc}]
+set xRwlrV [expr {[lindex $replica 0] * $W + $xGapR}]
+set yRwlr  [expr {($yRwlrLo + $yRwlrHi) / 2.0}]
 cut via2 $xRwlr $yRwlr 0.28
-rect m3 [expr {$xRwlr - 0.20}] $yBoxB [expr {$xRwlr + 0.20}] [expr {$yRwlr + 0.165}]
-addPin RWLR m3 [expr {$xRwlr - 0.20}] $yBoxB [expr {$xRwlr + 0.20}] [expr {$yBoxB + 0.40}]
+rect m3 [expr {$xRwlrV - 0.20}] [expr {$yRwlr - 0.20}] [expr {$xRwlr + 0.20}] [expr {$yRwlr + 0.20}]
+rect m3 [expr {$xRwlrV - 0.20}] $yBoxB [expr {$xRwlrV + 0.20}] [expr {$yRwlr + 0.20}]
+addPin RWLR m3 [expr {$xRwlrV - 0.20}] $yBoxB [expr {$xRwlrV + 0.20}] [expr {$yBoxB + 0.40}]
 
 # ----------------------------------------------------------------------------
 # Column ends: bitline pins and the RBLR strap
@@ -414,26 +428,28 @@ addPin RBLR m2 $xStrapL $yBoxB [expr {$xStrapL + 0.28}] [expr {$yBoxB + 0.28}]
 # Supply straps on metal3
 # ----------------------------------------------------------------------------
 
-# VDDA lands on the cells' own VDDA column; VSS lands on the rails through
-# a metal2 pad on the free track of the RWL contact.
-foreach c $strapColumns {
-    set x0 [expr {$c * $W}]
-    set xV [expr {$x0 + $xVDDA}]
-    set xS [expr {$x0 + $xRWLc}]
-
+# VDDA lands on the cells' own VDDA column. VSS lands on the rails through
+# metal2 pads on the WWL contact's track, which is free in the data columns
+# and already on VSS in the dummy column. A VSS strap over the RWL contact's
+# track added 1.3 fF to the read bitline beside it.
+foreach c $strapsVDDA {
+    set xV [expr {$c * $W + $xVDDA}]
     rect m3 [expr {$xV - 0.50}] $yBoxB [expr {$xV + 0.50}] $yBoxT
     for {set g 0} {$g < $rows} {incr g} {
         cut via2 $xV [rowy $g 1.80] 0.28
     }
-    addPin VDDA m3 [expr {$xV - 0.50}] $yBoxB [expr {$xV + 0.50}] [expr {$yBoxB + 0.50}]
+    addPin VDDA m3 [expr {$xV - 0.50}] $yBoxB [expr {$xV + 0.50}] $yBoxT
+}
 
-    rect m3 [expr {$xS - 0.50}] $yBoxB [expr {$xS + 0.50}] $yBoxT
+foreach c $strapsVSS {
+    set xS [expr {$c * $W + $xGapR}]
+    rect m3 [expr {$xS - 0.20}] $yBoxB [expr {$xS + 0.20}] $yBoxT
     foreach y $railsVSS {
         rect m2 [expr {$xS - 0.14}] [expr {$y - 0.16}] [expr {$xS + 0.14}] [expr {$y + 0.21}]
         cut via1 $xS $y 0.26
         cut via2 $xS [expr {$y + 0.025}] 0.28
     }
-    addPin VSS m3 [expr {$xS - 0.50}] $yBoxB [expr {$xS + 0.50}] [expr {$yBoxB + 0.50}]
+    addPin VSS m3 [expr {$xS - 0.20}] $yBoxB [expr {$xS + 0.20}] $yBoxT
 }
 
 # ----------------------------------------------------------------------------
