@@ -207,8 +207,8 @@ set replica      {17 18 19 20}
 set dummy        {0 21}
 set dummyRows    {0 17}
 set replicaRows  {7 8}
-set strapsVDDA  {3 7 11 15 19}
-set strapsVSS   {5 9 13 21}
+set strapsVDDA   {3 7 11 15 19}
+set strapsVSS    {5 9 13 21}
 
 # abutment box: edge taps on the left, bitline pins and the RBLR strap below
 set xBoxL   -0.50

@@ -164,13 +164,22 @@ doc/block_crossings.rst, the power sequence in doc/power_sequence.rst and
 the wake bench under five mismatch seeds in doc/wake_seeds.rst and the energy
 by block in doc/energy_split.rst.
 
-The core is drawn by `layout/core.tcl`: one bitcell, tiled with mirroring so
-that row pairs share their contacts, with one dummy column at each edge, 16
-data columns and four replica columns whose read bitlines are strapped as
-RBLR. Row 15 of the replica columns is RWLR. The bitcell pitch is
-5.68 um by 2.59 um (14.7 um2), and the array 124.96 um by 41.44 um
-(5,178 um2). DRC is clean in KLayout and Magic, LVS matches and extraction is
-capacitance only (`signoff run signoff/array.toml`).
+The core is drawn by `layout/core.tcl`. One bitcell is tiled with mirroring
+over a grid of 18 rows by 22 columns, so that row pairs share their contacts.
+A dummy row lies at the top and bottom edge and a dummy column at each side,
+all with their wordlines on VSS, and these give every data and replica cell
+the same neighbours. Four replica columns sit between data column 15 and the right
+dummy column, and their read bitlines are strapped as RBLR. Their read
+wordlines in data rows 7 and 8, a mirrored pair, form RWLR, so eight stacks
+discharge RBLR. The substrate tap is butted to the read stack's ground
+source. The bitcell pitch is 5.28 um by 2.59 um (13.68 um2), and the array's
+abutment box is 116.66 um by 47.57 um (5,550 um2). Every port is on metal at
+the edge of the box (the row lines on metal 3 at the left, the bitlines, RBLR
+and RWLR at the bottom), metal 3 straps carry VDDA and VSS over the array,
+and Magic writes a LEF abstract of each cell. DRC is clean in KLayout and
+Magic, LVS matches, the abstracts agree with the layout and extraction is
+capacitance only (`signoff run signoff/array.toml`). `make layout-picture`
+draws the picture below.
 
 ![Replica corner of the drawn array](doc/layout_core.png)
 
