@@ -22,9 +22,9 @@ macro's benches simulate the extracted array with the schematic periphery.
    +--+-------+---+----+----+                  RWL[15:0] WWL[15:0] RWLR
       |       |   |    |   RBLR                   |        |        |
  READY|   PREB|SAE|WEN +<-------------+   +-------v--------v--------v---+
-  +---+----+  |   |    |              +---|  array: 16 rows x 22 cols   |
+  +---+----+  |   |    |              +---|  array: 18 rows x 22 cols   |
   | header |  |   |    |                  |  16 data, 4 replica,        |
-  | VDD and|  |   |    |                  |  2 dummy columns (drawn)    |
+  | VDD and|  |   |    |                  |  dummy rows and cols (drawn)|
   | VRET   |  |   |    |                  +--+------------------+-------+
   | SLEEPI +--|---|----|--> periphery     RBL[15:0]     WBL/WBLB[15:0]
   +---+----+  |   |    |                     |                   |
@@ -103,7 +103,7 @@ pending list (`signoff/pending`).
 |--------------------|------------------------------------------------------------------------------|
 | `make typ`         | Netlists the schematics, draws the core, then writes and reads a checkerboard and its inverse over all 16 words at typical (`make typ VDD=1.2` sets the supply). Exits non-zero on any read error |
 | `make test`        | Netlists, runs the pytest suite, draws the core, then `signoff run` on each configuration in `signoff/` |
-| `make layout`      | Draws the bitcell and the 16 by 22 array with `layout/core.tcl` into build/layout |
+| `make layout`      | Draws the bitcell and the 18 by 22 array with `layout/core.tcl` into build/layout |
 | `make char CORNER=ss` | Sweeps the read-stack, replica and header devices and prints m0, the DIBL coefficient and the subthreshold slope |
 | `make sizing`      | Runs `make char` at ss, ff and sf and prints the sizing table (doc/sizing.rst) |
 | `make stimulus`    | Regenerates the bench stimulus in benches/stim from resumeram/stimulus.py |
@@ -147,14 +147,14 @@ The timing rules below hold at every corner, at the pins.
 | Clock while SLEEP is high       | ignored                                                                 |
 | First clock after SLEEP falls   | 4.5 ns after it at the earliest; the operation is deferred until READY rises |
 | Second clock after SLEEP falls  | at least 20 ns after the later of the first clock and READY rising      |
-| Supply order                    | VDD and VDDM before VRET at power-up with SLEEP low, so the replica and dummy cells are written at full wordline drive; VRET removed first or with VDD and VDDM |
+| Supply order                    | VDD and VDDM before VRET at power-up with SLEEP low, so the replica cells are written at full wordline drive; VRET removed first or with VDD and VDDM |
 
 ## 5. Design
 
 The blocks are xschem schematics in `xschem/`, one leaf block a file, with the
 reason for each size beside the device. The top cell (`spice/resumeram.spice`)
 is a SPICE netlist above them. The array's schematic (`spice/array.spice`)
-is the 16 by 22 grid of bitcells that LVS compares with the drawing, and
+is the 18 by 22 grid of bitcells that LVS compares with the drawing, and
 `spice/array_wires.spice` holds its wire loads for schematic studies. The read
 stack, the replica and the headers are sized by inversion coefficient from
 `make char` (doc/sizing.rst). The review findings and their tests are in
@@ -189,7 +189,7 @@ buffers on a supply of their own, CLK through a kit clock buffer
 time is taken from the macro's CLK pin at half supply. The whole-macro decks
 start from presets of the data cells, registers, latches, bitlines and header
 nodes instead of an operating point, and save only what their measure reads.
-The replica and dummy cells write themselves through their ties in the first
+The replica cells write themselves through their ties in the first
 nanosecond, with their write wordlines on VDDA at VDD.
 `resumeram/measure.py` turns their waveforms into figures; its tests are in
 `tests/`.
