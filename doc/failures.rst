@@ -376,3 +376,41 @@ write, so WWL_EN opened for 1 ns and WWL0 never rose: the word kept its old
 data. With trtol 20 no Q bit moved in the whole run. A reference with a 10 ps cap
 shows the line's true delay (Simulation accuracy, section 1). The benches
 keep ngspice's default tolerances.
+
+39. A butted tap split over the mirror line
+===========================================
+
+The first tap of the redrawn cell was centred on the shared VSS boundary, so
+each cell's p-select reached onto the mirrored neighbour's n-diffusion, and
+Magic's hierarchical GDS output reported 352 problems, one for every shared
+boundary. The tap now lies wholly inside each cell, and mirrored neighbours
+join their halves into one tap.
+
+40. A poly contact against the p-diffusion
+==========================================
+
+With the n-to-p gap cut to 0.60 um, the poly contact in the left gap sat
+0.230 um from the p-diffusion, where licon.9 with psdm.5a needs 0.235 um. The
+contact moved 0.005 um toward the n side.
+
+41. A strap pad beside the RBLR strap
+=====================================
+
+A VSS strap's metal 2 landing pad at the bottom rail came 0.135 um from the
+RBLR strap (met2.2 needs 0.14 um). The pad and its via moved up the rail.
+
+42. A VSS strap on the read bitline's track
+===========================================
+
+A VSS strap on the RWL contact track added 1.3 to 2.3 fF, up to about 25 %,
+to the read bitlines of four columns, so those columns read slower than the
+rest in the extracted array. The VSS straps moved to the WWL contact track of
+other columns, and every RBL is now 8.9 to 9.2 fF.
+
+43. RWLR coupled into RBLR
+==========================
+
+RWLR's route over the replica read bitline and its metal 2 pieces beside it
+coupled 1.66 fF into RBLR, so the replica's wordline edge kicked its own
+bitline. The metal 3 run moved to the VDDA tie track and only the first
+replica column carries the RWLR piece, which leaves 0.84 fF.
