@@ -16,9 +16,10 @@ C {devices/opin.sym} -250 -270 0 0 {name=p6 lab=WBLB}
 C {devices/iopin.sym} -250 -240 0 0 {name=p7 lab=VDD}
 C {devices/iopin.sym} -250 -210 0 0 {name=p8 lab=VSS}
 T {data register} -60 -120 0 0 0.35 0.35 {}
-C {write_driver_dff.sym} 0 0 0 0 {name=xdata}
-C {devices/lab_pin.sym} -60 0 0 0 {name=l1 lab=CLK}
-C {devices/lab_pin.sym} -60 20 0 0 {name=l2 lab=D}
+C {reg.sym} 0 0 0 0 {name=xdata}
+C {devices/lab_pin.sym} -60 0 0 0 {name=l1 lab=D}
+C {devices/lab_pin.sym} -60 20 0 0 {name=l2 lab=CLK}
+C {devices/lab_pin.sym} -60 40 0 0 {name=l131 lab=VSS}
 C {devices/lab_pin.sym} 60 0 0 1 {name=l3 lab=DQ}
 C {devices/lab_pin.sym} 60 20 0 1 {name=l4 lab=DQB}
 C {devices/lab_pin.sym} 60 40 0 1 {name=l5 lab=VDD}

@@ -58,14 +58,14 @@ cclki   clki  vss 15f
 * ----------------------------------------------------------------------------
 * A read wordline sees 16 read-access gates (0.79/0.30) and 20 fF of wire,
 * a write wordline 32 write-access gates (0.6/0.15) and 15 fF. RWLR reaches
-* the four replica cells alone, and the decoder adds the rest of a row.
+* the eight replica read stacks alone, and the decoder adds the rest of a row.
 .subckt rwl_load wl vss
 xg  vss wl vss vss sky130_fd_pr__nfet_01v8 W=0.79 L=0.30 nf=1 ad=0.23 as=0.23 pd=2.16 ps=2.16 m=16
 cw  wl  vss 20f
 .ends
 .subckt rwlr_load wl vss
-xg  vss wl vss vss sky130_fd_pr__nfet_01v8 W=0.79 L=0.30 nf=1 ad=0.23 as=0.23 pd=2.16 ps=2.16 m=4
-cw  wl  vss 2f
+xg  vss wl vss vss sky130_fd_pr__nfet_01v8 W=0.79 L=0.30 nf=1 ad=0.23 as=0.23 pd=2.16 ps=2.16 m=8
+cw  wl  vss 4f
 .ends
 .subckt wwl_load wl vss
 xg  vss wl vss vss sky130_fd_pr__nfet_01v8 W=0.6 L=0.15 nf=1 ad=0.17 as=0.17 pd=1.78 ps=1.78 m=32
@@ -110,11 +110,11 @@ xlw15 wwl15 vss wwl_load
 * ----------------------------------------------------------------------------
 * Register states
 * ----------------------------------------------------------------------------
-.ic v(xdut.xaddr0.s)={vdd} v(xdut.xaddr0.sb)=0 v(xdut.xaddr0.m)={vdd} v(xdut.xaddr0.mb)=0
-.ic v(xdut.xaddr1.s)={vdd} v(xdut.xaddr1.sb)=0 v(xdut.xaddr1.m)={vdd} v(xdut.xaddr1.mb)=0
-.ic v(xdut.xaddr2.s)={vdd} v(xdut.xaddr2.sb)=0 v(xdut.xaddr2.m)={vdd} v(xdut.xaddr2.mb)=0
-.ic v(xdut.xaddr3.s)={vdd} v(xdut.xaddr3.sb)=0 v(xdut.xaddr3.m)={vdd} v(xdut.xaddr3.mb)=0
-.ic v(xdut.xdff_rise.s)=0 v(xdut.xdff_rise.sb)={vdd} v(xdut.xdff_fall.s)={vdd} v(xdut.xdff_fall.sb)=0
+.ic v(xdut.xaddr0.m)={vdd} v(xdut.xaddr0.mb)=0 v(xdut.aq0)={vdd} v(xdut.aqb0)=0
+.ic v(xdut.xaddr1.m)={vdd} v(xdut.xaddr1.mb)=0 v(xdut.aq1)={vdd} v(xdut.aqb1)=0
+.ic v(xdut.xaddr2.m)={vdd} v(xdut.xaddr2.mb)=0 v(xdut.aq2)={vdd} v(xdut.aqb2)=0
+.ic v(xdut.xaddr3.m)={vdd} v(xdut.xaddr3.mb)=0 v(xdut.aq3)={vdd} v(xdut.aqb3)=0
+.ic v(xdut.xdummy.m)={vdd} v(xdut.xdummy.mb)=0 v(xdut.dq)=0 v(xdut.dqb)={vdd}
 
 .tran 50p 125n
 
@@ -194,26 +194,33 @@ while k < 5
   let k = k + 1
 end
 
-* last row select crossing in each cycle
-* A select counts as moving while it sits on the other side of half supply
+* last predecoder line crossing in each cycle
+* A line counts as moving while it sits on the other side of half supply
 * from where it ends the window. Taking the last such sample, instead of a
-* crossing measure, also covers rows that do not move at all.
+* crossing measure, also covers lines that do not move at all.
 let k = 0
 while k < 5
   let t0 = tclk[k]
   let t1 = tclk[k] + 8n
   let window = (time gt t0) * (time lt t1)
   let last = t0
-  let row = 0
-  while row < 16
-    meas tran vend find v(xdut.sel$&row) at=$&t1
+  let line = 0
+  while line < 4
+    meas tran vend find v(xdut.pa$&line) at=$&t1
     let side  = vend gt vh
-    let wrong = abs((v(xdut.sel$&row) gt vh) - side)
+    let wrong = abs((v(xdut.pa$&line) gt vh) - side)
     let tx = vecmax(time * wrong * window)
     if tx > last
       let last = tx
     end
-    let row = row + 1
+    meas tran vend find v(xdut.pb$&line) at=$&t1
+    let side  = vend gt vh
+    let wrong = abs((v(xdut.pb$&line) gt vh) - side)
+    let tx = vecmax(time * wrong * window)
+    if tx > last
+      let last = tx
+    end
+    let line = line + 1
   end
   let settle[k] = tdone[k] - last
   let k = k + 1

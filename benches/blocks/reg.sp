@@ -15,10 +15,10 @@ vpar    pv      0   {vdd}
 * ----------------------------------------------------------------------------
 * Clock edges at 5, 25, 45, 65, 85 and 105 ns capture 0, 1, 0, 1, 1 and 0. D
 * moves 4 ns before an edge, the set-up that the pins give. CLR pulses once
-* while CK is high (70 ns) and once while it is low (95 ns).
+* while CK is high (72 ns) and once while it is low (95 ns).
 vclk    clk_s   0   pulse(0 {vdd} 5n 100p 100p 9.9n 20n)
 vd      d_s     0   pwl(0 0 21n 0 21.1n {vdd} 41n {vdd} 41.1n 0 61n 0 61.1n {vdd} 101n {vdd} 101.1n 0)
-vclr    clr_s   0   pwl(0 0 70n 0 70.1n {vdd} 72n {vdd} 72.1n 0 95n 0 95.1n {vdd} 97n {vdd} 97.1n 0)
+vclr    clr_s   0   pwl(0 0 72n 0 72.1n {vdd} 74n {vdd} 74.1n 0 95n 0 95.1n {vdd} 97n {vdd} 97.1n 0)
 
 xbclk   clk_s   0 0 vbench vbench ck    sky130_fd_sc_hd__clkbuf_4
 xbd     d_s     0 0 vbench vbench d     sky130_fd_sc_hd__buf_2
@@ -42,7 +42,7 @@ clqb    qb      0   5f
 * Register state
 * ----------------------------------------------------------------------------
 * Q starts at 1, so the first edge captures a change.
-.ic v(xdut.mb)={vdd} v(xdut.m)=0 v(xdut.sb)=0 v(xdut.s)={vdd} v(q)={vdd} v(qb)=0
+.ic v(xdut.mb)={vdd} v(xdut.m)=0 v(xdut.sb)={vdd} v(xdut.rb)={vdd} v(q)={vdd} v(qb)=0
 
 .tran 50p 120n
 
@@ -75,11 +75,11 @@ while k < 6
   let k = k + 1
 end
 
-* Q and QB 8 ns after each edge, before any clear
+* Q and QB 3 ns after each edge, before any clear
 let errors = 0
 let k = 0
 while k < 6
-  let ts = tclk[k] + 4n
+  let ts = tclk[k] + 3n
   meas tran qs find v(q) at=$&ts
   meas tran qbs find v(qb) at=$&ts
   if want[k] > 0.5
@@ -101,7 +101,7 @@ while k < 6
 end
 
 * clears, in the high and the low clock phase
-meas tran qc1 find v(q) at=74n
+meas tran qc1 find v(q) at=76n
 meas tran qc2 find v(q) at=99n
 if qc1 > vbot
   let errors = errors + 1

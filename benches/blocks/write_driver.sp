@@ -46,7 +46,7 @@ cwr   wblb 0 15f
 * ----------------------------------------------------------------------------
 * Register and cell states
 * ----------------------------------------------------------------------------
-.ic v(xwd.dqb)={vdd} v(xwd.xdata.m)={vdd}
+.ic v(xwd.dq)=0 v(xwd.dqb)={vdd} v(xwd.xdata.m)={vdd} v(xwd.xdata.mb)=0
 .ic v(xcell.q)=0 v(xcell.qb)={vdd}
 
 .tran 50p 64n
