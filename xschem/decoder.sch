@@ -455,20 +455,27 @@ C {devices/lab_pin.sym} 460 3740 0 1 {name=l351 lab=DPA}
 C {devices/lab_pin.sym} 460 3760 0 1 {name=l352 lab=VDD}
 C {devices/lab_pin.sym} 460 3780 0 1 {name=l353 lab=VSS}
 T {half a line driver, loaded by DEC_DONE alone} 360 3680 0 0 0.2 0.2 {}
-C {inv.sym} 800 3740 0 0 {name=xdone WP=4.0 WN=2.0}
-C {devices/lab_pin.sym} 740 3740 0 0 {name=l354 lab=DPA}
-C {devices/lab_pin.sym} 860 3740 0 1 {name=l355 lab=DEC_DONE}
-C {devices/lab_pin.sym} 860 3760 0 1 {name=l356 lab=VDD}
-C {devices/lab_pin.sym} 860 3780 0 1 {name=l357 lab=VSS}
-T {the timer input and the line} 760 3680 0 0 0.2 0.2 {}
-C {decoder_predec.sym} 1200 3740 0 0 {name=xdclr WP=0.42 WN=0.42}
-C {devices/lab_pin.sym} 1140 3740 0 0 {name=l358 lab=CKN}
-C {devices/lab_pin.sym} 1140 3760 0 0 {name=l359 lab=DEC_DONE}
-C {devices/lab_pin.sym} 1260 3740 0 1 {name=l360 lab=DCLRB}
+C {decoder_predec.sym} 800 3740 0 0 {name=xdload3}
+C {devices/lab_pin.sym} 740 3740 0 0 {name=l354 lab=VDD}
+C {devices/lab_pin.sym} 740 3760 0 0 {name=l355 lab=DPA}
+C {devices/lab_pin.sym} 860 3740 0 1 {name=l356 lab=DL3}
+C {devices/lab_pin.sym} 860 3760 0 1 {name=l357 lab=VDD}
+C {devices/lab_pin.sym} 860 3780 0 1 {name=l358 lab=VSS}
+T {keeps DEC_DONE a gate behind the lines at the fast corners} 760 3680 0 0 0.2 0.2 {}
+C {inv.sym} 1200 3740 0 0 {name=xdone WP=4.0 WN=2.0}
+C {devices/lab_pin.sym} 1140 3740 0 0 {name=l359 lab=DPA}
+C {devices/lab_pin.sym} 1260 3740 0 1 {name=l360 lab=DEC_DONE}
 C {devices/lab_pin.sym} 1260 3760 0 1 {name=l361 lab=VDD}
 C {devices/lab_pin.sym} 1260 3780 0 1 {name=l362 lab=VSS}
-C {inv.sym} 0 3960 0 0 {name=xdclr1 WP=0.84 WN=0.42}
-C {devices/lab_pin.sym} -60 3960 0 0 {name=l363 lab=DCLRB}
-C {devices/lab_pin.sym} 60 3960 0 1 {name=l364 lab=DCLR}
-C {devices/lab_pin.sym} 60 3980 0 1 {name=l365 lab=VDD}
-C {devices/lab_pin.sym} 60 4000 0 1 {name=l366 lab=VSS}
+T {the timer input and the line} 1160 3680 0 0 0.2 0.2 {}
+C {decoder_predec.sym} 0 3960 0 0 {name=xdclr WP=0.42 WN=0.42}
+C {devices/lab_pin.sym} -60 3960 0 0 {name=l363 lab=CKN}
+C {devices/lab_pin.sym} -60 3980 0 0 {name=l364 lab=DEC_DONE}
+C {devices/lab_pin.sym} 60 3960 0 1 {name=l365 lab=DCLRB}
+C {devices/lab_pin.sym} 60 3980 0 1 {name=l366 lab=VDD}
+C {devices/lab_pin.sym} 60 4000 0 1 {name=l367 lab=VSS}
+C {inv.sym} 400 3960 0 0 {name=xdclr1 WP=0.84 WN=0.42}
+C {devices/lab_pin.sym} 340 3960 0 0 {name=l368 lab=DCLRB}
+C {devices/lab_pin.sym} 460 3960 0 1 {name=l369 lab=DCLR}
+C {devices/lab_pin.sym} 460 3980 0 1 {name=l370 lab=VDD}
+C {devices/lab_pin.sym} 460 4000 0 1 {name=l371 lab=VSS}

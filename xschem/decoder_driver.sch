@@ -47,7 +47,7 @@ C {devices/lab_pin.sym} 20 250 0 1 {name=l22 lab=VSS}
 C {devices/lab_pin.sym} -20 220 0 0 {name=l23 lab=A}
 C {devices/lab_pin.sym} 20 220 0 1 {name=l24 lab=VSS}
 T {output inverter} -60 320 0 0 0.35 0.35 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 440 0 0 {name=MPY W=6.0 L=0.15 nf=3 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 440 0 0 {name=MPY W=6.0 L=0.15 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 410 0 1 {name=l25 lab=VDD}
 C {devices/lab_pin.sym} 20 470 0 1 {name=l26 lab=Y}
 C {devices/lab_pin.sym} -20 440 0 0 {name=l27 lab=YB}

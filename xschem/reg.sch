@@ -159,13 +159,13 @@ C {devices/lab_pin.sym} 360 1290 0 1 {name=l101 lab=VDD}
 C {devices/lab_pin.sym} 360 1350 0 1 {name=l102 lab=Q}
 C {devices/lab_pin.sym} 320 1320 0 0 {name=l103 lab=QB}
 C {devices/lab_pin.sym} 360 1320 0 1 {name=l104 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 680 1320 0 0 {name=MNQS W=1.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 680 1320 0 0 {name=MNQS W=1.26 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 700 1290 0 1 {name=l105 lab=Q}
 C {devices/lab_pin.sym} 700 1350 0 1 {name=l106 lab=qn}
 C {devices/lab_pin.sym} 660 1320 0 0 {name=l107 lab=SB}
 C {devices/lab_pin.sym} 700 1320 0 1 {name=l108 lab=VSS}
-T {W 1.0: two in series, Q fall} 740 1270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1020 1320 0 0 {name=MNQ W=1.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {W 1.26: two in series, Q fall} 740 1270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1020 1320 0 0 {name=MNQ W=1.26 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1040 1290 0 1 {name=l109 lab=qn}
 C {devices/lab_pin.sym} 1040 1350 0 1 {name=l110 lab=VSS}
 C {devices/lab_pin.sym} 1000 1320 0 0 {name=l111 lab=QB}
@@ -186,18 +186,18 @@ C {devices/lab_pin.sym} 360 1510 0 1 {name=l121 lab=VDD}
 C {devices/lab_pin.sym} 360 1570 0 1 {name=l122 lab=QB}
 C {devices/lab_pin.sym} 320 1540 0 0 {name=l123 lab=CLRB}
 C {devices/lab_pin.sym} 360 1540 0 1 {name=l124 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 680 1540 0 0 {name=MNBR W=1.26 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 680 1540 0 0 {name=MNBR W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 700 1510 0 1 {name=l125 lab=QB}
 C {devices/lab_pin.sym} 700 1570 0 1 {name=l126 lab=bn}
 C {devices/lab_pin.sym} 660 1540 0 0 {name=l127 lab=RB}
 C {devices/lab_pin.sym} 700 1540 0 1 {name=l128 lab=VSS}
-T {W 1.26: three in series, QB fall} 740 1490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1020 1540 0 0 {name=MNB W=1.26 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {W 1.5: three in series, QB fall} 740 1490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1020 1540 0 0 {name=MNB W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1040 1510 0 1 {name=l129 lab=bn}
 C {devices/lab_pin.sym} 1040 1570 0 1 {name=l130 lab=bm}
 C {devices/lab_pin.sym} 1000 1540 0 0 {name=l131 lab=Q}
 C {devices/lab_pin.sym} 1040 1540 0 1 {name=l132 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1360 1540 0 0 {name=MNBC W=1.26 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1360 1540 0 0 {name=MNBC W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1380 1510 0 1 {name=l133 lab=bm}
 C {devices/lab_pin.sym} 1380 1570 0 1 {name=l134 lab=VSS}
 C {devices/lab_pin.sym} 1340 1540 0 0 {name=l135 lab=CLRB}
