@@ -32,9 +32,9 @@ C {devices/lab_pin.sym} 340 0 0 0 {name=l5 lab=CKN}
 C {devices/lab_pin.sym} 460 0 0 1 {name=l6 lab=CLKI}
 C {devices/lab_pin.sym} 460 20 0 1 {name=l7 lab=VDD}
 C {devices/lab_pin.sym} 460 40 0 1 {name=l8 lab=VSS}
-T {nine registers, the write clock gate and the line} 360 -60 0 0 0.2 0.2 {}
+T {eight registers, the write clock gate and the line} 360 -60 0 0 0.2 0.2 {}
 T {address registers} -60 100 0 0 0.35 0.35 {}
-C {reg.sym} 0 220 0 0 {name=xaddr0}
+C {reg.sym} 0 220 0 0 {name=xaddr0 WS=1.5 WF=2.0 WP=2.0 WN=1.5}
 C {devices/lab_pin.sym} -60 220 0 0 {name=l9 lab=A[0]}
 C {devices/lab_pin.sym} -60 240 0 0 {name=l10 lab=CLKI}
 C {devices/lab_pin.sym} -60 260 0 0 {name=l11 lab=VSS}
@@ -42,7 +42,8 @@ C {devices/lab_pin.sym} 60 220 0 1 {name=l12 lab=AQ0}
 C {devices/lab_pin.sym} 60 240 0 1 {name=l13 lab=AQB0}
 C {devices/lab_pin.sym} 60 260 0 1 {name=l14 lab=VDD}
 C {devices/lab_pin.sym} 60 280 0 1 {name=l15 lab=VSS}
-C {reg.sym} 400 220 0 0 {name=xaddr1}
+T {wide slave and outputs: two predecoder inputs each} -40 160 0 0 0.2 0.2 {}
+C {reg.sym} 400 220 0 0 {name=xaddr1 WS=1.5 WF=2.0 WP=2.0 WN=1.5}
 C {devices/lab_pin.sym} 340 220 0 0 {name=l16 lab=A[1]}
 C {devices/lab_pin.sym} 340 240 0 0 {name=l17 lab=CLKI}
 C {devices/lab_pin.sym} 340 260 0 0 {name=l18 lab=VSS}
@@ -50,7 +51,7 @@ C {devices/lab_pin.sym} 460 220 0 1 {name=l19 lab=AQ1}
 C {devices/lab_pin.sym} 460 240 0 1 {name=l20 lab=AQB1}
 C {devices/lab_pin.sym} 460 260 0 1 {name=l21 lab=VDD}
 C {devices/lab_pin.sym} 460 280 0 1 {name=l22 lab=VSS}
-C {reg.sym} 800 220 0 0 {name=xaddr2}
+C {reg.sym} 800 220 0 0 {name=xaddr2 WS=1.5 WF=2.0 WP=2.0 WN=1.5}
 C {devices/lab_pin.sym} 740 220 0 0 {name=l23 lab=A[2]}
 C {devices/lab_pin.sym} 740 240 0 0 {name=l24 lab=CLKI}
 C {devices/lab_pin.sym} 740 260 0 0 {name=l25 lab=VSS}
@@ -58,7 +59,7 @@ C {devices/lab_pin.sym} 860 220 0 1 {name=l26 lab=AQ2}
 C {devices/lab_pin.sym} 860 240 0 1 {name=l27 lab=AQB2}
 C {devices/lab_pin.sym} 860 260 0 1 {name=l28 lab=VDD}
 C {devices/lab_pin.sym} 860 280 0 1 {name=l29 lab=VSS}
-C {reg.sym} 1200 220 0 0 {name=xaddr3}
+C {reg.sym} 1200 220 0 0 {name=xaddr3 WS=1.5 WF=2.0 WP=2.0 WN=1.5}
 C {devices/lab_pin.sym} 1140 220 0 0 {name=l30 lab=A[3]}
 C {devices/lab_pin.sym} 1140 240 0 0 {name=l31 lab=CLKI}
 C {devices/lab_pin.sym} 1140 260 0 0 {name=l32 lab=VSS}
@@ -415,7 +416,7 @@ C {devices/lab_pin.sym} 1260 3320 0 1 {name=l321 lab=VDD}
 C {devices/lab_pin.sym} 1260 3340 0 1 {name=l322 lab=VSS}
 T {dummy row path} -60 3400 0 0 0.35 0.35 {}
 T {The dummy register captures 1 at every CLK rise, and its QB falls through the slowest edge that an address output can take. It is cleared once DEC_DONE has risen and CLK has fallen, so the clear ends long before the next edge.} -400 4000 0 0 0.2 0.2 {}
-C {reg.sym} 0 3520 0 0 {name=xdummy}
+C {reg.sym} 0 3520 0 0 {name=xdummy WS=1.5 WF=2.0 WP=2.0 WN=1.5}
 C {devices/lab_pin.sym} -60 3520 0 0 {name=l323 lab=VDD}
 C {devices/lab_pin.sym} -60 3540 0 0 {name=l324 lab=CLKI}
 C {devices/lab_pin.sym} -60 3560 0 0 {name=l325 lab=DCLR}

@@ -14,13 +14,13 @@ C {devices/opin.sym} -250 -330 0 0 {name=p4 lab=Y}
 C {devices/iopin.sym} -250 -300 0 0 {name=p5 lab=VDD}
 C {devices/iopin.sym} -250 -270 0 0 {name=p6 lab=VSS}
 T {NAND3, EN nearest the output} -60 -120 0 0 0.35 0.35 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MPA W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MPA W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=VDD}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l2 lab=YB}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l3 lab=A}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=VDD}
-T {W 0.84: sets the wordline fall} 60 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 340 0 0 0 {name=MPB W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {minimum: A and B move only while EN is low} 60 -50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 340 0 0 0 {name=MPB W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 360 -30 0 1 {name=l5 lab=VDD}
 C {devices/lab_pin.sym} 360 30 0 1 {name=l6 lab=YB}
 C {devices/lab_pin.sym} 320 0 0 0 {name=l7 lab=B}
@@ -30,6 +30,7 @@ C {devices/lab_pin.sym} 700 -30 0 1 {name=l9 lab=VDD}
 C {devices/lab_pin.sym} 700 30 0 1 {name=l10 lab=YB}
 C {devices/lab_pin.sym} 660 0 0 0 {name=l11 lab=EN}
 C {devices/lab_pin.sym} 700 0 0 1 {name=l12 lab=VDD}
+T {W 0.84: sets the wordline fall} 740 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1020 0 0 0 {name=MNE W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1040 -30 0 1 {name=l13 lab=YB}
 C {devices/lab_pin.sym} 1040 30 0 1 {name=l14 lab=n1}

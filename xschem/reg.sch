@@ -15,25 +15,26 @@ C {devices/opin.sym} -250 -300 0 0 {name=p5 lab=QB}
 C {devices/iopin.sym} -250 -270 0 0 {name=p6 lab=VDD}
 C {devices/iopin.sym} -250 -240 0 0 {name=p7 lab=VSS}
 T {The master is a clocked CMOS latch whose keeper stage is off while it writes, and the slave a NAND set-reset latch, so no write is ratioed.} -400 -640 0 0 0.2 0.2 {}
-T {Every output edge comes through one pfet or an nfet stack, so no rising edge waits on series pfets at ss.} -400 -620 0 0 0.2 0.2 {}
+T {WS, WF, WP and WN are instance parameters, widened where Q is on a critical path.} -400 -600 0 0 0.2 0.2 {}
+T {Every output edge comes through one pfet or an nfet stack. No rising edge waits on series pfets, which are slow at ss.} -400 -620 0 0 0.2 0.2 {}
 T {local clock and clear} -60 -120 0 0 0.35 0.35 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MPCK W=0.64 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MPCK W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=VDD}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l2 lab=CKB}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l3 lab=CK}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=VDD}
-T {W 0.64: two clocked gates} 60 -50 0 0 0.2 0.2 {}
+T {minimum: two clocked gates} 60 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 340 0 0 0 {name=MNCK W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 360 -30 0 1 {name=l5 lab=CKB}
 C {devices/lab_pin.sym} 360 30 0 1 {name=l6 lab=VSS}
 C {devices/lab_pin.sym} 320 0 0 0 {name=l7 lab=CK}
 C {devices/lab_pin.sym} 360 0 0 1 {name=l8 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 680 0 0 0 {name=MPCL W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 680 0 0 0 {name=MPCL W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 700 -30 0 1 {name=l9 lab=VDD}
 C {devices/lab_pin.sym} 700 30 0 1 {name=l10 lab=CLRB}
 C {devices/lab_pin.sym} 660 0 0 0 {name=l11 lab=CLR}
 C {devices/lab_pin.sym} 700 0 0 1 {name=l12 lab=VDD}
-T {minimum: clear is slow} 740 -50 0 0 0.2 0.2 {}
+T {W 0.84: CLRB falls through the nfet, rises with margin} 740 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1020 0 0 0 {name=MNCL W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1040 -30 0 1 {name=l13 lab=CLRB}
 C {devices/lab_pin.sym} 1040 30 0 1 {name=l14 lab=VSS}
@@ -104,101 +105,95 @@ C {devices/lab_pin.sym} 700 630 0 1 {name=l61 lab=mj}
 C {devices/lab_pin.sym} 700 690 0 1 {name=l62 lab=VSS}
 C {devices/lab_pin.sym} 660 660 0 0 {name=l63 lab=M}
 C {devices/lab_pin.sym} 700 660 0 1 {name=l64 lab=VSS}
-T {slave set and reset, NAND2 of CK with M and MB} -60 760 0 0 0.35 0.35 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 880 0 0 {name=MNSC W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {slave set and reset, NAND2 of CK with M and MB on one clocked foot} -60 760 0 0 0.35 0.35 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 880 0 0 {name=MNS W=WS L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 850 0 1 {name=l65 lab=SB}
-C {devices/lab_pin.sym} 20 910 0 1 {name=l66 lab=sn}
-C {devices/lab_pin.sym} -20 880 0 0 {name=l67 lab=CK}
+C {devices/lab_pin.sym} 20 910 0 1 {name=l66 lab=sf}
+C {devices/lab_pin.sym} -20 880 0 0 {name=l67 lab=M}
 C {devices/lab_pin.sym} 20 880 0 1 {name=l68 lab=VSS}
-T {W 1.5: two in series, CK nearest the output sets clock to Q} 60 830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 340 880 0 0 {name=MNS W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 360 850 0 1 {name=l69 lab=sn}
-C {devices/lab_pin.sym} 360 910 0 1 {name=l70 lab=VSS}
-C {devices/lab_pin.sym} 320 880 0 0 {name=l71 lab=M}
+T {WS: sets clock to Q with the foot} 60 830 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 340 880 0 0 {name=MNR W=WS L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 360 850 0 1 {name=l69 lab=RB}
+C {devices/lab_pin.sym} 360 910 0 1 {name=l70 lab=sf}
+C {devices/lab_pin.sym} 320 880 0 0 {name=l71 lab=MB}
 C {devices/lab_pin.sym} 360 880 0 1 {name=l72 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 680 880 0 0 {name=MPSC W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 700 850 0 1 {name=l73 lab=VDD}
-C {devices/lab_pin.sym} 700 910 0 1 {name=l74 lab=SB}
+C {sky130_fd_pr/nfet_01v8.sym} 680 880 0 0 {name=MNF W=WF L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 700 850 0 1 {name=l73 lab=sf}
+C {devices/lab_pin.sym} 700 910 0 1 {name=l74 lab=VSS}
 C {devices/lab_pin.sym} 660 880 0 0 {name=l75 lab=CK}
-C {devices/lab_pin.sym} 700 880 0 1 {name=l76 lab=VDD}
-T {minimum: returns high while CK is low} 740 830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1020 880 0 0 {name=MPS W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 700 880 0 1 {name=l76 lab=VSS}
+T {WF: one clocked nfet serves both sides, because only one of M and MB is high} 740 830 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1020 880 0 0 {name=MPSC W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1040 850 0 1 {name=l77 lab=VDD}
 C {devices/lab_pin.sym} 1040 910 0 1 {name=l78 lab=SB}
-C {devices/lab_pin.sym} 1000 880 0 0 {name=l79 lab=M}
+C {devices/lab_pin.sym} 1000 880 0 0 {name=l79 lab=CK}
 C {devices/lab_pin.sym} 1040 880 0 1 {name=l80 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1360 880 0 0 {name=MNRC W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1380 850 0 1 {name=l81 lab=RB}
-C {devices/lab_pin.sym} 1380 910 0 1 {name=l82 lab=rn}
-C {devices/lab_pin.sym} 1340 880 0 0 {name=l83 lab=CK}
-C {devices/lab_pin.sym} 1380 880 0 1 {name=l84 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1100 0 0 {name=MNR W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 1070 0 1 {name=l85 lab=rn}
-C {devices/lab_pin.sym} 20 1130 0 1 {name=l86 lab=VSS}
-C {devices/lab_pin.sym} -20 1100 0 0 {name=l87 lab=MB}
-C {devices/lab_pin.sym} 20 1100 0 1 {name=l88 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 340 1100 0 0 {name=MPRC W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {minimum: returns high while CK is low} 1080 830 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1360 880 0 0 {name=MPS W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1380 850 0 1 {name=l81 lab=VDD}
+C {devices/lab_pin.sym} 1380 910 0 1 {name=l82 lab=SB}
+C {devices/lab_pin.sym} 1340 880 0 0 {name=l83 lab=M}
+C {devices/lab_pin.sym} 1380 880 0 1 {name=l84 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1100 0 0 {name=MPRC W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 1070 0 1 {name=l85 lab=VDD}
+C {devices/lab_pin.sym} 20 1130 0 1 {name=l86 lab=RB}
+C {devices/lab_pin.sym} -20 1100 0 0 {name=l87 lab=CK}
+C {devices/lab_pin.sym} 20 1100 0 1 {name=l88 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 340 1100 0 0 {name=MPR W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 360 1070 0 1 {name=l89 lab=VDD}
 C {devices/lab_pin.sym} 360 1130 0 1 {name=l90 lab=RB}
-C {devices/lab_pin.sym} 320 1100 0 0 {name=l91 lab=CK}
+C {devices/lab_pin.sym} 320 1100 0 0 {name=l91 lab=MB}
 C {devices/lab_pin.sym} 360 1100 0 1 {name=l92 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 680 1100 0 0 {name=MPR W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 700 1070 0 1 {name=l93 lab=VDD}
-C {devices/lab_pin.sym} 700 1130 0 1 {name=l94 lab=RB}
-C {devices/lab_pin.sym} 660 1100 0 0 {name=l95 lab=MB}
-C {devices/lab_pin.sym} 700 1100 0 1 {name=l96 lab=VDD}
 T {slave latch, Q is NAND2 of SB and QB, QB is NAND3 of RB, Q and CLRB} -60 1200 0 0 0.35 0.35 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1320 0 0 {name=MPQS W=2.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 1290 0 1 {name=l97 lab=VDD}
-C {devices/lab_pin.sym} 20 1350 0 1 {name=l98 lab=Q}
-C {devices/lab_pin.sym} -20 1320 0 0 {name=l99 lab=SB}
-C {devices/lab_pin.sym} 20 1320 0 1 {name=l100 lab=VDD}
-T {W 2.0: Q rise into two gate inputs and wire} 60 1270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 340 1320 0 0 {name=MPQ W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 360 1290 0 1 {name=l101 lab=VDD}
-C {devices/lab_pin.sym} 360 1350 0 1 {name=l102 lab=Q}
-C {devices/lab_pin.sym} 320 1320 0 0 {name=l103 lab=QB}
-C {devices/lab_pin.sym} 360 1320 0 1 {name=l104 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 680 1320 0 0 {name=MNQS W=1.26 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 700 1290 0 1 {name=l105 lab=Q}
-C {devices/lab_pin.sym} 700 1350 0 1 {name=l106 lab=qn}
-C {devices/lab_pin.sym} 660 1320 0 0 {name=l107 lab=SB}
-C {devices/lab_pin.sym} 700 1320 0 1 {name=l108 lab=VSS}
-T {W 1.26: two in series, Q fall} 740 1270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1020 1320 0 0 {name=MNQ W=1.26 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1040 1290 0 1 {name=l109 lab=qn}
-C {devices/lab_pin.sym} 1040 1350 0 1 {name=l110 lab=VSS}
-C {devices/lab_pin.sym} 1000 1320 0 0 {name=l111 lab=QB}
-C {devices/lab_pin.sym} 1040 1320 0 1 {name=l112 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1360 1320 0 0 {name=MPBR W=2.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1380 1290 0 1 {name=l113 lab=VDD}
-C {devices/lab_pin.sym} 1380 1350 0 1 {name=l114 lab=QB}
-C {devices/lab_pin.sym} 1340 1320 0 0 {name=l115 lab=RB}
-C {devices/lab_pin.sym} 1380 1320 0 1 {name=l116 lab=VDD}
-T {W 2.0: QB rise into two gate inputs and wire} 1420 1270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1540 0 0 {name=MPB W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 1510 0 1 {name=l117 lab=VDD}
-C {devices/lab_pin.sym} 20 1570 0 1 {name=l118 lab=QB}
-C {devices/lab_pin.sym} -20 1540 0 0 {name=l119 lab=Q}
-C {devices/lab_pin.sym} 20 1540 0 1 {name=l120 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1320 0 0 {name=MPQS W=WP L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 1290 0 1 {name=l93 lab=VDD}
+C {devices/lab_pin.sym} 20 1350 0 1 {name=l94 lab=Q}
+C {devices/lab_pin.sym} -20 1320 0 0 {name=l95 lab=SB}
+C {devices/lab_pin.sym} 20 1320 0 1 {name=l96 lab=VDD}
+T {WP and WN: set by the load on Q and QB} 60 1270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 340 1320 0 0 {name=MPQ W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 360 1290 0 1 {name=l97 lab=VDD}
+C {devices/lab_pin.sym} 360 1350 0 1 {name=l98 lab=Q}
+C {devices/lab_pin.sym} 320 1320 0 0 {name=l99 lab=QB}
+C {devices/lab_pin.sym} 360 1320 0 1 {name=l100 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 680 1320 0 0 {name=MNQS W=WN L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 700 1290 0 1 {name=l101 lab=Q}
+C {devices/lab_pin.sym} 700 1350 0 1 {name=l102 lab=qn}
+C {devices/lab_pin.sym} 660 1320 0 0 {name=l103 lab=SB}
+C {devices/lab_pin.sym} 700 1320 0 1 {name=l104 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1020 1320 0 0 {name=MNQ W=WN L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1040 1290 0 1 {name=l105 lab=qn}
+C {devices/lab_pin.sym} 1040 1350 0 1 {name=l106 lab=VSS}
+C {devices/lab_pin.sym} 1000 1320 0 0 {name=l107 lab=QB}
+C {devices/lab_pin.sym} 1040 1320 0 1 {name=l108 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1360 1320 0 0 {name=MPBR W=WP L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1380 1290 0 1 {name=l109 lab=VDD}
+C {devices/lab_pin.sym} 1380 1350 0 1 {name=l110 lab=QB}
+C {devices/lab_pin.sym} 1340 1320 0 0 {name=l111 lab=RB}
+C {devices/lab_pin.sym} 1380 1320 0 1 {name=l112 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1540 0 0 {name=MPB W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 1510 0 1 {name=l113 lab=VDD}
+C {devices/lab_pin.sym} 20 1570 0 1 {name=l114 lab=QB}
+C {devices/lab_pin.sym} -20 1540 0 0 {name=l115 lab=Q}
+C {devices/lab_pin.sym} 20 1540 0 1 {name=l116 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 340 1540 0 0 {name=MPBC W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 360 1510 0 1 {name=l121 lab=VDD}
-C {devices/lab_pin.sym} 360 1570 0 1 {name=l122 lab=QB}
-C {devices/lab_pin.sym} 320 1540 0 0 {name=l123 lab=CLRB}
-C {devices/lab_pin.sym} 360 1540 0 1 {name=l124 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 680 1540 0 0 {name=MNBR W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 700 1510 0 1 {name=l125 lab=QB}
-C {devices/lab_pin.sym} 700 1570 0 1 {name=l126 lab=bn}
-C {devices/lab_pin.sym} 660 1540 0 0 {name=l127 lab=RB}
-C {devices/lab_pin.sym} 700 1540 0 1 {name=l128 lab=VSS}
-T {W 1.5: three in series, QB fall} 740 1490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1020 1540 0 0 {name=MNB W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1040 1510 0 1 {name=l129 lab=bn}
-C {devices/lab_pin.sym} 1040 1570 0 1 {name=l130 lab=bm}
-C {devices/lab_pin.sym} 1000 1540 0 0 {name=l131 lab=Q}
-C {devices/lab_pin.sym} 1040 1540 0 1 {name=l132 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1360 1540 0 0 {name=MNBC W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1380 1510 0 1 {name=l133 lab=bm}
-C {devices/lab_pin.sym} 1380 1570 0 1 {name=l134 lab=VSS}
-C {devices/lab_pin.sym} 1340 1540 0 0 {name=l135 lab=CLRB}
-C {devices/lab_pin.sym} 1380 1540 0 1 {name=l136 lab=VSS}
+C {devices/lab_pin.sym} 360 1510 0 1 {name=l117 lab=VDD}
+C {devices/lab_pin.sym} 360 1570 0 1 {name=l118 lab=QB}
+C {devices/lab_pin.sym} 320 1540 0 0 {name=l119 lab=CLRB}
+C {devices/lab_pin.sym} 360 1540 0 1 {name=l120 lab=VDD}
+T {W 0.84: the clear sets QB within a few gate delays at ss} 400 1490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 680 1540 0 0 {name=MNBR W=WN L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 700 1510 0 1 {name=l121 lab=QB}
+C {devices/lab_pin.sym} 700 1570 0 1 {name=l122 lab=bn}
+C {devices/lab_pin.sym} 660 1540 0 0 {name=l123 lab=RB}
+C {devices/lab_pin.sym} 700 1540 0 1 {name=l124 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1020 1540 0 0 {name=MNB W=WN L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1040 1510 0 1 {name=l125 lab=bn}
+C {devices/lab_pin.sym} 1040 1570 0 1 {name=l126 lab=bm}
+C {devices/lab_pin.sym} 1000 1540 0 0 {name=l127 lab=Q}
+C {devices/lab_pin.sym} 1040 1540 0 1 {name=l128 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1360 1540 0 0 {name=MNBC W=WN L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1380 1510 0 1 {name=l129 lab=bm}
+C {devices/lab_pin.sym} 1380 1570 0 1 {name=l130 lab=VSS}
+C {devices/lab_pin.sym} 1340 1540 0 0 {name=l131 lab=CLRB}
+C {devices/lab_pin.sym} 1380 1540 0 1 {name=l132 lab=VSS}

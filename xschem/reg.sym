@@ -1,8 +1,8 @@
 v {xschem version=3.4.5 file_version=1.2}
 G {}
 K {type=subcircuit
-format="@name @pinlist @symname"
-template="name=x1"
+format="@name @pinlist @symname WS=@WS WF=@WF WP=@WP WN=@WN"
+template="name=x1 WS=0.84 WF=1.0 WP=1.0 WN=0.84"
 }
 V {}
 S {}
