@@ -14,9 +14,6 @@ T {A} -35 -8 0 0 0.15 0.15 {}
 L 4 -60 20 -40 20 {}
 B 5 -62.5 17.5 -57.5 22.5 {name=B dir=in}
 T {B} -35 12 0 0 0.15 0.15 {}
-L 4 -60 40 -40 40 {}
-B 5 -62.5 37.5 -57.5 42.5 {name=EN dir=in}
-T {EN} -35 32 0 0 0.15 0.15 {}
 L 4 40 0 60 0 {}
 B 5 57.5 -2.5 62.5 2.5 {name=Y dir=out}
 T {Y} 5 -8 0 0 0.15 0.15 {}

@@ -30,10 +30,18 @@ xba2    a2_s    0 0 vbench vbench a2    sky130_fd_sc_hd__buf_2
 xba3    a3_s    0 0 vbench vbench a3    sky130_fd_sc_hd__buf_2
 xbsleep sleep_s 0 0 vbench vbench sleep sky130_fd_sc_hd__buf_2
 
-* Enables follow DEC_DONE through one buffer each, standing in for the
-* timer's launch delay, so they are low while the address moves.
-xbr     dec_done 0 0 vbench vbench rwl_en sky130_fd_sc_hd__buf_2
-xbw     dec_done 0 0 vbench vbench wwl_en sky130_fd_sc_hd__buf_2
+* Enables follow DEC_DONE, standing in for the timer's launch delay, so they
+* are low while the address moves. Each ends in an inverter of the timer's own
+* output sizes (3.36/1.26 for RWL_EN, 8/4 for WWL_EN), so the enable edge
+* into the decoder is the one it will see in the macro.
+xbr     dec_done 0 0 vbench vbench rwl_enb sky130_fd_sc_hd__inv_1
+xbw     dec_done 0 0 vbench vbench wwl_enb sky130_fd_sc_hd__inv_1
+xrp     rwl_en rwl_enb vdd vdd sky130_fd_pr__pfet_01v8 W=3.36 L=0.15 nf=2 ad=0.49 as=0.97 pd=3.94 ps=7.88
+xrn     rwl_en rwl_enb vss vss sky130_fd_pr__nfet_01v8 W=1.26 L=0.15 nf=1 ad=0.37 as=0.37 pd=3.10 ps=3.10
+xwp     wwl_en wwl_enb vdd vdd sky130_fd_pr__pfet_01v8 W=8.0 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xwn     wwl_en wwl_enb vss vss sky130_fd_pr__nfet_01v8 W=4.0 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+crwlen  rwl_en  0 6f
+cwwlen  wwl_en  0 6f
 cdone   dec_done 0 10f
 
 * ----------------------------------------------------------------------------
