@@ -27,7 +27,7 @@ C {devices/lab_pin.sym} 60 0 0 1 {name=l2 lab=CKN}
 C {devices/lab_pin.sym} 60 20 0 1 {name=l3 lab=VDD}
 C {devices/lab_pin.sym} 60 40 0 1 {name=l4 lab=VSS}
 T {the only gate on the CLK pin} -40 -60 0 0 0.2 0.2 {}
-C {inv.sym} 400 0 0 0 {name=xclk1 WP=12.0 WN=4.5}
+C {inv.sym} 400 0 0 0 {name=xclk1 WP=14.0 WN=5.0}
 C {devices/lab_pin.sym} 340 0 0 0 {name=l5 lab=CKN}
 C {devices/lab_pin.sym} 460 0 0 1 {name=l6 lab=CLKI}
 C {devices/lab_pin.sym} 460 20 0 1 {name=l7 lab=VDD}
@@ -483,7 +483,7 @@ C {devices/lab_pin.sym} 860 4180 0 1 {name=l367 lab=DL3}
 C {devices/lab_pin.sym} 860 4200 0 1 {name=l368 lab=VDD}
 C {devices/lab_pin.sym} 860 4220 0 1 {name=l369 lab=VSS}
 T {keeps DEC_DONE a gate behind the lines at the fast corners} 760 4120 0 0 0.2 0.2 {}
-C {inv.sym} 1200 4180 0 0 {name=xdone WP=4.0 WN=2.0}
+C {inv.sym} 1200 4180 0 0 {name=xdone WP=6.0 WN=2.0}
 C {devices/lab_pin.sym} 1140 4180 0 0 {name=l370 lab=DPA}
 C {devices/lab_pin.sym} 1260 4180 0 1 {name=l371 lab=DEC_DONE}
 C {devices/lab_pin.sym} 1260 4200 0 1 {name=l372 lab=VDD}

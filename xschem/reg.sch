@@ -63,13 +63,13 @@ C {devices/lab_pin.sym} 1040 250 0 1 {name=l30 lab=VSS}
 C {devices/lab_pin.sym} 1000 220 0 0 {name=l31 lab=D}
 C {devices/lab_pin.sym} 1040 220 0 1 {name=l32 lab=VSS}
 T {master loop, NOR with CLR and clocked keeper} -60 320 0 0 0.35 0.35 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 440 0 0 {name=MPMR W=1.26 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 440 0 0 {name=MPMR W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 410 0 1 {name=l33 lab=VDD}
 C {devices/lab_pin.sym} 20 470 0 1 {name=l34 lab=mr}
 C {devices/lab_pin.sym} -20 440 0 0 {name=l35 lab=CLR}
 C {devices/lab_pin.sym} 20 440 0 1 {name=l36 lab=VDD}
-T {W 1.26: two in series, M rise at ss} 60 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 340 440 0 0 {name=MPM W=1.26 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {W 0.84: two in series, M rise at ss} 60 390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 340 440 0 0 {name=MPM W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 360 410 0 1 {name=l37 lab=mr}
 C {devices/lab_pin.sym} 360 470 0 1 {name=l38 lab=M}
 C {devices/lab_pin.sym} 320 440 0 0 {name=l39 lab=MB}
