@@ -27,12 +27,12 @@ C {devices/lab_pin.sym} 60 0 0 1 {name=l2 lab=CKN}
 C {devices/lab_pin.sym} 60 20 0 1 {name=l3 lab=VDD}
 C {devices/lab_pin.sym} 60 40 0 1 {name=l4 lab=VSS}
 T {the only gate on the CLK pin} -40 -60 0 0 0.2 0.2 {}
-C {inv.sym} 400 0 0 0 {name=xclk1 WP=14.0 WN=5.0}
+C {inv.sym} 400 0 0 0 {name=xclk1 WP=14.0 WN=5.0 NF=4}
 C {devices/lab_pin.sym} 340 0 0 0 {name=l5 lab=CKN}
 C {devices/lab_pin.sym} 460 0 0 1 {name=l6 lab=CLKI}
 C {devices/lab_pin.sym} 460 20 0 1 {name=l7 lab=VDD}
 C {devices/lab_pin.sym} 460 40 0 1 {name=l8 lab=VSS}
-T {eight registers, the write clock gate and the line} 360 -60 0 0 0.2 0.2 {}
+T {eight registers, the write clock gate and the line, four fingers to halve the drain} 360 -60 0 0 0.2 0.2 {}
 T {address registers} -60 100 0 0 0.35 0.35 {}
 C {reg.sym} 0 220 0 0 {name=xaddr0 WS=1.5 WF=2.0 WP=2.0 WN=1.5}
 C {devices/lab_pin.sym} -60 220 0 0 {name=l9 lab=A[0]}
@@ -337,166 +337,185 @@ T {same driver and enable path as RWL} -40 2800 0 0 0.2 0.2 {}
 C {decoder_rwlr_load.sym} 400 2860 0 0 {name=xrwlrload}
 C {devices/lab_pin.sym} 460 2860 0 1 {name=l252 lab=RWLR}
 C {devices/lab_pin.sym} 460 2880 0 1 {name=l253 lab=VSS}
-T {write wordline drivers} -60 2960 0 0 0.35 0.35 {}
-C {decoder_driver.sym} 0 3080 0 0 {name=xwwl0}
-C {devices/lab_pin.sym} -60 3080 0 0 {name=l254 lab=PA0}
-C {devices/lab_pin.sym} -60 3100 0 0 {name=l255 lab=PW0}
-C {devices/lab_pin.sym} 60 3080 0 1 {name=l256 lab=WWL[0]}
-C {devices/lab_pin.sym} 60 3100 0 1 {name=l257 lab=VDD}
-C {devices/lab_pin.sym} 60 3120 0 1 {name=l258 lab=VSS}
-C {decoder_driver.sym} 400 3080 0 0 {name=xwwl1}
-C {devices/lab_pin.sym} 340 3080 0 0 {name=l259 lab=PA1}
-C {devices/lab_pin.sym} 340 3100 0 0 {name=l260 lab=PW0}
-C {devices/lab_pin.sym} 460 3080 0 1 {name=l261 lab=WWL[1]}
-C {devices/lab_pin.sym} 460 3100 0 1 {name=l262 lab=VDD}
-C {devices/lab_pin.sym} 460 3120 0 1 {name=l263 lab=VSS}
-C {decoder_driver.sym} 800 3080 0 0 {name=xwwl2}
-C {devices/lab_pin.sym} 740 3080 0 0 {name=l264 lab=PA2}
-C {devices/lab_pin.sym} 740 3100 0 0 {name=l265 lab=PW0}
-C {devices/lab_pin.sym} 860 3080 0 1 {name=l266 lab=WWL[2]}
-C {devices/lab_pin.sym} 860 3100 0 1 {name=l267 lab=VDD}
-C {devices/lab_pin.sym} 860 3120 0 1 {name=l268 lab=VSS}
-C {decoder_driver.sym} 1200 3080 0 0 {name=xwwl3}
-C {devices/lab_pin.sym} 1140 3080 0 0 {name=l269 lab=PA3}
-C {devices/lab_pin.sym} 1140 3100 0 0 {name=l270 lab=PW0}
-C {devices/lab_pin.sym} 1260 3080 0 1 {name=l271 lab=WWL[3]}
-C {devices/lab_pin.sym} 1260 3100 0 1 {name=l272 lab=VDD}
-C {devices/lab_pin.sym} 1260 3120 0 1 {name=l273 lab=VSS}
-C {decoder_driver.sym} 0 3300 0 0 {name=xwwl4}
-C {devices/lab_pin.sym} -60 3300 0 0 {name=l274 lab=PA0}
-C {devices/lab_pin.sym} -60 3320 0 0 {name=l275 lab=PW1}
-C {devices/lab_pin.sym} 60 3300 0 1 {name=l276 lab=WWL[4]}
-C {devices/lab_pin.sym} 60 3320 0 1 {name=l277 lab=VDD}
-C {devices/lab_pin.sym} 60 3340 0 1 {name=l278 lab=VSS}
-C {decoder_driver.sym} 400 3300 0 0 {name=xwwl5}
-C {devices/lab_pin.sym} 340 3300 0 0 {name=l279 lab=PA1}
-C {devices/lab_pin.sym} 340 3320 0 0 {name=l280 lab=PW1}
-C {devices/lab_pin.sym} 460 3300 0 1 {name=l281 lab=WWL[5]}
-C {devices/lab_pin.sym} 460 3320 0 1 {name=l282 lab=VDD}
-C {devices/lab_pin.sym} 460 3340 0 1 {name=l283 lab=VSS}
-C {decoder_driver.sym} 800 3300 0 0 {name=xwwl6}
-C {devices/lab_pin.sym} 740 3300 0 0 {name=l284 lab=PA2}
-C {devices/lab_pin.sym} 740 3320 0 0 {name=l285 lab=PW1}
-C {devices/lab_pin.sym} 860 3300 0 1 {name=l286 lab=WWL[6]}
-C {devices/lab_pin.sym} 860 3320 0 1 {name=l287 lab=VDD}
-C {devices/lab_pin.sym} 860 3340 0 1 {name=l288 lab=VSS}
-C {decoder_driver.sym} 1200 3300 0 0 {name=xwwl7}
-C {devices/lab_pin.sym} 1140 3300 0 0 {name=l289 lab=PA3}
-C {devices/lab_pin.sym} 1140 3320 0 0 {name=l290 lab=PW1}
-C {devices/lab_pin.sym} 1260 3300 0 1 {name=l291 lab=WWL[7]}
-C {devices/lab_pin.sym} 1260 3320 0 1 {name=l292 lab=VDD}
-C {devices/lab_pin.sym} 1260 3340 0 1 {name=l293 lab=VSS}
-C {decoder_driver.sym} 0 3520 0 0 {name=xwwl8}
-C {devices/lab_pin.sym} -60 3520 0 0 {name=l294 lab=PA0}
-C {devices/lab_pin.sym} -60 3540 0 0 {name=l295 lab=PW2}
-C {devices/lab_pin.sym} 60 3520 0 1 {name=l296 lab=WWL[8]}
-C {devices/lab_pin.sym} 60 3540 0 1 {name=l297 lab=VDD}
-C {devices/lab_pin.sym} 60 3560 0 1 {name=l298 lab=VSS}
-C {decoder_driver.sym} 400 3520 0 0 {name=xwwl9}
-C {devices/lab_pin.sym} 340 3520 0 0 {name=l299 lab=PA1}
-C {devices/lab_pin.sym} 340 3540 0 0 {name=l300 lab=PW2}
-C {devices/lab_pin.sym} 460 3520 0 1 {name=l301 lab=WWL[9]}
-C {devices/lab_pin.sym} 460 3540 0 1 {name=l302 lab=VDD}
-C {devices/lab_pin.sym} 460 3560 0 1 {name=l303 lab=VSS}
-C {decoder_driver.sym} 800 3520 0 0 {name=xwwl10}
-C {devices/lab_pin.sym} 740 3520 0 0 {name=l304 lab=PA2}
-C {devices/lab_pin.sym} 740 3540 0 0 {name=l305 lab=PW2}
-C {devices/lab_pin.sym} 860 3520 0 1 {name=l306 lab=WWL[10]}
-C {devices/lab_pin.sym} 860 3540 0 1 {name=l307 lab=VDD}
-C {devices/lab_pin.sym} 860 3560 0 1 {name=l308 lab=VSS}
-C {decoder_driver.sym} 1200 3520 0 0 {name=xwwl11}
-C {devices/lab_pin.sym} 1140 3520 0 0 {name=l309 lab=PA3}
-C {devices/lab_pin.sym} 1140 3540 0 0 {name=l310 lab=PW2}
-C {devices/lab_pin.sym} 1260 3520 0 1 {name=l311 lab=WWL[11]}
-C {devices/lab_pin.sym} 1260 3540 0 1 {name=l312 lab=VDD}
-C {devices/lab_pin.sym} 1260 3560 0 1 {name=l313 lab=VSS}
-C {decoder_driver.sym} 0 3740 0 0 {name=xwwl12}
-C {devices/lab_pin.sym} -60 3740 0 0 {name=l314 lab=PA0}
-C {devices/lab_pin.sym} -60 3760 0 0 {name=l315 lab=PW3}
-C {devices/lab_pin.sym} 60 3740 0 1 {name=l316 lab=WWL[12]}
-C {devices/lab_pin.sym} 60 3760 0 1 {name=l317 lab=VDD}
-C {devices/lab_pin.sym} 60 3780 0 1 {name=l318 lab=VSS}
-C {decoder_driver.sym} 400 3740 0 0 {name=xwwl13}
-C {devices/lab_pin.sym} 340 3740 0 0 {name=l319 lab=PA1}
-C {devices/lab_pin.sym} 340 3760 0 0 {name=l320 lab=PW3}
-C {devices/lab_pin.sym} 460 3740 0 1 {name=l321 lab=WWL[13]}
-C {devices/lab_pin.sym} 460 3760 0 1 {name=l322 lab=VDD}
-C {devices/lab_pin.sym} 460 3780 0 1 {name=l323 lab=VSS}
-C {decoder_driver.sym} 800 3740 0 0 {name=xwwl14}
-C {devices/lab_pin.sym} 740 3740 0 0 {name=l324 lab=PA2}
-C {devices/lab_pin.sym} 740 3760 0 0 {name=l325 lab=PW3}
-C {devices/lab_pin.sym} 860 3740 0 1 {name=l326 lab=WWL[14]}
-C {devices/lab_pin.sym} 860 3760 0 1 {name=l327 lab=VDD}
-C {devices/lab_pin.sym} 860 3780 0 1 {name=l328 lab=VSS}
-C {decoder_driver.sym} 1200 3740 0 0 {name=xwwl15}
-C {devices/lab_pin.sym} 1140 3740 0 0 {name=l329 lab=PA3}
-C {devices/lab_pin.sym} 1140 3760 0 0 {name=l330 lab=PW3}
-C {devices/lab_pin.sym} 1260 3740 0 1 {name=l331 lab=WWL[15]}
-C {devices/lab_pin.sym} 1260 3760 0 1 {name=l332 lab=VDD}
-C {devices/lab_pin.sym} 1260 3780 0 1 {name=l333 lab=VSS}
-T {dummy row path} -60 3840 0 0 0.35 0.35 {}
+C {decoder_predec.sym} 800 2860 0 0 {name=xprrload0 WP=0.84 WN=1.5}
+C {devices/lab_pin.sym} 740 2860 0 0 {name=l254 lab=VSS}
+C {devices/lab_pin.sym} 740 2880 0 0 {name=l255 lab=PRR}
+C {devices/lab_pin.sym} 860 2860 0 1 {name=l256 lab=PRRL0}
+C {devices/lab_pin.sym} 860 2880 0 1 {name=l257 lab=VDD}
+C {devices/lab_pin.sym} 860 2900 0 1 {name=l258 lab=VSS}
+T {PRR sees four driver inputs, as a PR line does} 760 2800 0 0 0.2 0.2 {}
+C {decoder_predec.sym} 1200 2860 0 0 {name=xprrload1 WP=0.84 WN=1.5}
+C {devices/lab_pin.sym} 1140 2860 0 0 {name=l259 lab=VSS}
+C {devices/lab_pin.sym} 1140 2880 0 0 {name=l260 lab=PRR}
+C {devices/lab_pin.sym} 1260 2860 0 1 {name=l261 lab=PRRL1}
+C {devices/lab_pin.sym} 1260 2880 0 1 {name=l262 lab=VDD}
+C {devices/lab_pin.sym} 1260 2900 0 1 {name=l263 lab=VSS}
+C {decoder_predec.sym} 0 3080 0 0 {name=xprrload2 WP=0.84 WN=1.5}
+C {devices/lab_pin.sym} -60 3080 0 0 {name=l264 lab=VSS}
+C {devices/lab_pin.sym} -60 3100 0 0 {name=l265 lab=PRR}
+C {devices/lab_pin.sym} 60 3080 0 1 {name=l266 lab=PRRL2}
+C {devices/lab_pin.sym} 60 3100 0 1 {name=l267 lab=VDD}
+C {devices/lab_pin.sym} 60 3120 0 1 {name=l268 lab=VSS}
+T {write wordline drivers} -60 3180 0 0 0.35 0.35 {}
+C {decoder_driver.sym} 0 3300 0 0 {name=xwwl0}
+C {devices/lab_pin.sym} -60 3300 0 0 {name=l269 lab=PA0}
+C {devices/lab_pin.sym} -60 3320 0 0 {name=l270 lab=PW0}
+C {devices/lab_pin.sym} 60 3300 0 1 {name=l271 lab=WWL[0]}
+C {devices/lab_pin.sym} 60 3320 0 1 {name=l272 lab=VDD}
+C {devices/lab_pin.sym} 60 3340 0 1 {name=l273 lab=VSS}
+C {decoder_driver.sym} 400 3300 0 0 {name=xwwl1}
+C {devices/lab_pin.sym} 340 3300 0 0 {name=l274 lab=PA1}
+C {devices/lab_pin.sym} 340 3320 0 0 {name=l275 lab=PW0}
+C {devices/lab_pin.sym} 460 3300 0 1 {name=l276 lab=WWL[1]}
+C {devices/lab_pin.sym} 460 3320 0 1 {name=l277 lab=VDD}
+C {devices/lab_pin.sym} 460 3340 0 1 {name=l278 lab=VSS}
+C {decoder_driver.sym} 800 3300 0 0 {name=xwwl2}
+C {devices/lab_pin.sym} 740 3300 0 0 {name=l279 lab=PA2}
+C {devices/lab_pin.sym} 740 3320 0 0 {name=l280 lab=PW0}
+C {devices/lab_pin.sym} 860 3300 0 1 {name=l281 lab=WWL[2]}
+C {devices/lab_pin.sym} 860 3320 0 1 {name=l282 lab=VDD}
+C {devices/lab_pin.sym} 860 3340 0 1 {name=l283 lab=VSS}
+C {decoder_driver.sym} 1200 3300 0 0 {name=xwwl3}
+C {devices/lab_pin.sym} 1140 3300 0 0 {name=l284 lab=PA3}
+C {devices/lab_pin.sym} 1140 3320 0 0 {name=l285 lab=PW0}
+C {devices/lab_pin.sym} 1260 3300 0 1 {name=l286 lab=WWL[3]}
+C {devices/lab_pin.sym} 1260 3320 0 1 {name=l287 lab=VDD}
+C {devices/lab_pin.sym} 1260 3340 0 1 {name=l288 lab=VSS}
+C {decoder_driver.sym} 0 3520 0 0 {name=xwwl4}
+C {devices/lab_pin.sym} -60 3520 0 0 {name=l289 lab=PA0}
+C {devices/lab_pin.sym} -60 3540 0 0 {name=l290 lab=PW1}
+C {devices/lab_pin.sym} 60 3520 0 1 {name=l291 lab=WWL[4]}
+C {devices/lab_pin.sym} 60 3540 0 1 {name=l292 lab=VDD}
+C {devices/lab_pin.sym} 60 3560 0 1 {name=l293 lab=VSS}
+C {decoder_driver.sym} 400 3520 0 0 {name=xwwl5}
+C {devices/lab_pin.sym} 340 3520 0 0 {name=l294 lab=PA1}
+C {devices/lab_pin.sym} 340 3540 0 0 {name=l295 lab=PW1}
+C {devices/lab_pin.sym} 460 3520 0 1 {name=l296 lab=WWL[5]}
+C {devices/lab_pin.sym} 460 3540 0 1 {name=l297 lab=VDD}
+C {devices/lab_pin.sym} 460 3560 0 1 {name=l298 lab=VSS}
+C {decoder_driver.sym} 800 3520 0 0 {name=xwwl6}
+C {devices/lab_pin.sym} 740 3520 0 0 {name=l299 lab=PA2}
+C {devices/lab_pin.sym} 740 3540 0 0 {name=l300 lab=PW1}
+C {devices/lab_pin.sym} 860 3520 0 1 {name=l301 lab=WWL[6]}
+C {devices/lab_pin.sym} 860 3540 0 1 {name=l302 lab=VDD}
+C {devices/lab_pin.sym} 860 3560 0 1 {name=l303 lab=VSS}
+C {decoder_driver.sym} 1200 3520 0 0 {name=xwwl7}
+C {devices/lab_pin.sym} 1140 3520 0 0 {name=l304 lab=PA3}
+C {devices/lab_pin.sym} 1140 3540 0 0 {name=l305 lab=PW1}
+C {devices/lab_pin.sym} 1260 3520 0 1 {name=l306 lab=WWL[7]}
+C {devices/lab_pin.sym} 1260 3540 0 1 {name=l307 lab=VDD}
+C {devices/lab_pin.sym} 1260 3560 0 1 {name=l308 lab=VSS}
+C {decoder_driver.sym} 0 3740 0 0 {name=xwwl8}
+C {devices/lab_pin.sym} -60 3740 0 0 {name=l309 lab=PA0}
+C {devices/lab_pin.sym} -60 3760 0 0 {name=l310 lab=PW2}
+C {devices/lab_pin.sym} 60 3740 0 1 {name=l311 lab=WWL[8]}
+C {devices/lab_pin.sym} 60 3760 0 1 {name=l312 lab=VDD}
+C {devices/lab_pin.sym} 60 3780 0 1 {name=l313 lab=VSS}
+C {decoder_driver.sym} 400 3740 0 0 {name=xwwl9}
+C {devices/lab_pin.sym} 340 3740 0 0 {name=l314 lab=PA1}
+C {devices/lab_pin.sym} 340 3760 0 0 {name=l315 lab=PW2}
+C {devices/lab_pin.sym} 460 3740 0 1 {name=l316 lab=WWL[9]}
+C {devices/lab_pin.sym} 460 3760 0 1 {name=l317 lab=VDD}
+C {devices/lab_pin.sym} 460 3780 0 1 {name=l318 lab=VSS}
+C {decoder_driver.sym} 800 3740 0 0 {name=xwwl10}
+C {devices/lab_pin.sym} 740 3740 0 0 {name=l319 lab=PA2}
+C {devices/lab_pin.sym} 740 3760 0 0 {name=l320 lab=PW2}
+C {devices/lab_pin.sym} 860 3740 0 1 {name=l321 lab=WWL[10]}
+C {devices/lab_pin.sym} 860 3760 0 1 {name=l322 lab=VDD}
+C {devices/lab_pin.sym} 860 3780 0 1 {name=l323 lab=VSS}
+C {decoder_driver.sym} 1200 3740 0 0 {name=xwwl11}
+C {devices/lab_pin.sym} 1140 3740 0 0 {name=l324 lab=PA3}
+C {devices/lab_pin.sym} 1140 3760 0 0 {name=l325 lab=PW2}
+C {devices/lab_pin.sym} 1260 3740 0 1 {name=l326 lab=WWL[11]}
+C {devices/lab_pin.sym} 1260 3760 0 1 {name=l327 lab=VDD}
+C {devices/lab_pin.sym} 1260 3780 0 1 {name=l328 lab=VSS}
+C {decoder_driver.sym} 0 3960 0 0 {name=xwwl12}
+C {devices/lab_pin.sym} -60 3960 0 0 {name=l329 lab=PA0}
+C {devices/lab_pin.sym} -60 3980 0 0 {name=l330 lab=PW3}
+C {devices/lab_pin.sym} 60 3960 0 1 {name=l331 lab=WWL[12]}
+C {devices/lab_pin.sym} 60 3980 0 1 {name=l332 lab=VDD}
+C {devices/lab_pin.sym} 60 4000 0 1 {name=l333 lab=VSS}
+C {decoder_driver.sym} 400 3960 0 0 {name=xwwl13}
+C {devices/lab_pin.sym} 340 3960 0 0 {name=l334 lab=PA1}
+C {devices/lab_pin.sym} 340 3980 0 0 {name=l335 lab=PW3}
+C {devices/lab_pin.sym} 460 3960 0 1 {name=l336 lab=WWL[13]}
+C {devices/lab_pin.sym} 460 3980 0 1 {name=l337 lab=VDD}
+C {devices/lab_pin.sym} 460 4000 0 1 {name=l338 lab=VSS}
+C {decoder_driver.sym} 800 3960 0 0 {name=xwwl14}
+C {devices/lab_pin.sym} 740 3960 0 0 {name=l339 lab=PA2}
+C {devices/lab_pin.sym} 740 3980 0 0 {name=l340 lab=PW3}
+C {devices/lab_pin.sym} 860 3960 0 1 {name=l341 lab=WWL[14]}
+C {devices/lab_pin.sym} 860 3980 0 1 {name=l342 lab=VDD}
+C {devices/lab_pin.sym} 860 4000 0 1 {name=l343 lab=VSS}
+C {decoder_driver.sym} 1200 3960 0 0 {name=xwwl15}
+C {devices/lab_pin.sym} 1140 3960 0 0 {name=l344 lab=PA3}
+C {devices/lab_pin.sym} 1140 3980 0 0 {name=l345 lab=PW3}
+C {devices/lab_pin.sym} 1260 3960 0 1 {name=l346 lab=WWL[15]}
+C {devices/lab_pin.sym} 1260 3980 0 1 {name=l347 lab=VDD}
+C {devices/lab_pin.sym} 1260 4000 0 1 {name=l348 lab=VSS}
+T {dummy row path} -60 4060 0 0 0.35 0.35 {}
 T {The dummy register captures 1 at every CLK rise, and its QB falls through the slowest edge that an address output can take. It is cleared once DEC_DONE has risen and CLK has fallen, so the clear ends long before the next edge.} -400 4000 0 0 0.2 0.2 {}
-C {reg.sym} 0 3960 0 0 {name=xdummy WS=1.5 WF=2.0 WP=2.0 WN=1.5}
-C {devices/lab_pin.sym} -60 3960 0 0 {name=l334 lab=VDD}
-C {devices/lab_pin.sym} -60 3980 0 0 {name=l335 lab=CLKI}
-C {devices/lab_pin.sym} -60 4000 0 0 {name=l336 lab=DCLR}
-C {devices/lab_pin.sym} 60 3960 0 1 {name=l337 lab=DQ}
-C {devices/lab_pin.sym} 60 3980 0 1 {name=l338 lab=DQB}
-C {devices/lab_pin.sym} 60 4000 0 1 {name=l339 lab=VDD}
-C {devices/lab_pin.sym} 60 4020 0 1 {name=l340 lab=VSS}
-C {decoder_predec.sym} 400 3960 0 0 {name=xdload0}
-C {devices/lab_pin.sym} 340 3960 0 0 {name=l341 lab=VDD}
-C {devices/lab_pin.sym} 340 3980 0 0 {name=l342 lab=DQ}
-C {devices/lab_pin.sym} 460 3960 0 1 {name=l343 lab=DL0}
-C {devices/lab_pin.sym} 460 3980 0 1 {name=l344 lab=VDD}
-C {devices/lab_pin.sym} 460 4000 0 1 {name=l345 lab=VSS}
-T {Q and QB each see two predecoder inputs} 360 3900 0 0 0.2 0.2 {}
-C {decoder_predec.sym} 800 3960 0 0 {name=xdload1}
-C {devices/lab_pin.sym} 740 3960 0 0 {name=l346 lab=VDD}
-C {devices/lab_pin.sym} 740 3980 0 0 {name=l347 lab=DQ}
-C {devices/lab_pin.sym} 860 3960 0 1 {name=l348 lab=DL1}
-C {devices/lab_pin.sym} 860 3980 0 1 {name=l349 lab=VDD}
-C {devices/lab_pin.sym} 860 4000 0 1 {name=l350 lab=VSS}
-C {decoder_predec.sym} 1200 3960 0 0 {name=xdload2}
-C {devices/lab_pin.sym} 1140 3960 0 0 {name=l351 lab=VDD}
-C {devices/lab_pin.sym} 1140 3980 0 0 {name=l352 lab=DQB}
-C {devices/lab_pin.sym} 1260 3960 0 1 {name=l353 lab=DL2}
-C {devices/lab_pin.sym} 1260 3980 0 1 {name=l354 lab=VDD}
-C {devices/lab_pin.sym} 1260 4000 0 1 {name=l355 lab=VSS}
-C {decoder_predec.sym} 0 4180 0 0 {name=xdpre WP=0.84 WN=0.42}
-C {devices/lab_pin.sym} -60 4180 0 0 {name=l356 lab=VDD}
-C {devices/lab_pin.sym} -60 4200 0 0 {name=l357 lab=DQB}
-C {devices/lab_pin.sym} 60 4180 0 1 {name=l358 lab=DPAB}
-C {devices/lab_pin.sym} 60 4200 0 1 {name=l359 lab=VDD}
-C {devices/lab_pin.sym} 60 4220 0 1 {name=l360 lab=VSS}
-T {half a predecoder} -40 4120 0 0 0.2 0.2 {}
-C {inv.sym} 400 4180 0 0 {name=xdline WP=2.0 WN=1.0}
-C {devices/lab_pin.sym} 340 4180 0 0 {name=l361 lab=DPAB}
-C {devices/lab_pin.sym} 460 4180 0 1 {name=l362 lab=DPA}
-C {devices/lab_pin.sym} 460 4200 0 1 {name=l363 lab=VDD}
-C {devices/lab_pin.sym} 460 4220 0 1 {name=l364 lab=VSS}
-T {half a line driver, loaded by DEC_DONE alone} 360 4120 0 0 0.2 0.2 {}
-C {decoder_predec.sym} 800 4180 0 0 {name=xdload3}
-C {devices/lab_pin.sym} 740 4180 0 0 {name=l365 lab=VDD}
-C {devices/lab_pin.sym} 740 4200 0 0 {name=l366 lab=DPA}
-C {devices/lab_pin.sym} 860 4180 0 1 {name=l367 lab=DL3}
-C {devices/lab_pin.sym} 860 4200 0 1 {name=l368 lab=VDD}
-C {devices/lab_pin.sym} 860 4220 0 1 {name=l369 lab=VSS}
-T {keeps DEC_DONE a gate behind the lines at the fast corners} 760 4120 0 0 0.2 0.2 {}
-C {inv.sym} 1200 4180 0 0 {name=xdone WP=6.0 WN=2.0}
-C {devices/lab_pin.sym} 1140 4180 0 0 {name=l370 lab=DPA}
-C {devices/lab_pin.sym} 1260 4180 0 1 {name=l371 lab=DEC_DONE}
-C {devices/lab_pin.sym} 1260 4200 0 1 {name=l372 lab=VDD}
-C {devices/lab_pin.sym} 1260 4220 0 1 {name=l373 lab=VSS}
-T {the timer input and the line} 1160 4120 0 0 0.2 0.2 {}
-C {decoder_predec.sym} 0 4400 0 0 {name=xdclr WP=0.42 WN=0.42}
-C {devices/lab_pin.sym} -60 4400 0 0 {name=l374 lab=CKN}
-C {devices/lab_pin.sym} -60 4420 0 0 {name=l375 lab=DEC_DONE}
-C {devices/lab_pin.sym} 60 4400 0 1 {name=l376 lab=DCLRB}
-C {devices/lab_pin.sym} 60 4420 0 1 {name=l377 lab=VDD}
-C {devices/lab_pin.sym} 60 4440 0 1 {name=l378 lab=VSS}
-C {inv.sym} 400 4400 0 0 {name=xdclr1 WP=0.84 WN=0.42}
-C {devices/lab_pin.sym} 340 4400 0 0 {name=l379 lab=DCLRB}
-C {devices/lab_pin.sym} 460 4400 0 1 {name=l380 lab=DCLR}
-C {devices/lab_pin.sym} 460 4420 0 1 {name=l381 lab=VDD}
-C {devices/lab_pin.sym} 460 4440 0 1 {name=l382 lab=VSS}
+C {reg.sym} 0 4180 0 0 {name=xdummy WS=1.5 WF=2.0 WP=2.0 WN=1.5}
+C {devices/lab_pin.sym} -60 4180 0 0 {name=l349 lab=VDD}
+C {devices/lab_pin.sym} -60 4200 0 0 {name=l350 lab=CLKI}
+C {devices/lab_pin.sym} -60 4220 0 0 {name=l351 lab=DCLR}
+C {devices/lab_pin.sym} 60 4180 0 1 {name=l352 lab=DQ}
+C {devices/lab_pin.sym} 60 4200 0 1 {name=l353 lab=DQB}
+C {devices/lab_pin.sym} 60 4220 0 1 {name=l354 lab=VDD}
+C {devices/lab_pin.sym} 60 4240 0 1 {name=l355 lab=VSS}
+C {decoder_predec.sym} 400 4180 0 0 {name=xdload0}
+C {devices/lab_pin.sym} 340 4180 0 0 {name=l356 lab=VDD}
+C {devices/lab_pin.sym} 340 4200 0 0 {name=l357 lab=DQ}
+C {devices/lab_pin.sym} 460 4180 0 1 {name=l358 lab=DL0}
+C {devices/lab_pin.sym} 460 4200 0 1 {name=l359 lab=VDD}
+C {devices/lab_pin.sym} 460 4220 0 1 {name=l360 lab=VSS}
+T {Q and QB each see two predecoder inputs} 360 4120 0 0 0.2 0.2 {}
+C {decoder_predec.sym} 800 4180 0 0 {name=xdload1}
+C {devices/lab_pin.sym} 740 4180 0 0 {name=l361 lab=VDD}
+C {devices/lab_pin.sym} 740 4200 0 0 {name=l362 lab=DQ}
+C {devices/lab_pin.sym} 860 4180 0 1 {name=l363 lab=DL1}
+C {devices/lab_pin.sym} 860 4200 0 1 {name=l364 lab=VDD}
+C {devices/lab_pin.sym} 860 4220 0 1 {name=l365 lab=VSS}
+C {decoder_predec.sym} 1200 4180 0 0 {name=xdload2}
+C {devices/lab_pin.sym} 1140 4180 0 0 {name=l366 lab=VDD}
+C {devices/lab_pin.sym} 1140 4200 0 0 {name=l367 lab=DQB}
+C {devices/lab_pin.sym} 1260 4180 0 1 {name=l368 lab=DL2}
+C {devices/lab_pin.sym} 1260 4200 0 1 {name=l369 lab=VDD}
+C {devices/lab_pin.sym} 1260 4220 0 1 {name=l370 lab=VSS}
+C {decoder_predec.sym} 0 4400 0 0 {name=xdpre WP=0.84 WN=0.42}
+C {devices/lab_pin.sym} -60 4400 0 0 {name=l371 lab=VDD}
+C {devices/lab_pin.sym} -60 4420 0 0 {name=l372 lab=DQB}
+C {devices/lab_pin.sym} 60 4400 0 1 {name=l373 lab=DPAB}
+C {devices/lab_pin.sym} 60 4420 0 1 {name=l374 lab=VDD}
+C {devices/lab_pin.sym} 60 4440 0 1 {name=l375 lab=VSS}
+T {half a predecoder} -40 4340 0 0 0.2 0.2 {}
+C {inv.sym} 400 4400 0 0 {name=xdline WP=2.0 WN=1.0}
+C {devices/lab_pin.sym} 340 4400 0 0 {name=l376 lab=DPAB}
+C {devices/lab_pin.sym} 460 4400 0 1 {name=l377 lab=DPA}
+C {devices/lab_pin.sym} 460 4420 0 1 {name=l378 lab=VDD}
+C {devices/lab_pin.sym} 460 4440 0 1 {name=l379 lab=VSS}
+T {half a line driver, loaded by DEC_DONE alone} 360 4340 0 0 0.2 0.2 {}
+C {decoder_predec.sym} 800 4400 0 0 {name=xdload3}
+C {devices/lab_pin.sym} 740 4400 0 0 {name=l380 lab=VDD}
+C {devices/lab_pin.sym} 740 4420 0 0 {name=l381 lab=DPA}
+C {devices/lab_pin.sym} 860 4400 0 1 {name=l382 lab=DL3}
+C {devices/lab_pin.sym} 860 4420 0 1 {name=l383 lab=VDD}
+C {devices/lab_pin.sym} 860 4440 0 1 {name=l384 lab=VSS}
+T {keeps DEC_DONE a gate behind the lines at the fast corners} 760 4340 0 0 0.2 0.2 {}
+C {inv.sym} 1200 4400 0 0 {name=xdone WP=6.0 WN=2.0}
+C {devices/lab_pin.sym} 1140 4400 0 0 {name=l385 lab=DPA}
+C {devices/lab_pin.sym} 1260 4400 0 1 {name=l386 lab=DEC_DONE}
+C {devices/lab_pin.sym} 1260 4420 0 1 {name=l387 lab=VDD}
+C {devices/lab_pin.sym} 1260 4440 0 1 {name=l388 lab=VSS}
+T {the timer input and the line} 1160 4340 0 0 0.2 0.2 {}
+C {decoder_predec.sym} 0 4620 0 0 {name=xdclr WP=0.42 WN=0.42}
+C {devices/lab_pin.sym} -60 4620 0 0 {name=l389 lab=CKN}
+C {devices/lab_pin.sym} -60 4640 0 0 {name=l390 lab=DEC_DONE}
+C {devices/lab_pin.sym} 60 4620 0 1 {name=l391 lab=DCLRB}
+C {devices/lab_pin.sym} 60 4640 0 1 {name=l392 lab=VDD}
+C {devices/lab_pin.sym} 60 4660 0 1 {name=l393 lab=VSS}
+C {inv.sym} 400 4620 0 0 {name=xdclr1 WP=0.84 WN=0.42}
+C {devices/lab_pin.sym} 340 4620 0 0 {name=l394 lab=DCLRB}
+C {devices/lab_pin.sym} 460 4620 0 1 {name=l395 lab=DCLR}
+C {devices/lab_pin.sym} 460 4640 0 1 {name=l396 lab=VDD}
+C {devices/lab_pin.sym} 460 4660 0 1 {name=l397 lab=VSS}

@@ -1,8 +1,8 @@
 v {xschem version=3.4.5 file_version=1.2}
 G {}
 K {type=subcircuit
-format="@name @pinlist @symname WP=@WP WN=@WN"
-template="name=x1 WP=0.84 WN=0.42"
+format="@name @pinlist @symname WP=@WP WN=@WN NF=@NF"
+template="name=x1 WP=0.84 WN=0.42 NF=1"
 }
 V {}
 S {}
