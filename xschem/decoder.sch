@@ -454,7 +454,7 @@ C {devices/lab_pin.sym} 1260 3960 0 1 {name=l346 lab=WWL[15]}
 C {devices/lab_pin.sym} 1260 3980 0 1 {name=l347 lab=VDD}
 C {devices/lab_pin.sym} 1260 4000 0 1 {name=l348 lab=VSS}
 T {dummy row path} -60 4060 0 0 0.35 0.35 {}
-T {The dummy register captures 1 at every CLK rise, and its QB falls through the slowest edge that an address output can take. It is cleared once DEC_DONE has risen and CLK has fallen, so the clear ends long before the next edge.} -400 4000 0 0 0.2 0.2 {}
+T {The dummy register captures 1 at every CLK rise, and its QB falls through the slowest edge that an address output can take. It is cleared from CLK fall until its own line has fallen, so the clear ends long before the next edge.} -400 4000 0 0 0.2 0.2 {}
 C {reg.sym} 0 4180 0 0 {name=xdummy WS=1.5 WF=2.0 WP=2.0 WN=1.5}
 C {devices/lab_pin.sym} -60 4180 0 0 {name=l349 lab=VDD}
 C {devices/lab_pin.sym} -60 4200 0 0 {name=l350 lab=CLKI}
@@ -489,33 +489,34 @@ C {devices/lab_pin.sym} 60 4400 0 1 {name=l373 lab=DPAB}
 C {devices/lab_pin.sym} 60 4420 0 1 {name=l374 lab=VDD}
 C {devices/lab_pin.sym} 60 4440 0 1 {name=l375 lab=VSS}
 T {half a predecoder} -40 4340 0 0 0.2 0.2 {}
-C {inv.sym} 400 4400 0 0 {name=xdline WP=2.0 WN=1.0}
-C {devices/lab_pin.sym} 340 4400 0 0 {name=l376 lab=DPAB}
-C {devices/lab_pin.sym} 460 4400 0 1 {name=l377 lab=DPA}
-C {devices/lab_pin.sym} 460 4420 0 1 {name=l378 lab=VDD}
-C {devices/lab_pin.sym} 460 4440 0 1 {name=l379 lab=VSS}
-T {half a line driver, loaded by DEC_DONE alone} 360 4340 0 0 0.2 0.2 {}
+C {decoder_predec.sym} 400 4400 0 0 {name=xdline WP=1.0 WN=2.0}
+C {devices/lab_pin.sym} 340 4400 0 0 {name=l376 lab=CLKI}
+C {devices/lab_pin.sym} 340 4420 0 0 {name=l377 lab=DPAB}
+C {devices/lab_pin.sym} 460 4400 0 1 {name=l378 lab=DONEB}
+C {devices/lab_pin.sym} 460 4420 0 1 {name=l379 lab=VDD}
+C {devices/lab_pin.sym} 460 4440 0 1 {name=l380 lab=VSS}
+T {half a line driver, gated by CLKI so that DEC_DONE falls two gates after CLK} 360 4340 0 0 0.2 0.2 {}
 C {decoder_predec.sym} 800 4400 0 0 {name=xdload3}
-C {devices/lab_pin.sym} 740 4400 0 0 {name=l380 lab=VDD}
-C {devices/lab_pin.sym} 740 4420 0 0 {name=l381 lab=DPA}
-C {devices/lab_pin.sym} 860 4400 0 1 {name=l382 lab=DL3}
-C {devices/lab_pin.sym} 860 4420 0 1 {name=l383 lab=VDD}
-C {devices/lab_pin.sym} 860 4440 0 1 {name=l384 lab=VSS}
+C {devices/lab_pin.sym} 740 4400 0 0 {name=l381 lab=VDD}
+C {devices/lab_pin.sym} 740 4420 0 0 {name=l382 lab=DONEB}
+C {devices/lab_pin.sym} 860 4400 0 1 {name=l383 lab=DL3}
+C {devices/lab_pin.sym} 860 4420 0 1 {name=l384 lab=VDD}
+C {devices/lab_pin.sym} 860 4440 0 1 {name=l385 lab=VSS}
 T {keeps DEC_DONE a gate behind the lines at the fast corners} 760 4340 0 0 0.2 0.2 {}
 C {inv.sym} 1200 4400 0 0 {name=xdone WP=6.0 WN=2.0}
-C {devices/lab_pin.sym} 1140 4400 0 0 {name=l385 lab=DPA}
-C {devices/lab_pin.sym} 1260 4400 0 1 {name=l386 lab=DEC_DONE}
-C {devices/lab_pin.sym} 1260 4420 0 1 {name=l387 lab=VDD}
-C {devices/lab_pin.sym} 1260 4440 0 1 {name=l388 lab=VSS}
+C {devices/lab_pin.sym} 1140 4400 0 0 {name=l386 lab=DONEB}
+C {devices/lab_pin.sym} 1260 4400 0 1 {name=l387 lab=DEC_DONE}
+C {devices/lab_pin.sym} 1260 4420 0 1 {name=l388 lab=VDD}
+C {devices/lab_pin.sym} 1260 4440 0 1 {name=l389 lab=VSS}
 T {the timer input and the line} 1160 4340 0 0 0.2 0.2 {}
 C {decoder_predec.sym} 0 4620 0 0 {name=xdclr WP=0.42 WN=0.42}
-C {devices/lab_pin.sym} -60 4620 0 0 {name=l389 lab=CKN}
-C {devices/lab_pin.sym} -60 4640 0 0 {name=l390 lab=DEC_DONE}
-C {devices/lab_pin.sym} 60 4620 0 1 {name=l391 lab=DCLRB}
-C {devices/lab_pin.sym} 60 4640 0 1 {name=l392 lab=VDD}
-C {devices/lab_pin.sym} 60 4660 0 1 {name=l393 lab=VSS}
+C {devices/lab_pin.sym} -60 4620 0 0 {name=l390 lab=CKN}
+C {devices/lab_pin.sym} -60 4640 0 0 {name=l391 lab=DPAB}
+C {devices/lab_pin.sym} 60 4620 0 1 {name=l392 lab=DCLRB}
+C {devices/lab_pin.sym} 60 4640 0 1 {name=l393 lab=VDD}
+C {devices/lab_pin.sym} 60 4660 0 1 {name=l394 lab=VSS}
 C {inv.sym} 400 4620 0 0 {name=xdclr1 WP=0.84 WN=0.42}
-C {devices/lab_pin.sym} 340 4620 0 0 {name=l394 lab=DCLRB}
-C {devices/lab_pin.sym} 460 4620 0 1 {name=l395 lab=DCLR}
-C {devices/lab_pin.sym} 460 4640 0 1 {name=l396 lab=VDD}
-C {devices/lab_pin.sym} 460 4660 0 1 {name=l397 lab=VSS}
+C {devices/lab_pin.sym} 340 4620 0 0 {name=l395 lab=DCLRB}
+C {devices/lab_pin.sym} 460 4620 0 1 {name=l396 lab=DCLR}
+C {devices/lab_pin.sym} 460 4640 0 1 {name=l397 lab=VDD}
+C {devices/lab_pin.sym} 460 4660 0 1 {name=l398 lab=VSS}
