@@ -30,10 +30,18 @@ xba2    a2_s    0 0 vbench vbench a2    sky130_fd_sc_hd__buf_2
 xba3    a3_s    0 0 vbench vbench a3    sky130_fd_sc_hd__buf_2
 xbsleep sleep_s 0 0 vbench vbench sleep sky130_fd_sc_hd__buf_2
 
-* Enables follow DEC_DONE through one buffer each, standing in for the
-* timer's launch delay, so they are low while the address moves.
-xbr     dec_done 0 0 vbench vbench rwl_en sky130_fd_sc_hd__buf_2
-xbw     dec_done 0 0 vbench vbench wwl_en sky130_fd_sc_hd__buf_2
+* Enables follow DEC_DONE, standing in for the timer's launch delay, so they
+* are low while the address moves. Each ends in an inverter of the timer's own
+* output sizes (3.36/1.26 for RWL_EN, 8/4 for WWL_EN), so the enable edge
+* into the decoder is the one it will see in the macro.
+xbr     dec_done 0 0 vbench vbench rwl_enb sky130_fd_sc_hd__inv_1
+xbw     dec_done 0 0 vbench vbench wwl_enb sky130_fd_sc_hd__inv_1
+xrp     rwl_en rwl_enb vdd vdd sky130_fd_pr__pfet_01v8 W=3.36 L=0.15 nf=2 ad=0.49 as=0.97 pd=3.94 ps=7.88
+xrn     rwl_en rwl_enb vss vss sky130_fd_pr__nfet_01v8 W=1.26 L=0.15 nf=1 ad=0.37 as=0.37 pd=3.10 ps=3.10
+xwp     wwl_en wwl_enb vdd vdd sky130_fd_pr__pfet_01v8 W=8.0 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xwn     wwl_en wwl_enb vss vss sky130_fd_pr__nfet_01v8 W=4.0 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+crwlen  rwl_en  0 6f
+cwwlen  wwl_en  0 6f
 cdone   dec_done 0 10f
 
 * ----------------------------------------------------------------------------
@@ -58,14 +66,14 @@ cclki   clki  vss 15f
 * ----------------------------------------------------------------------------
 * A read wordline sees 16 read-access gates (0.79/0.30) and 20 fF of wire,
 * a write wordline 32 write-access gates (0.6/0.15) and 15 fF. RWLR reaches
-* the four replica cells alone, and the decoder adds the rest of a row.
+* the eight replica read stacks alone, and the decoder adds the rest of a row.
 .subckt rwl_load wl vss
 xg  vss wl vss vss sky130_fd_pr__nfet_01v8 W=0.79 L=0.30 nf=1 ad=0.23 as=0.23 pd=2.16 ps=2.16 m=16
 cw  wl  vss 20f
 .ends
 .subckt rwlr_load wl vss
-xg  vss wl vss vss sky130_fd_pr__nfet_01v8 W=0.79 L=0.30 nf=1 ad=0.23 as=0.23 pd=2.16 ps=2.16 m=4
-cw  wl  vss 2f
+xg  vss wl vss vss sky130_fd_pr__nfet_01v8 W=0.79 L=0.30 nf=1 ad=0.23 as=0.23 pd=2.16 ps=2.16 m=8
+cw  wl  vss 4f
 .ends
 .subckt wwl_load wl vss
 xg  vss wl vss vss sky130_fd_pr__nfet_01v8 W=0.6 L=0.15 nf=1 ad=0.17 as=0.17 pd=1.78 ps=1.78 m=32
@@ -110,11 +118,11 @@ xlw15 wwl15 vss wwl_load
 * ----------------------------------------------------------------------------
 * Register states
 * ----------------------------------------------------------------------------
-.ic v(xdut.xaddr0.s)={vdd} v(xdut.xaddr0.sb)=0 v(xdut.xaddr0.m)={vdd} v(xdut.xaddr0.mb)=0
-.ic v(xdut.xaddr1.s)={vdd} v(xdut.xaddr1.sb)=0 v(xdut.xaddr1.m)={vdd} v(xdut.xaddr1.mb)=0
-.ic v(xdut.xaddr2.s)={vdd} v(xdut.xaddr2.sb)=0 v(xdut.xaddr2.m)={vdd} v(xdut.xaddr2.mb)=0
-.ic v(xdut.xaddr3.s)={vdd} v(xdut.xaddr3.sb)=0 v(xdut.xaddr3.m)={vdd} v(xdut.xaddr3.mb)=0
-.ic v(xdut.xdff_rise.s)=0 v(xdut.xdff_rise.sb)={vdd} v(xdut.xdff_fall.s)={vdd} v(xdut.xdff_fall.sb)=0
+.ic v(xdut.xaddr0.m)={vdd} v(xdut.xaddr0.mb)=0 v(xdut.aq0)={vdd} v(xdut.aqb0)=0
+.ic v(xdut.xaddr1.m)={vdd} v(xdut.xaddr1.mb)=0 v(xdut.aq1)={vdd} v(xdut.aqb1)=0
+.ic v(xdut.xaddr2.m)={vdd} v(xdut.xaddr2.mb)=0 v(xdut.aq2)={vdd} v(xdut.aqb2)=0
+.ic v(xdut.xaddr3.m)={vdd} v(xdut.xaddr3.mb)=0 v(xdut.aq3)={vdd} v(xdut.aqb3)=0
+.ic v(xdut.xdummy.m)={vdd} v(xdut.xdummy.mb)=0 v(xdut.dq)=0 v(xdut.dqb)={vdd}
 
 .tran 50p 125n
 
@@ -194,26 +202,33 @@ while k < 5
   let k = k + 1
 end
 
-* last row select crossing in each cycle
-* A select counts as moving while it sits on the other side of half supply
+* last predecoder line crossing in each cycle
+* A line counts as moving while it sits on the other side of half supply
 * from where it ends the window. Taking the last such sample, instead of a
-* crossing measure, also covers rows that do not move at all.
+* crossing measure, also covers lines that do not move at all.
 let k = 0
 while k < 5
   let t0 = tclk[k]
   let t1 = tclk[k] + 8n
   let window = (time gt t0) * (time lt t1)
   let last = t0
-  let row = 0
-  while row < 16
-    meas tran vend find v(xdut.sel$&row) at=$&t1
+  let line = 0
+  while line < 4
+    meas tran vend find v(xdut.pa$&line) at=$&t1
     let side  = vend gt vh
-    let wrong = abs((v(xdut.sel$&row) gt vh) - side)
+    let wrong = abs((v(xdut.pa$&line) gt vh) - side)
     let tx = vecmax(time * wrong * window)
     if tx > last
       let last = tx
     end
-    let row = row + 1
+    meas tran vend find v(xdut.pb$&line) at=$&t1
+    let side  = vend gt vh
+    let wrong = abs((v(xdut.pb$&line) gt vh) - side)
+    let tx = vecmax(time * wrong * window)
+    if tx > last
+      let last = tx
+    end
+    let line = line + 1
   end
   let settle[k] = tdone[k] - last
   let k = k + 1
