@@ -11,6 +11,8 @@
 
 .include ../trim/codes.sp
 
+.param stacks = 8
+
 * ----------------------------------------------------------------------------
 * Supplies and drive
 * ----------------------------------------------------------------------------
@@ -158,84 +160,116 @@ xcol13   vdd preb sae qx13 vdd 0 rbl_sense
 xcol14   vdd preb sae qx14 vdd 0 rbl_sense
 
 * ----------------------------------------------------------------------------
-* Replica column as in the array
+* Replica columns as in the array
 * ----------------------------------------------------------------------------
-xrep0    vdd rwlr vdd 0 rblr vdd 0 bitcell
-xrep1    vdd rwlr vdd 0 rblr vdd 0 bitcell
-xrep2    vdd rwlr vdd 0 rblr vdd 0 bitcell
-xrep3    vdd rwlr vdd 0 rblr vdd 0 bitcell
-xrep4    vdd 0    vdd 0 rblr vdd 0 bitcell
-xrep5    vdd 0    vdd 0 rblr vdd 0 bitcell
-xrep6    vdd 0    vdd 0 rblr vdd 0 bitcell
-xrep7    vdd 0    vdd 0 rblr vdd 0 bitcell
-xrep8    vdd 0    vdd 0 rblr vdd 0 bitcell
-xrep9    vdd 0    vdd 0 rblr vdd 0 bitcell
-xrep10   vdd 0    vdd 0 rblr vdd 0 bitcell
-xrep11   vdd 0    vdd 0 rblr vdd 0 bitcell
-xrep12   vdd 0    vdd 0 rblr vdd 0 bitcell
-xrep13   vdd 0    vdd 0 rblr vdd 0 bitcell
-xrep14   vdd 0    vdd 0 rblr vdd 0 bitcell
-xrep15   vdd 0    vdd 0 rblr vdd 0 bitcell
-xrbl0    vdd 0    vdd 0 rblr vdd 0 bitcell
-xrbl1    vdd 0    vdd 0 rblr vdd 0 bitcell
-xrbl2    vdd 0    vdd 0 rblr vdd 0 bitcell
-xrbl3    vdd 0    vdd 0 rblr vdd 0 bitcell
-xrbl4    vdd 0    vdd 0 rblr vdd 0 bitcell
-xrbl5    vdd 0    vdd 0 rblr vdd 0 bitcell
-xrbl6    vdd 0    vdd 0 rblr vdd 0 bitcell
-xrbl7    vdd 0    vdd 0 rblr vdd 0 bitcell
-xrbl8    vdd 0    vdd 0 rblr vdd 0 bitcell
-xrbl9    vdd 0    vdd 0 rblr vdd 0 bitcell
-xrbl10   vdd 0    vdd 0 rblr vdd 0 bitcell
-xrbl11   vdd 0    vdd 0 rblr vdd 0 bitcell
-xrbl12   vdd 0    vdd 0 rblr vdd 0 bitcell
-xrbl13   vdd 0    vdd 0 rblr vdd 0 bitcell
-xrbl14   vdd 0    vdd 0 rblr vdd 0 bitcell
-xrbl15   vdd 0    vdd 0 rblr vdd 0 bitcell
-xrbl16   vdd 0    vdd 0 rblr vdd 0 bitcell
-xrbl17   vdd 0    vdd 0 rblr vdd 0 bitcell
-xrbl18   vdd 0    vdd 0 rblr vdd 0 bitcell
-xrbl19   vdd 0    vdd 0 rblr vdd 0 bitcell
-xrbl20   vdd 0    vdd 0 rblr vdd 0 bitcell
-xrbl21   vdd 0    vdd 0 rblr vdd 0 bitcell
-xrbl22   vdd 0    vdd 0 rblr vdd 0 bitcell
-xrbl23   vdd 0    vdd 0 rblr vdd 0 bitcell
-xrbl24   vdd 0    vdd 0 rblr vdd 0 bitcell
-xrbl25   vdd 0    vdd 0 rblr vdd 0 bitcell
-xrbl26   vdd 0    vdd 0 rblr vdd 0 bitcell
-xrbl27   vdd 0    vdd 0 rblr vdd 0 bitcell
-xrbl28   vdd 0    vdd 0 rblr vdd 0 bitcell
-xrbl29   vdd 0    vdd 0 rblr vdd 0 bitcell
-xrbl30   vdd 0    vdd 0 rblr vdd 0 bitcell
-xrbl31   vdd 0    vdd 0 rblr vdd 0 bitcell
-xrbl32   vdd 0    vdd 0 rblr vdd 0 bitcell
-xrbl33   vdd 0    vdd 0 rblr vdd 0 bitcell
-xrbl34   vdd 0    vdd 0 rblr vdd 0 bitcell
-xrbl35   vdd 0    vdd 0 rblr vdd 0 bitcell
-xrbl36   vdd 0    vdd 0 rblr vdd 0 bitcell
-xrbl37   vdd 0    vdd 0 rblr vdd 0 bitcell
-xrbl38   vdd 0    vdd 0 rblr vdd 0 bitcell
-xrbl39   vdd 0    vdd 0 rblr vdd 0 bitcell
-xrbl40   vdd 0    vdd 0 rblr vdd 0 bitcell
-xrbl41   vdd 0    vdd 0 rblr vdd 0 bitcell
-xrbl42   vdd 0    vdd 0 rblr vdd 0 bitcell
-xrbl43   vdd 0    vdd 0 rblr vdd 0 bitcell
-xrbl44   vdd 0    vdd 0 rblr vdd 0 bitcell
-xrbl45   vdd 0    vdd 0 rblr vdd 0 bitcell
-xrbl46   vdd 0    vdd 0 rblr vdd 0 bitcell
-xrbl47   vdd 0    vdd 0 rblr vdd 0 bitcell
-xrwl0    vdd rwlr 0 vdd vdd vdd 0 bitcell
-xrwl1    vdd rwlr 0 vdd vdd vdd 0 bitcell
-xrwl2    vdd rwlr 0 vdd vdd vdd 0 bitcell
-xrwl3    vdd rwlr 0 vdd vdd vdd 0 bitcell
-xrwl4    vdd rwlr 0 vdd vdd vdd 0 bitcell
-xrwl5    vdd rwlr 0 vdd vdd vdd 0 bitcell
-xrwl6    vdd rwlr 0 vdd vdd vdd 0 bitcell
-xrwl7    vdd rwlr 0 vdd vdd vdd 0 bitcell
-xrwl8    vdd rwlr 0 vdd vdd vdd 0 bitcell
-xrwl9    vdd rwlr 0 vdd vdd vdd 0 bitcell
-xrwl10   vdd rwlr 0 vdd vdd vdd 0 bitcell
-xrwl11   vdd rwlr 0 vdd vdd vdd 0 bitcell
+* RBLR carries the four replica columns, 16 data rows and the two dummy rows
+* (72 cells). RWLR reaches 16 of them (rows 7 and 8 of the four columns in the
+* array, with eight gate loads more here so that any k up to 16 can be run);
+* the first k hold 1 and conduct, the rest hold 0 and load RWLR alone.
+vrep0     wrep0   0  {0 < stacks ? vdd : 0}
+vrepb0    wrepb0  0  {0 < stacks ? 0 : vdd}
+vrep1     wrep1   0  {1 < stacks ? vdd : 0}
+vrepb1    wrepb1  0  {1 < stacks ? 0 : vdd}
+vrep2     wrep2   0  {2 < stacks ? vdd : 0}
+vrepb2    wrepb2  0  {2 < stacks ? 0 : vdd}
+vrep3     wrep3   0  {3 < stacks ? vdd : 0}
+vrepb3    wrepb3  0  {3 < stacks ? 0 : vdd}
+vrep4     wrep4   0  {4 < stacks ? vdd : 0}
+vrepb4    wrepb4  0  {4 < stacks ? 0 : vdd}
+vrep5     wrep5   0  {5 < stacks ? vdd : 0}
+vrepb5    wrepb5  0  {5 < stacks ? 0 : vdd}
+vrep6     wrep6   0  {6 < stacks ? vdd : 0}
+vrepb6    wrepb6  0  {6 < stacks ? 0 : vdd}
+vrep7     wrep7   0  {7 < stacks ? vdd : 0}
+vrepb7    wrepb7  0  {7 < stacks ? 0 : vdd}
+vrep8     wrep8   0  {8 < stacks ? vdd : 0}
+vrepb8    wrepb8  0  {8 < stacks ? 0 : vdd}
+vrep9     wrep9   0  {9 < stacks ? vdd : 0}
+vrepb9    wrepb9  0  {9 < stacks ? 0 : vdd}
+vrep10    wrep10  0  {10 < stacks ? vdd : 0}
+vrepb10   wrepb10 0  {10 < stacks ? 0 : vdd}
+vrep11    wrep11  0  {11 < stacks ? vdd : 0}
+vrepb11   wrepb11 0  {11 < stacks ? 0 : vdd}
+vrep12    wrep12  0  {12 < stacks ? vdd : 0}
+vrepb12   wrepb12 0  {12 < stacks ? 0 : vdd}
+vrep13    wrep13  0  {13 < stacks ? vdd : 0}
+vrepb13   wrepb13 0  {13 < stacks ? 0 : vdd}
+vrep14    wrep14  0  {14 < stacks ? vdd : 0}
+vrepb14   wrepb14 0  {14 < stacks ? 0 : vdd}
+vrep15    wrep15  0  {15 < stacks ? vdd : 0}
+vrepb15   wrepb15 0  {15 < stacks ? 0 : vdd}
+xrep0     vdd rwlr wrep0 wrepb0 rblr vdd 0 bitcell
+xrep1     vdd rwlr wrep1 wrepb1 rblr vdd 0 bitcell
+xrep2     vdd rwlr wrep2 wrepb2 rblr vdd 0 bitcell
+xrep3     vdd rwlr wrep3 wrepb3 rblr vdd 0 bitcell
+xrep4     vdd rwlr wrep4 wrepb4 rblr vdd 0 bitcell
+xrep5     vdd rwlr wrep5 wrepb5 rblr vdd 0 bitcell
+xrep6     vdd rwlr wrep6 wrepb6 rblr vdd 0 bitcell
+xrep7     vdd rwlr wrep7 wrepb7 rblr vdd 0 bitcell
+xrep8     vdd rwlr wrep8 wrepb8 rblr vdd 0 bitcell
+xrep9     vdd rwlr wrep9 wrepb9 rblr vdd 0 bitcell
+xrep10    vdd rwlr wrep10 wrepb10 rblr vdd 0 bitcell
+xrep11    vdd rwlr wrep11 wrepb11 rblr vdd 0 bitcell
+xrep12    vdd rwlr wrep12 wrepb12 rblr vdd 0 bitcell
+xrep13    vdd rwlr wrep13 wrepb13 rblr vdd 0 bitcell
+xrep14    vdd rwlr wrep14 wrepb14 rblr vdd 0 bitcell
+xrep15    vdd rwlr wrep15 wrepb15 rblr vdd 0 bitcell
+xrbl0     vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl1     vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl2     vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl3     vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl4     vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl5     vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl6     vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl7     vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl8     vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl9     vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl10    vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl11    vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl12    vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl13    vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl14    vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl15    vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl16    vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl17    vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl18    vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl19    vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl20    vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl21    vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl22    vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl23    vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl24    vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl25    vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl26    vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl27    vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl28    vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl29    vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl30    vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl31    vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl32    vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl33    vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl34    vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl35    vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl36    vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl37    vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl38    vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl39    vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl40    vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl41    vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl42    vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl43    vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl44    vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl45    vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl46    vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl47    vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl48    vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl49    vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl50    vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl51    vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl52    vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl53    vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl54    vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl55    vdd 0    vdd 0 rblr vdd 0 bitcell
 crwlr    rwlr    0  20f
 crblr    rblr    0  40f
 
@@ -276,36 +310,69 @@ xtrip    rbl_t vdd vdd q_t vdd 0 rbl_sense
 
 .control
 set num_threads=1
-save clk sae preb rbl rblr rwl0 rwlr q rbl_t xtrip.so vdd
+save clk sae preb rbl rblr rwl0 rwlr q rbl_t xtrip.so vdd xsense.so xtimer.det xtimer.xreplica.so xtimer.open
 run
 let vh = 0.5*v(vdd)[0]
 
-* trip, then the read against it
 * crossings from 1 ns on, past the settling of the nodes that uic leaves unset
 meas tran t_trip_ramp when v(xtrip.so)=vh rise=1 td=1n
 meas tran trip_v find v(rbl_t) at=t_trip_ramp
 meas tran sae_max max v(sae) from=2n to=22n
 let launched = sae_max gt vh
 echo "launched = $&launched"
-meas tran t_clk  when v(clk)=vh rise=1 td=1n
-meas tran t_sae  when v(sae)=vh rise=1 td=1n
-meas tran t_rwl  when v(rwl0)=vh rise=1 td=1n
-meas tran t_trip when v(rbl)=trip_v fall=1 td=1n
-meas tran v_sae  find v(rbl) at=t_sae
-meas tran t_q    when v(q)=vh rise=1 td=1n
-meas tran q_end  find v(q) at=21.9n
 
-let low_margin_mv  = 1000*(trip_v - v_sae)
-let slack_ns       = 1e9*(t_sae - t_trip)
-let read_ok        = q_end gt vh
-let t_rbl_trip_ns  = 1e9*(t_trip - t_rwl)
-let t_sae_q_ns     = 1e9*(t_q - t_sae)
-let t_clk_q_ns     = 1e9*(t_q - t_clk)
+* ----------------------------------------------------------------------------
+* Edges
+* ----------------------------------------------------------------------------
+meas tran t_clk    when v(clk)=vh rise=1 td=1n
+meas tran t_rwl    when v(rwl0)=vh rise=1 td=1n
+meas tran t_rwlr   when v(rwlr)=vh rise=1 td=1n
+meas tran t_trip   when v(rbl)=trip_v fall=1 td=1n
+meas tran t_so     when v(xsense.so)=vh rise=1 td=1n
+meas tran t_rtrip  when v(rblr)=trip_v fall=1 td=1n
+meas tran t_rso    when v(xtimer.xreplica.so)=vh rise=1 td=1n
+meas tran t_det    when v(xtimer.det)=vh rise=1 td=1n
+meas tran t_sae    when v(sae)=vh rise=1 td=1n
+meas tran t_close  when v(sae)=vh fall=1 td=1n
+meas tran t_q      when v(q)=vh rise=1 td=1n
+
+* ----------------------------------------------------------------------------
+* Levels
+* ----------------------------------------------------------------------------
+meas tran v_close  find v(rbl) at=t_close
+meas tran v_switch find v(rbl) at=t_so
+meas tran q_close  find v(q) at=t_close
+meas tran q_end    find v(q) at=21.9n
+
+* slack as SAE opens the latch; the read is decided as SAE falls, so the low
+* margin, the close slack and Q are taken there
+let slack_ns         = 1e9*(t_sae - t_trip)
+let close_slack_ns   = 1e9*(t_close - t_so)
+let low_margin_mv    = 1000*(trip_v - v_close)
+let q_swing_at_close = q_close/v(vdd)[0]
+let read_ok          = q_end gt vh
+let rbl_at_switch_mv = 1000*v_switch
+let t_rbl_trip_ns    = 1e9*(t_trip - t_rwl)
+let t_rblr_trip_ns   = 1e9*(t_rtrip - t_rwlr)
+let replica_lead_ns  = 1e9*(t_so - t_rso)
+let so_to_sae_ns     = 1e9*(t_sae - t_rso)
+let det_to_sae_ns    = 1e9*(t_sae - t_det)
+let sae_width_ns     = 1e9*(t_close - t_sae)
+let t_sae_q_ns       = 1e9*(t_q - t_sae)
+let t_clk_q_ns       = 1e9*(t_q - t_clk)
 echo "trip_v = $&trip_v"
-echo "low_margin_mv = $&low_margin_mv"
 echo "slack_ns = $&slack_ns"
+echo "close_slack_ns = $&close_slack_ns"
+echo "low_margin_mv = $&low_margin_mv"
+echo "q_swing_at_close = $&q_swing_at_close"
 echo "read_ok = $&read_ok"
+echo "rbl_at_switch_mv = $&rbl_at_switch_mv"
 echo "t_rbl_trip_ns = $&t_rbl_trip_ns"
+echo "t_rblr_trip_ns = $&t_rblr_trip_ns"
+echo "replica_lead_ns = $&replica_lead_ns"
+echo "so_to_sae_ns = $&so_to_sae_ns"
+echo "det_to_sae_ns = $&det_to_sae_ns"
+echo "sae_width_ns = $&sae_width_ns"
 echo "t_sae_q_ns = $&t_sae_q_ns"
 echo "t_clk_q_ns = $&t_clk_q_ns"
 .endc

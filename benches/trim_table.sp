@@ -8,7 +8,8 @@
 * trip). The weak cell exists in this bench alone. Each code from 0 to 7 is one
 * run; code 7 runs on until RBLR has recovered.
 
-.param code  = 0
+.param code   = 0
+.param stacks = 8
 .param trim_bit0 = {code - 2*floor(code/2)}
 .param trim_bit1 = {floor(code/2) - 2*floor(code/4)}
 .param trim_bit2 = {floor(code/4)}
@@ -198,85 +199,118 @@ xcol12   vdd preb sae qx12 vdd 0 rbl_sense
 xcol13   vdd preb sae qx13 vdd 0 rbl_sense
 
 * ----------------------------------------------------------------------------
-* Replica column as in the array
+* Replica columns as in the array
 * ----------------------------------------------------------------------------
-xrep0    vdd rwlr vdd 0 rblr vdd 0 bitcell
-xrep1    vdd rwlr vdd 0 rblr vdd 0 bitcell
-xrep2    vdd rwlr vdd 0 rblr vdd 0 bitcell
-xrep3    vdd rwlr vdd 0 rblr vdd 0 bitcell
-xrep4    vdd 0    vdd 0 rblr vdd 0 bitcell
-xrep5    vdd 0    vdd 0 rblr vdd 0 bitcell
-xrep6    vdd 0    vdd 0 rblr vdd 0 bitcell
-xrep7    vdd 0    vdd 0 rblr vdd 0 bitcell
-xrep8    vdd 0    vdd 0 rblr vdd 0 bitcell
-xrep9    vdd 0    vdd 0 rblr vdd 0 bitcell
-xrep10   vdd 0    vdd 0 rblr vdd 0 bitcell
-xrep11   vdd 0    vdd 0 rblr vdd 0 bitcell
-xrep12   vdd 0    vdd 0 rblr vdd 0 bitcell
-xrep13   vdd 0    vdd 0 rblr vdd 0 bitcell
-xrep14   vdd 0    vdd 0 rblr vdd 0 bitcell
-xrep15   vdd 0    vdd 0 rblr vdd 0 bitcell
-xrbl0    vdd 0    vdd 0 rblr vdd 0 bitcell
-xrbl1    vdd 0    vdd 0 rblr vdd 0 bitcell
-xrbl2    vdd 0    vdd 0 rblr vdd 0 bitcell
-xrbl3    vdd 0    vdd 0 rblr vdd 0 bitcell
-xrbl4    vdd 0    vdd 0 rblr vdd 0 bitcell
-xrbl5    vdd 0    vdd 0 rblr vdd 0 bitcell
-xrbl6    vdd 0    vdd 0 rblr vdd 0 bitcell
-xrbl7    vdd 0    vdd 0 rblr vdd 0 bitcell
-xrbl8    vdd 0    vdd 0 rblr vdd 0 bitcell
-xrbl9    vdd 0    vdd 0 rblr vdd 0 bitcell
-xrbl10   vdd 0    vdd 0 rblr vdd 0 bitcell
-xrbl11   vdd 0    vdd 0 rblr vdd 0 bitcell
-xrbl12   vdd 0    vdd 0 rblr vdd 0 bitcell
-xrbl13   vdd 0    vdd 0 rblr vdd 0 bitcell
-xrbl14   vdd 0    vdd 0 rblr vdd 0 bitcell
-xrbl15   vdd 0    vdd 0 rblr vdd 0 bitcell
-xrbl16   vdd 0    vdd 0 rblr vdd 0 bitcell
-xrbl17   vdd 0    vdd 0 rblr vdd 0 bitcell
-xrbl18   vdd 0    vdd 0 rblr vdd 0 bitcell
-xrbl19   vdd 0    vdd 0 rblr vdd 0 bitcell
-xrbl20   vdd 0    vdd 0 rblr vdd 0 bitcell
-xrbl21   vdd 0    vdd 0 rblr vdd 0 bitcell
-xrbl22   vdd 0    vdd 0 rblr vdd 0 bitcell
-xrbl23   vdd 0    vdd 0 rblr vdd 0 bitcell
-xrbl24   vdd 0    vdd 0 rblr vdd 0 bitcell
-xrbl25   vdd 0    vdd 0 rblr vdd 0 bitcell
-xrbl26   vdd 0    vdd 0 rblr vdd 0 bitcell
-xrbl27   vdd 0    vdd 0 rblr vdd 0 bitcell
-xrbl28   vdd 0    vdd 0 rblr vdd 0 bitcell
-xrbl29   vdd 0    vdd 0 rblr vdd 0 bitcell
-xrbl30   vdd 0    vdd 0 rblr vdd 0 bitcell
-xrbl31   vdd 0    vdd 0 rblr vdd 0 bitcell
-xrbl32   vdd 0    vdd 0 rblr vdd 0 bitcell
-xrbl33   vdd 0    vdd 0 rblr vdd 0 bitcell
-xrbl34   vdd 0    vdd 0 rblr vdd 0 bitcell
-xrbl35   vdd 0    vdd 0 rblr vdd 0 bitcell
-xrbl36   vdd 0    vdd 0 rblr vdd 0 bitcell
-xrbl37   vdd 0    vdd 0 rblr vdd 0 bitcell
-xrbl38   vdd 0    vdd 0 rblr vdd 0 bitcell
-xrbl39   vdd 0    vdd 0 rblr vdd 0 bitcell
-xrbl40   vdd 0    vdd 0 rblr vdd 0 bitcell
-xrbl41   vdd 0    vdd 0 rblr vdd 0 bitcell
-xrbl42   vdd 0    vdd 0 rblr vdd 0 bitcell
-xrbl43   vdd 0    vdd 0 rblr vdd 0 bitcell
-xrbl44   vdd 0    vdd 0 rblr vdd 0 bitcell
-xrbl45   vdd 0    vdd 0 rblr vdd 0 bitcell
-xrbl46   vdd 0    vdd 0 rblr vdd 0 bitcell
-xrbl47   vdd 0    vdd 0 rblr vdd 0 bitcell
-xrwl0    vdd rwlr 0 vdd vdd vdd 0 bitcell
-xrwl1    vdd rwlr 0 vdd vdd vdd 0 bitcell
-xrwl2    vdd rwlr 0 vdd vdd vdd 0 bitcell
-xrwl3    vdd rwlr 0 vdd vdd vdd 0 bitcell
-xrwl4    vdd rwlr 0 vdd vdd vdd 0 bitcell
-xrwl5    vdd rwlr 0 vdd vdd vdd 0 bitcell
-xrwl6    vdd rwlr 0 vdd vdd vdd 0 bitcell
-xrwl7    vdd rwlr 0 vdd vdd vdd 0 bitcell
-xrwl8    vdd rwlr 0 vdd vdd vdd 0 bitcell
-xrwl9    vdd rwlr 0 vdd vdd vdd 0 bitcell
-xrwl10   vdd rwlr 0 vdd vdd vdd 0 bitcell
-xrwl11   vdd rwlr 0 vdd vdd vdd 0 bitcell
+* RBLR carries the four replica columns, 16 data rows and the two dummy rows
+* (72 cells). RWLR reaches 16 of them (rows 7 and 8 of the four columns in the
+* array, with eight gate loads more here so that any k up to 16 can be run);
+* the first k hold 1 and conduct, the rest hold 0 and load RWLR alone.
+vrep0     wrep0   0  {0 < stacks ? vdd : 0}
+vrepb0    wrepb0  0  {0 < stacks ? 0 : vdd}
+vrep1     wrep1   0  {1 < stacks ? vdd : 0}
+vrepb1    wrepb1  0  {1 < stacks ? 0 : vdd}
+vrep2     wrep2   0  {2 < stacks ? vdd : 0}
+vrepb2    wrepb2  0  {2 < stacks ? 0 : vdd}
+vrep3     wrep3   0  {3 < stacks ? vdd : 0}
+vrepb3    wrepb3  0  {3 < stacks ? 0 : vdd}
+vrep4     wrep4   0  {4 < stacks ? vdd : 0}
+vrepb4    wrepb4  0  {4 < stacks ? 0 : vdd}
+vrep5     wrep5   0  {5 < stacks ? vdd : 0}
+vrepb5    wrepb5  0  {5 < stacks ? 0 : vdd}
+vrep6     wrep6   0  {6 < stacks ? vdd : 0}
+vrepb6    wrepb6  0  {6 < stacks ? 0 : vdd}
+vrep7     wrep7   0  {7 < stacks ? vdd : 0}
+vrepb7    wrepb7  0  {7 < stacks ? 0 : vdd}
+vrep8     wrep8   0  {8 < stacks ? vdd : 0}
+vrepb8    wrepb8  0  {8 < stacks ? 0 : vdd}
+vrep9     wrep9   0  {9 < stacks ? vdd : 0}
+vrepb9    wrepb9  0  {9 < stacks ? 0 : vdd}
+vrep10    wrep10  0  {10 < stacks ? vdd : 0}
+vrepb10   wrepb10 0  {10 < stacks ? 0 : vdd}
+vrep11    wrep11  0  {11 < stacks ? vdd : 0}
+vrepb11   wrepb11 0  {11 < stacks ? 0 : vdd}
+vrep12    wrep12  0  {12 < stacks ? vdd : 0}
+vrepb12   wrepb12 0  {12 < stacks ? 0 : vdd}
+vrep13    wrep13  0  {13 < stacks ? vdd : 0}
+vrepb13   wrepb13 0  {13 < stacks ? 0 : vdd}
+vrep14    wrep14  0  {14 < stacks ? vdd : 0}
+vrepb14   wrepb14 0  {14 < stacks ? 0 : vdd}
+vrep15    wrep15  0  {15 < stacks ? vdd : 0}
+vrepb15   wrepb15 0  {15 < stacks ? 0 : vdd}
+xrep0     vdd rwlr wrep0 wrepb0 rblr vdd 0 bitcell
+xrep1     vdd rwlr wrep1 wrepb1 rblr vdd 0 bitcell
+xrep2     vdd rwlr wrep2 wrepb2 rblr vdd 0 bitcell
+xrep3     vdd rwlr wrep3 wrepb3 rblr vdd 0 bitcell
+xrep4     vdd rwlr wrep4 wrepb4 rblr vdd 0 bitcell
+xrep5     vdd rwlr wrep5 wrepb5 rblr vdd 0 bitcell
+xrep6     vdd rwlr wrep6 wrepb6 rblr vdd 0 bitcell
+xrep7     vdd rwlr wrep7 wrepb7 rblr vdd 0 bitcell
+xrep8     vdd rwlr wrep8 wrepb8 rblr vdd 0 bitcell
+xrep9     vdd rwlr wrep9 wrepb9 rblr vdd 0 bitcell
+xrep10    vdd rwlr wrep10 wrepb10 rblr vdd 0 bitcell
+xrep11    vdd rwlr wrep11 wrepb11 rblr vdd 0 bitcell
+xrep12    vdd rwlr wrep12 wrepb12 rblr vdd 0 bitcell
+xrep13    vdd rwlr wrep13 wrepb13 rblr vdd 0 bitcell
+xrep14    vdd rwlr wrep14 wrepb14 rblr vdd 0 bitcell
+xrep15    vdd rwlr wrep15 wrepb15 rblr vdd 0 bitcell
+xrbl0     vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl1     vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl2     vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl3     vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl4     vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl5     vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl6     vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl7     vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl8     vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl9     vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl10    vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl11    vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl12    vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl13    vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl14    vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl15    vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl16    vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl17    vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl18    vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl19    vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl20    vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl21    vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl22    vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl23    vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl24    vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl25    vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl26    vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl27    vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl28    vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl29    vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl30    vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl31    vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl32    vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl33    vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl34    vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl35    vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl36    vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl37    vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl38    vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl39    vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl40    vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl41    vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl42    vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl43    vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl44    vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl45    vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl46    vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl47    vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl48    vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl49    vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl50    vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl51    vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl52    vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl53    vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl54    vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl55    vdd 0    vdd 0 rblr vdd 0 bitcell
 crwlr    rwlr    0  20f
+vstacks  nstacks 0  {stacks}
 crblr    rblr    0  40f
 
 * ----------------------------------------------------------------------------
@@ -316,7 +350,7 @@ xtrip    rbl_t vdd vdd q_t vdd 0 rbl_sense
 
 .control
 set num_threads=1
-save clk sae preb rbl rblw rblr q qw rbl_t xtrip.so vdd
+save clk sae preb rbl rblw rblr rwl0 rwlr q qw rbl_t xtrip.so vdd xsense.so xsensew.so nstacks
 foreach c 0 1 2 3 4 5 6 7
   alterparam code = $c
   reset
@@ -329,18 +363,60 @@ foreach c 0 1 2 3 4 5 6 7
   * crossings from 1 ns on, past the settling of the nodes that uic leaves unset
   meas tran t_trip_ramp when v(xtrip.so)=vh rise=1 td=1n
   meas tran trip_v find v(rbl_t) at=t_trip_ramp
-  meas tran t_sae   when v(sae)=vh rise=1 td=1n
-  meas tran t_nom   when v(rbl)=trip_v fall=1 td=1n
-  meas tran t_weak  when v(rblw)=trip_v fall=1 td=1n
-  meas tran qn_end  find v(q) at=21.9n
-  meas tran qw_end  find v(qw) at=21.9n
+  meas tran t_rwl    when v(rwl0)=vh rise=1 td=1n
+  meas tran t_rwlr   when v(rwlr)=vh rise=1 td=1n
+  meas tran t_sae    when v(sae)=vh rise=1 td=1n
+  meas tran t_close  when v(sae)=vh fall=1 td=1n
+  meas tran t_nom    when v(rbl)=trip_v fall=1 td=1n
+  meas tran t_weak   when v(rblw)=trip_v fall=1 td=1n
+  meas tran t_rtrip  when v(rblr)=trip_v fall=1 td=1n
+  meas tran t_sow    when v(xsensew.so)=vh rise=1 td=1n
+  let tw1 = t_weak - 20p
+  let tw2 = t_weak + 20p
+  let tr1 = t_rtrip - 20p
+  let tr2 = t_rtrip + 20p
+  meas tran vw1 find v(rblw) at=$&tw1
+  meas tran vw2 find v(rblw) at=$&tw2
+  meas tran vr1 find v(rblr) at=$&tr1
+  meas tran vr2 find v(rblr) at=$&tr2
+  let slew_w = (vw1 - vw2)/40p
+  let slew_r = (vr1 - vr2)/40p
+  meas tran qn_end   find v(q) at=21.9n
+  meas tran qw_end   find v(qw) at=21.9n
+
+  * ------------------------------------------------------------------------
+  * weakest column of 99 % of dice
+  * ------------------------------------------------------------------------
+  * The cell alone is 4.4 sigma weak. The offsets of the column's sense stage
+  * and the replica's (27 mV each, 0.84/0.3 nfet at 14 mV um) and the mean of
+  * k replica stacks are added in time at the trip's slew, and the sum is
+  * taken at 4.4 sigma of the root sum of squares.
+  let t_cell    = t_weak - t_nom
+  let sig_cell  = t_cell/4.4
+  let sig_off   = 0.027/abs(slew_w)
+  let sig_roff  = 0.027/abs(slew_r)
+  let sig_stack = sig_cell*((t_rtrip - t_rwlr)/(t_nom - t_rwl))/sqrt(v(nstacks)[0])
+  let t_weak44  = 4.4*sqrt(sig_cell^2 + sig_off^2 + sig_roff^2 + sig_stack^2)
   let slack_nom  = 1e9*(t_sae - t_nom)
-  let slack_weak = 1e9*(t_sae - t_weak)
-  let read_ok = (qn_end gt vh) & (qw_end gt vh)
+  let slack_weak = 1e9*(t_sae - t_nom - t_weak44)
+  let close_weak = 1e9*(t_close - t_sow)
+  let read_ok    = (qn_end gt vh) & (qw_end gt vh)
+  let t_replica  = 1e9*(t_rtrip - t_rwlr)
   echo "slack_nom_c$c = $&slack_nom"
   echo "slack_weak_c$c = $&slack_weak"
+  echo "close_slack_weak_c$c = $&close_weak"
   echo "read_ok_c$c = $&read_ok"
-  echo "t_sae_c$c = $&t_sae"
+  echo "t_replica_ns_c$c = $&t_replica"
+  set sae_$c = $&t_sae
+  set weak_$c = $&slack_weak
+  set rep_$c = $&t_replica
+  if $c = 0
+    let t_weak44_ps = 1e12*t_weak44
+    let t_cell_ps   = 1e12*t_cell
+    echo "trip_v = $&trip_v"
+    echo "t_weak44_ps = $&t_weak44_ps"
+    echo "t_cell44_ps = $&t_cell_ps"
+  end
   if $c = 7
     let vrec = v(vdd)[0] - 0.02
     meas tran t_pre when v(preb)=vh fall=1 td=1n
@@ -349,6 +425,30 @@ foreach c 0 1 2 3 4 5 6 7
     echo "t_rblr_recovery_ns = $&t_rblr_recovery_ns"
   end
 end
+
+* ----------------------------------------------------------------------------
+* Figures of the table
+* ----------------------------------------------------------------------------
+let sae = vector(8)
+let sae[0] = $sae_0
+let sae[1] = $sae_1
+let sae[2] = $sae_2
+let sae[3] = $sae_3
+let sae[4] = $sae_4
+let sae[5] = $sae_5
+let sae[6] = $sae_6
+let sae[7] = $sae_7
+let steps = 1e12*(sae[1,7] - sae[0,6])
+let trim_step_ps       = mean(steps)
+let trim_step_ratio    = vecmax(steps)/vecmin(steps)
+let trim_step_fraction = trim_step_ps/(1000*$rep_0)
+let weak_code0_ns      = $weak_0
+let weak_code6_ns      = $weak_6
+echo "trim_step_ps = $&trim_step_ps"
+echo "trim_step_ratio = $&trim_step_ratio"
+echo "trim_step_fraction = $&trim_step_fraction"
+echo "weak_code0_ns = $&weak_code0_ns"
+echo "weak_code6_ns = $&weak_code6_ns"
 .endc
 
 .end

@@ -63,7 +63,7 @@ T {clear: the self-reset, held until the operation is cleared, or SLEEP} -60 140
 C {timer_clear.sym} 0 260 0 0 {name=xclrb}
 C {devices/lab_pin.sym} -60 260 0 0 {name=l22 lab=armed}
 C {devices/lab_pin.sym} -60 280 0 0 {name=l23 lab=ce_q}
-C {devices/lab_pin.sym} -60 300 0 0 {name=l24 lab=det_d2}
+C {devices/lab_pin.sym} -60 300 0 0 {name=l24 lab=rdone}
 C {devices/lab_pin.sym} -60 320 0 0 {name=l25 lab=write_done}
 C {devices/lab_pin.sym} -60 340 0 0 {name=l26 lab=SLEEP}
 C {devices/lab_pin.sym} 60 260 0 1 {name=l27 lab=clrb}
@@ -154,42 +154,34 @@ C {devices/lab_pin.sym} 340 1200 0 0 {name=l94 lab=RBLR}
 C {devices/lab_pin.sym} 340 1220 0 0 {name=l95 lab=TRIM[2:0]}
 C {devices/lab_pin.sym} 460 1200 0 1 {name=l96 lab=VDD}
 C {devices/lab_pin.sym} 460 1220 0 1 {name=l97 lab=VSS}
-T {sense pulse, from the replica trip to the end of its delay} -60 1320 0 0 0.35 0.35 {}
-C {timer_buf.sym} 0 1440 0 0 {name=xdeta}
-C {devices/lab_pin.sym} -60 1440 0 0 {name=l98 lab=det}
-C {devices/lab_pin.sym} 60 1440 0 1 {name=l99 lab=det_a}
-C {devices/lab_pin.sym} 60 1460 0 1 {name=l100 lab=VDD}
-C {devices/lab_pin.sym} 60 1480 0 1 {name=l101 lab=VSS}
-T {drives the line input of every step} -40 1380 0 0 0.2 0.2 {}
-C {timer_step.sym} 400 1440 0 0 {name=xdet1}
-C {devices/lab_pin.sym} 340 1440 0 0 {name=l102 lab=det_a}
-C {devices/lab_pin.sym} 340 1460 0 0 {name=l103 lab=det_a}
-C {devices/lab_pin.sym} 460 1440 0 1 {name=l104 lab=det_d1}
-C {devices/lab_pin.sym} 460 1460 0 1 {name=l105 lab=VDD}
-C {devices/lab_pin.sym} 460 1480 0 1 {name=l106 lab=VSS}
-C {timer_inv.sym} 800 1440 0 0 {name=xdetd1b}
-C {devices/lab_pin.sym} 740 1440 0 0 {name=l107 lab=det_d1}
-C {devices/lab_pin.sym} 860 1440 0 1 {name=l108 lab=det_d1b}
-C {devices/lab_pin.sym} 860 1460 0 1 {name=l109 lab=VDD}
-C {devices/lab_pin.sym} 860 1480 0 1 {name=l110 lab=VSS}
-C {timer_nand2.sym} 1200 1440 0 0 {name=xsaeb}
-C {devices/lab_pin.sym} 1140 1440 0 0 {name=l111 lab=det}
-C {devices/lab_pin.sym} 1140 1460 0 0 {name=l112 lab=det_d1b}
-C {devices/lab_pin.sym} 1260 1440 0 1 {name=l113 lab=sae_b}
-C {devices/lab_pin.sym} 1260 1460 0 1 {name=l114 lab=VDD}
-C {devices/lab_pin.sym} 1260 1480 0 1 {name=l115 lab=VSS}
-C {timer_drv.sym} 0 1660 0 0 {name=xsae}
-C {devices/lab_pin.sym} -60 1660 0 0 {name=l116 lab=sae_b}
-C {devices/lab_pin.sym} 60 1660 0 1 {name=l117 lab=SAE}
-C {devices/lab_pin.sym} 60 1680 0 1 {name=l118 lab=VDD}
-C {devices/lab_pin.sym} 60 1700 0 1 {name=l119 lab=VSS}
-T {read reset, one step after SAE has fallen} -60 1780 0 0 0.35 0.35 {}
-C {timer_step.sym} 0 1900 0 0 {name=xrd1}
-C {devices/lab_pin.sym} -60 1900 0 0 {name=l120 lab=det_a}
-C {devices/lab_pin.sym} -60 1920 0 0 {name=l121 lab=det_d1}
-C {devices/lab_pin.sym} 60 1900 0 1 {name=l122 lab=det_d2}
-C {devices/lab_pin.sym} 60 1920 0 1 {name=l123 lab=VDD}
-C {devices/lab_pin.sym} 60 1940 0 1 {name=l124 lab=VSS}
+T {sense pulse, from the replica trip until a replica of the column latch is written} -60 1320 0 0 0.35 0.35 {}
+C {timer_nand2f.sym} 0 1440 0 0 {name=xsaeb}
+C {devices/lab_pin.sym} -60 1440 0 0 {name=l501 lab=det}
+C {devices/lab_pin.sym} -60 1460 0 0 {name=l502 lab=open}
+C {devices/lab_pin.sym} 60 1440 0 1 {name=l503 lab=sae_b}
+C {devices/lab_pin.sym} 60 1460 0 1 {name=l504 lab=VDD}
+C {devices/lab_pin.sym} 60 1480 0 1 {name=l505 lab=VSS}
+T {det nearest the output, it comes last} -40 1380 0 0 0.2 0.2 {}
+C {timer_drv.sym} 400 1440 0 0 {name=xsae}
+C {devices/lab_pin.sym} 340 1440 0 0 {name=l506 lab=sae_b}
+C {devices/lab_pin.sym} 460 1440 0 1 {name=l507 lab=SAE}
+C {devices/lab_pin.sym} 460 1460 0 1 {name=l508 lab=VDD}
+C {devices/lab_pin.sym} 460 1480 0 1 {name=l509 lab=VSS}
+C {timer_latch.sym} 0 1660 0 0 {name=xdone}
+C {devices/lab_pin.sym} -60 1660 0 0 {name=l510 lab=det}
+C {devices/lab_pin.sym} -60 1680 0 0 {name=l511 lab=SAE}
+C {devices/lab_pin.sym} 60 1660 0 1 {name=l512 lab=open}
+C {devices/lab_pin.sym} 60 1680 0 1 {name=l513 lab=VDD}
+C {devices/lab_pin.sym} 60 1700 0 1 {name=l514 lab=VSS}
+T {written by SAE as a column latch writes a 0, so the pulse ends once Q has fallen} -40 1600 0 0 0.2 0.2 {}
+T {read reset, once SAE has fallen} -60 1780 0 0 0.35 0.35 {}
+C {timer_nor2.sym} 0 1900 0 0 {name=xrdone}
+C {devices/lab_pin.sym} -60 1900 0 0 {name=l515 lab=SAE}
+C {devices/lab_pin.sym} -60 1920 0 0 {name=l516 lab=open}
+C {devices/lab_pin.sym} 60 1900 0 1 {name=l517 lab=rdone}
+C {devices/lab_pin.sym} 60 1920 0 1 {name=l518 lab=VDD}
+C {devices/lab_pin.sym} 60 1940 0 1 {name=l519 lab=VSS}
+T {waits for SAE itself, so SAE falls before RWL_EN and PREB} -40 1850 0 0 0.2 0.2 {}
 T {write pulse inside WEN} -60 2020 0 0 0.35 0.35 {}
 C {timer_buf.sym} 0 2140 0 0 {name=xwritea}
 C {devices/lab_pin.sym} -60 2140 0 0 {name=l125 lab=write}

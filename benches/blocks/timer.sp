@@ -69,21 +69,25 @@ cwclk   wclk  0 15f
 xdut clki ce we t2 t1 t0 sleep ready dec rwl_en wwl_en wen preb sae wclk rblr vdd 0 timer
 
 * ----------------------------------------------------------------------------
-* Replica column: four conducting cells and 60 idle loads
+* Replica columns: eight conducting cells on RWLR and 64 idle loads
 * ----------------------------------------------------------------------------
 xon1    vdd rwlr vdd 0 rblr vdd 0 bitcell
 xon2    vdd rwlr vdd 0 rblr vdd 0 bitcell
 xon3    vdd rwlr vdd 0 rblr vdd 0 bitcell
 xon4    vdd rwlr vdd 0 rblr vdd 0 bitcell
-xoff    rblr 0 0 0 sky130_fd_pr__nfet_01v8 W=0.79 L=0.30 nf=1 ad=0.23 as=0.23 pd=2.16 ps=2.16 m=60
+xon5    vdd rwlr vdd 0 rblr vdd 0 bitcell
+xon6    vdd rwlr vdd 0 rblr vdd 0 bitcell
+xon7    vdd rwlr vdd 0 rblr vdd 0 bitcell
+xon8    vdd rwlr vdd 0 rblr vdd 0 bitcell
+xoff    rblr 0 0 0 sky130_fd_pr__nfet_01v8 W=0.79 L=0.30 nf=1 ad=0.23 as=0.23 pd=2.16 ps=2.16 m=64
 
 * ----------------------------------------------------------------------------
 * Loads of 16 columns on PREB, SAE and WEN
 * ----------------------------------------------------------------------------
 * precharge pfets on PREB, sense-enable gates on SAE
 xpre    vdd  preb vdd vdd sky130_fd_pr__pfet_01v8 W=4.0  L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=16
-xsaep   vdd  sae  vdd vdd sky130_fd_pr__pfet_01v8 W=1.92 L=0.15 nf=1 ad=0.56 as=0.56 pd=4.42 ps=4.42 m=16
-xsaen   0    sae  0   0   sky130_fd_pr__nfet_01v8 W=1.84 L=0.15 nf=1 ad=0.53 as=0.53 pd=4.26 ps=4.26 m=16
+xsaep   vdd  sae  vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 m=16
+xsaen   0    sae  0   0   sky130_fd_pr__nfet_01v8 W=1.26 L=0.15 nf=1 ad=0.37 as=0.37 pd=3.10 ps=3.10 m=16
 cpreb   preb 0 12f
 csae    sae  0 12f
 xwenp   wen_x wen vdd vdd sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 nf=1 ad=0.37 as=0.37 pd=3.10 ps=3.10 m=16
@@ -97,10 +101,10 @@ cwen    wen  0 12f
 .ic v(xdut.xce.s)=0 v(xdut.xce.sb)={vdd} v(xdut.xwe.s)=0 v(xdut.xwe.sb)={vdd}
 .ic v(xdut.xsleep.s)=0 v(xdut.xsleep.sb)={vdd} v(xdut.armed)=0 v(xdut.armb)={vdd}
 .ic v(xdut.xwclk.m)=0 v(xdut.xwclk.mb)={vdd}
-.ic v(rblr)={vdd}
+.ic v(rblr)={vdd} v(xdut.xdone.qn)=0
 
 .save v(clk) v(clki) v(dec) v(ready) v(sleep) v(rwl_en) v(wwl_en) v(wen) v(preb) v(sae) v(rwlr) v(rblr)
-.save v(xdut.ce_q) v(xdut.armed) v(xdut.clrb) v(xdut.det) v(xdut.det_d1) v(xdut.det_d2)
+.save v(xdut.ce_q) v(xdut.armed) v(xdut.clrb) v(xdut.det) v(xdut.open) v(xdut.rdone)
 .save v(xdut.wwl_on) v(xdut.wwl_off) v(xdut.write_done) v(pv)
 
 .tran 200p 240n
@@ -256,8 +260,8 @@ meas tran rwl_cleared max v(rwl_en) from=$&t0 to=$&t1
 let slack = vector(9)
 let rslack = vector(9)
 let away = (v(sae) gt vlo) + (v(rwl_en) gt vlo) + (v(wwl_en) gt vlo) + (v(wen) gt vlo)
-let away = away + (v(preb) gt vlo) + (v(xdut.det) gt vlo) + (v(xdut.det_d1) gt vlo)
-let away = away + (v(xdut.det_d2) gt vlo) + (v(xdut.wwl_on) gt vlo) + (v(xdut.wwl_off) gt vlo)
+let away = away + (v(preb) gt vlo) + (v(xdut.det) gt vlo) + (v(xdut.open) lt vh)
+let away = away + (v(xdut.rdone) gt vlo) + (v(xdut.wwl_on) gt vlo) + (v(xdut.wwl_off) gt vlo)
 let away = away + (v(xdut.write_done) gt vlo) + (v(xdut.clrb) lt vh) + (v(xdut.armed) gt vlo)
 let busy = away gt 0
 let low  = v(rblr) lt vtop

@@ -14,6 +14,6 @@
 .ic v(xtimer.xce.m)=0 v(xtimer.xce.mb)={vdd} v(xtimer.xce.s)=0 v(xtimer.xce.sb)={vdd}
 .ic v(xtimer.xwe.m)=0 v(xtimer.xwe.mb)={vdd} v(xtimer.xwe.s)=0 v(xtimer.xwe.sb)={vdd}
 .ic v(xtimer.xsleep.m)=0 v(xtimer.xsleep.mb)={vdd} v(xtimer.xsleep.s)=0 v(xtimer.xsleep.sb)={vdd}
-.ic v(xtimer.armed)=0 v(xtimer.armb)={vdd} v(xtimer.xreplica.qn)={vdd}
+.ic v(xtimer.armed)=0 v(xtimer.armb)={vdd} v(xtimer.xreplica.qn)={vdd} v(xtimer.xdone.qn)=0
 .ic v(xtimer.xwclk.m)=0 v(xtimer.xwclk.mb)={vdd}
 .ic v(xwrite.xdata.m)=0 v(xwrite.xdata.mb)={vdd} v(xwrite.xdata.s)=0 v(xwrite.xdata.sb)={vdd}
