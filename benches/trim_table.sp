@@ -202,57 +202,58 @@ xcol13   vdd preb sae qx13 vdd 0 rbl_sense
 * Replica columns as in the array
 * ----------------------------------------------------------------------------
 * RBLR carries the four replica columns, 16 data rows and the two dummy rows
-* (72 cells). RWLR reaches 16 of them (rows 7 and 8 of the four columns in the
-* array, with eight gate loads more here so that any k up to 16 can be run);
-* the first k hold 1 and conduct, the rest hold 0 and load RWLR alone.
-vrep0     wrep0   0  {0 < stacks ? vdd : 0}
-vrepb0    wrepb0  0  {0 < stacks ? 0 : vdd}
-vrep1     wrep1   0  {1 < stacks ? vdd : 0}
-vrepb1    wrepb1  0  {1 < stacks ? 0 : vdd}
-vrep2     wrep2   0  {2 < stacks ? vdd : 0}
-vrepb2    wrepb2  0  {2 < stacks ? 0 : vdd}
-vrep3     wrep3   0  {3 < stacks ? vdd : 0}
-vrepb3    wrepb3  0  {3 < stacks ? 0 : vdd}
-vrep4     wrep4   0  {4 < stacks ? vdd : 0}
-vrepb4    wrepb4  0  {4 < stacks ? 0 : vdd}
-vrep5     wrep5   0  {5 < stacks ? vdd : 0}
-vrepb5    wrepb5  0  {5 < stacks ? 0 : vdd}
-vrep6     wrep6   0  {6 < stacks ? vdd : 0}
-vrepb6    wrepb6  0  {6 < stacks ? 0 : vdd}
-vrep7     wrep7   0  {7 < stacks ? vdd : 0}
-vrepb7    wrepb7  0  {7 < stacks ? 0 : vdd}
-vrep8     wrep8   0  {8 < stacks ? vdd : 0}
-vrepb8    wrepb8  0  {8 < stacks ? 0 : vdd}
-vrep9     wrep9   0  {9 < stacks ? vdd : 0}
-vrepb9    wrepb9  0  {9 < stacks ? 0 : vdd}
-vrep10    wrep10  0  {10 < stacks ? vdd : 0}
-vrepb10   wrepb10 0  {10 < stacks ? 0 : vdd}
-vrep11    wrep11  0  {11 < stacks ? vdd : 0}
-vrepb11   wrepb11 0  {11 < stacks ? 0 : vdd}
-vrep12    wrep12  0  {12 < stacks ? vdd : 0}
-vrepb12   wrepb12 0  {12 < stacks ? 0 : vdd}
-vrep13    wrep13  0  {13 < stacks ? vdd : 0}
-vrepb13   wrepb13 0  {13 < stacks ? 0 : vdd}
-vrep14    wrep14  0  {14 < stacks ? vdd : 0}
-vrepb14   wrepb14 0  {14 < stacks ? 0 : vdd}
-vrep15    wrep15  0  {15 < stacks ? vdd : 0}
-vrepb15   wrepb15 0  {15 < stacks ? 0 : vdd}
-xrep0     vdd rwlr wrep0 wrepb0 rblr vdd 0 bitcell
-xrep1     vdd rwlr wrep1 wrepb1 rblr vdd 0 bitcell
-xrep2     vdd rwlr wrep2 wrepb2 rblr vdd 0 bitcell
-xrep3     vdd rwlr wrep3 wrepb3 rblr vdd 0 bitcell
-xrep4     vdd rwlr wrep4 wrepb4 rblr vdd 0 bitcell
-xrep5     vdd rwlr wrep5 wrepb5 rblr vdd 0 bitcell
-xrep6     vdd rwlr wrep6 wrepb6 rblr vdd 0 bitcell
-xrep7     vdd rwlr wrep7 wrepb7 rblr vdd 0 bitcell
-xrep8     vdd rwlr wrep8 wrepb8 rblr vdd 0 bitcell
-xrep9     vdd rwlr wrep9 wrepb9 rblr vdd 0 bitcell
-xrep10    vdd rwlr wrep10 wrepb10 rblr vdd 0 bitcell
-xrep11    vdd rwlr wrep11 wrepb11 rblr vdd 0 bitcell
-xrep12    vdd rwlr wrep12 wrepb12 rblr vdd 0 bitcell
-xrep13    vdd rwlr wrep13 wrepb13 rblr vdd 0 bitcell
-xrep14    vdd rwlr wrep14 wrepb14 rblr vdd 0 bitcell
-xrep15    vdd rwlr wrep15 wrepb15 rblr vdd 0 bitcell
+* (72 cells, every one holding 1). RWLR reaches the first k of them (rows 7
+* and 8 of the four columns in the array, k = 8); the bench's resistors move
+* the rest of the 16 candidates onto a grounded wordline, so that k can be
+* swept from 4 to 16 with the load of RWLR following it.
+rrep0     rwlr   rwr0   {0 < stacks ? 1 : 1e12}
+roff0     rwr0   0      {0 < stacks ? 1e12 : 1}
+rrep1     rwlr   rwr1   {1 < stacks ? 1 : 1e12}
+roff1     rwr1   0      {1 < stacks ? 1e12 : 1}
+rrep2     rwlr   rwr2   {2 < stacks ? 1 : 1e12}
+roff2     rwr2   0      {2 < stacks ? 1e12 : 1}
+rrep3     rwlr   rwr3   {3 < stacks ? 1 : 1e12}
+roff3     rwr3   0      {3 < stacks ? 1e12 : 1}
+rrep4     rwlr   rwr4   {4 < stacks ? 1 : 1e12}
+roff4     rwr4   0      {4 < stacks ? 1e12 : 1}
+rrep5     rwlr   rwr5   {5 < stacks ? 1 : 1e12}
+roff5     rwr5   0      {5 < stacks ? 1e12 : 1}
+rrep6     rwlr   rwr6   {6 < stacks ? 1 : 1e12}
+roff6     rwr6   0      {6 < stacks ? 1e12 : 1}
+rrep7     rwlr   rwr7   {7 < stacks ? 1 : 1e12}
+roff7     rwr7   0      {7 < stacks ? 1e12 : 1}
+rrep8     rwlr   rwr8   {8 < stacks ? 1 : 1e12}
+roff8     rwr8   0      {8 < stacks ? 1e12 : 1}
+rrep9     rwlr   rwr9   {9 < stacks ? 1 : 1e12}
+roff9     rwr9   0      {9 < stacks ? 1e12 : 1}
+rrep10    rwlr   rwr10  {10 < stacks ? 1 : 1e12}
+roff10    rwr10  0      {10 < stacks ? 1e12 : 1}
+rrep11    rwlr   rwr11  {11 < stacks ? 1 : 1e12}
+roff11    rwr11  0      {11 < stacks ? 1e12 : 1}
+rrep12    rwlr   rwr12  {12 < stacks ? 1 : 1e12}
+roff12    rwr12  0      {12 < stacks ? 1e12 : 1}
+rrep13    rwlr   rwr13  {13 < stacks ? 1 : 1e12}
+roff13    rwr13  0      {13 < stacks ? 1e12 : 1}
+rrep14    rwlr   rwr14  {14 < stacks ? 1 : 1e12}
+roff14    rwr14  0      {14 < stacks ? 1e12 : 1}
+rrep15    rwlr   rwr15  {15 < stacks ? 1 : 1e12}
+roff15    rwr15  0      {15 < stacks ? 1e12 : 1}
+xrep0     vdd rwr0   vdd 0 rblr vdd 0 bitcell
+xrep1     vdd rwr1   vdd 0 rblr vdd 0 bitcell
+xrep2     vdd rwr2   vdd 0 rblr vdd 0 bitcell
+xrep3     vdd rwr3   vdd 0 rblr vdd 0 bitcell
+xrep4     vdd rwr4   vdd 0 rblr vdd 0 bitcell
+xrep5     vdd rwr5   vdd 0 rblr vdd 0 bitcell
+xrep6     vdd rwr6   vdd 0 rblr vdd 0 bitcell
+xrep7     vdd rwr7   vdd 0 rblr vdd 0 bitcell
+xrep8     vdd rwr8   vdd 0 rblr vdd 0 bitcell
+xrep9     vdd rwr9   vdd 0 rblr vdd 0 bitcell
+xrep10    vdd rwr10  vdd 0 rblr vdd 0 bitcell
+xrep11    vdd rwr11  vdd 0 rblr vdd 0 bitcell
+xrep12    vdd rwr12  vdd 0 rblr vdd 0 bitcell
+xrep13    vdd rwr13  vdd 0 rblr vdd 0 bitcell
+xrep14    vdd rwr14  vdd 0 rblr vdd 0 bitcell
+xrep15    vdd rwr15  vdd 0 rblr vdd 0 bitcell
 xrbl0     vdd 0    vdd 0 rblr vdd 0 bitcell
 xrbl1     vdd 0    vdd 0 rblr vdd 0 bitcell
 xrbl2     vdd 0    vdd 0 rblr vdd 0 bitcell
@@ -444,11 +445,13 @@ let trim_step_ratio    = vecmax(steps)/vecmin(steps)
 let trim_step_fraction = trim_step_ps/(1000*$rep_0)
 let weak_code0_ns      = $weak_0
 let weak_code6_ns      = $weak_6
+let code0_deficit_ns   = -weak_code0_ns
 echo "trim_step_ps = $&trim_step_ps"
 echo "trim_step_ratio = $&trim_step_ratio"
 echo "trim_step_fraction = $&trim_step_fraction"
 echo "weak_code0_ns = $&weak_code0_ns"
 echo "weak_code6_ns = $&weak_code6_ns"
+echo "code0_deficit_ns = $&code0_deficit_ns"
 .endc
 
 .end
