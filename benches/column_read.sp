@@ -283,6 +283,14 @@ vtrip    rbl_t   0  pwl(0 {vdd} 2n {vdd} 22n 0)
 xtrip    rbl_t vdd vdd q_t vdd 0 rbl_sense
 
 * ----------------------------------------------------------------------------
+* Read stack as one device of twice the length, for the headroom at the switch
+* ----------------------------------------------------------------------------
+vstack   rbl_s   0  {vdd}
+xstack   rbl_s   vdd 0 0 sky130_fd_pr__nfet_01v8 w=0.79 l=0.60 ad=0.23 as=0.23 pd=2.16 ps=2.16
+bphit    phit    0  v=8.617333e-5*(temper+273.15)
+rphit    phit    0  1meg
+
+* ----------------------------------------------------------------------------
 * Initial state: cells written, Q holding 0
 * ----------------------------------------------------------------------------
 .ic v(xcell0.q)={vdd} v(xcell0.qb)=0
@@ -311,7 +319,8 @@ xtrip    rbl_t vdd vdd q_t vdd 0 rbl_sense
 
 .control
 set num_threads=1
-save clk sae preb rbl rblr rwl0 rwlr q rbl_t xtrip.so vdd xsense.so xtimer.det xtimer.xreplica.so xtimer.open
+save clk sae preb rbl rblr rwl0 rwlr q rbl_t xtrip.so vdd xsense.so xtimer.det xtimer.xreplica.so xtimer.open phit
+save @m.xstack.msky130_fd_pr__nfet_01v8[vdsat]
 run
 let vh = 0.5*v(vdd)[0]
 
@@ -353,6 +362,8 @@ let low_margin_mv    = 1000*(trip_v - v_close)
 let q_swing_at_close = q_close/v(vdd)[0]
 let read_ok          = q_end gt vh
 let rbl_at_switch_mv = 1000*v_switch
+let stack_vdsat      = @m.xstack.msky130_fd_pr__nfet_01v8[vdsat]
+let headroom_switch_phit = (v_switch - stack_vdsat[0])/v(phit)[0]
 let t_rbl_trip_ns    = 1e9*(t_trip - t_rwl)
 let t_rblr_trip_ns   = 1e9*(t_rtrip - t_rwlr)
 let replica_lead_ns  = 1e9*(t_so - t_rso)
@@ -368,6 +379,7 @@ echo "low_margin_mv = $&low_margin_mv"
 echo "q_swing_at_close = $&q_swing_at_close"
 echo "read_ok = $&read_ok"
 echo "rbl_at_switch_mv = $&rbl_at_switch_mv"
+echo "headroom_switch_phit = $&headroom_switch_phit"
 echo "t_rbl_trip_ns = $&t_rbl_trip_ns"
 echo "t_rblr_trip_ns = $&t_rblr_trip_ns"
 echo "replica_lead_ns = $&replica_lead_ns"

@@ -3,10 +3,11 @@
 * ============================================================================
 
 * The column read of the column_read bench with a second data column on row 0
-* whose cell is weakened to the weakest cell of 99 % of dice, about 4.4 sigma
-* of one cell's read current (block_read_stack bench, 40 samples, at the sense
-* trip). The weak cell exists in this bench alone. Each code from 0 to 7 is one
-* run; code 7 runs on until RBLR has recovered.
+* whose cell is weakened to 4.4 sigma of one cell's read current
+* (block_read_stack bench, 40 samples, at the sense trip). The weak cell exists
+* in this bench alone. The weakest column of 99 % of dice adds the offsets of
+* its sense stage and of the replica's to that cell, in the control section.
+* Each code from 0 to 7 is one run; code 7 runs on until RBLR has recovered.
 
 .param code   = 0
 .param stacks = 8

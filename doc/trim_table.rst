@@ -1,35 +1,35 @@
 .. ===========================================================================
-.. trim_table.rst : read trim load, unit size and code table
+.. trim_table.rst : read trim load, weakest column and code table
 .. ===========================================================================
 
 =============================================
 Read trim table
 =============================================
 
-1. Trim load
-============
+1. Replica and trim load
+========================
 
-The timer adds TRIM units of MOS capacitance to the replica bitline RBLR, so
-that SAE rises later in equal steps. Each unit is an nfet_01v8 of 1.5/0.6
-whose gate is RBLR and whose source and drain form a plate driven by an
-inverter from its TRIM bit. A set bit holds the plate at VSS, and the channel
-stays inverted while RBLR falls from VDD to the sense trip (0.78 to 0.86 V).
-A clear bit holds the plate at VDD, where no channel can form and only overlap
-and depletion capacitance remain. The units are weighted 1, 2 and 4.
+SAE rises when the replica bitline RBLR crosses the DC trip of the replica's
+sense stage, which is the data column's own stage. RBLR carries the four
+replica columns (72 cells with the dummy rows), and RWLR turns on k = 8 of
+them, the replica segments of data rows 7 and 8. The timer adds TRIM units
+of MOS capacitance to RBLR, so that SAE rises later in equal steps.
 
-No switch sits in series with the load. A pfet pass device stops conducting
-once RBLR is about one pfet threshold below VDD, which at ss is almost at
-once, and an nfet pass device conducts only below VDD less an nfet threshold.
+Each unit is an nfet_01v8 of 1.5/0.6 whose gate is RBLR and whose source and
+drain form a plate driven by an inverter from its TRIM bit. A set bit holds
+the plate at VSS, and the channel stays inverted while RBLR falls from VDD
+to the sense trip (0.76 to 0.93 V). A clear bit holds the plate at VDD, where
+no channel can form and only overlap and depletion capacitance remain. The
+units are weighted 1, 2 and 4, and no switch sits in series with the load.
 
-2. Unit size
-============
+2. Weakest column
+=================
 
-The unit was sized from the read-stack current at the sense trip, measured by
-the block_read_stack bench (one cell, RBL at 0.8 V, RWL and the stored 1 at
-VDD) over 40 seeded samples. The weakest cell of 99 % of dice is about 4.4
-sigma of one cell's current with the replica's mismatch included. The table
-below gives the figures and the read-device length of the bench-only weak
-cell that draws that current at each corner.
+One code serves a die, so it must cover the die's weakest column against its
+replica. The cell of that column is 4.4 sigma weak in read current
+(block_read_stack bench, 40 seeded samples at the sense trip), which the
+trim_table bench models with a bench-only cell whose read devices are
+lengthened. The table below gives that cell at each corner.
 
 ====== ============= ======== ============ ============== ===============
 Corner Nominal uA    Sigma uA Sigma/mean   Weak cell      Weak device L um
@@ -41,63 +41,107 @@ sf     51.61         1.33     2.6 %        0.89 nominal   0.35
 fs     20.19         1.02     5.1 %        0.78 nominal   0.45
 ====== ============= ======== ============ ============== ===============
 
-At ss the weak cell needs 1.26 times the nominal bitline time, so six units
-were sized to add 26 % of the charge that RBLR gives up between VDD and the
-trip, about 4.4 % a unit. The measured step is smaller than that figure (0.013
-ns at ss against the weak cell's extra 0.11 ns), because the units are only
-partly inverted near the trip.
+The column adds three terms to its cell, each taken in time at the slew of
+its bitline at the trip:
+
+- the offset of its own sense stage, 27 mV for the 0.84/0.3 input nfet at
+  14 mV um,
+- the offset of the replica's sense stage, 27 mV on RBLR,
+- the mean of the k replica stacks, the cell's sigma scaled to the replica's
+  discharge time and divided by the square root of k.
+
+The cell's extra time is one sigma in 4.4, and the column's extra time is
+4.4 times the root sum of squares of the four sigmas. Mismatch in the SAE
+gate and driver is not included.
 
 3. Sense slack against code
 ===========================
 
-Sense slack is the SAE rise less the time the data bitline crosses the trip
-of its sense stage. The table below gives it in ns for codes 0 to 7, for a
-nominal cell and for the weak cell of section 2, from the trim_table bench
-(the column read through the macro's decoder, with its buffered clock, and
-timer, schematic, no mismatch), one `signoff sim` run a corner of this
-release, made with the narrowed sense stage and the write clock gate.
-Positive slack reads correctly, and both cells read 1 at every code and
-corner.
+Sense slack is the SAE rise less the time the nominal data bitline crosses
+the trip, less the weakest column's extra time of section 2. The table below
+gives it in ns for codes 0 to 7 at each corner and at 0 and 70 C, from the
+trim_table bench (the column read through the macro's decoder, with its
+buffered clock, and timer, schematic periphery, no mismatch). Both the
+nominal and the weak cell read 1 at every code, corner and temperature.
 
-==== ====== ======= ====== ======= ====== ======= ====== ======= ====== =======
-Code ss nom ss weak tt nom tt weak ff nom ff weak sf nom sf weak fs nom fs weak
-==== ====== ======= ====== ======= ====== ======= ====== ======= ====== =======
-0    2.21   2.08    1.01   0.94    0.62   0.58    0.78   0.74    1.50   1.39
-1    2.23   2.10    1.02   0.95    0.63   0.59    0.80   0.75    1.51   1.40
-2    2.24   2.11    1.03   0.97    0.64   0.60    0.81   0.76    1.52   1.41
-3    2.26   2.13    1.06   0.99    0.65   0.61    0.82   0.78    1.54   1.43
-4    2.27   2.14    1.06   1.00    0.65   0.61    0.82   0.78    1.54   1.43
-5    2.29   2.16    1.09   1.02    0.66   0.63    0.83   0.79    1.56   1.45
-6    2.30   2.17    1.09   1.03    0.68   0.64    0.84   0.79    1.57   1.46
-7    2.31   2.18    1.10   1.03    0.69   0.65    0.84   0.80    1.58   1.47
-==== ====== ======= ====== ======= ====== ======= ====== ======= ====== =======
+==== ======= ======= ======= ======= ======= ======= ======= ======= ======= =======
+Code ss 0 C  ss 70 C tt 0 C  tt 70 C ff 0 C  ff 70 C sf 0 C  sf 70 C fs 0 C  fs 70 C
+==== ======= ======= ======= ======= ======= ======= ======= ======= ======= =======
+0    1.64    1.01    0.78    0.61    0.47    0.43    0.75    0.56    1.00    0.81
+1    1.65    1.02    0.78    0.62    0.47    0.43    0.75    0.56    1.00    0.82
+2    1.66    1.02    0.79    0.62    0.48    0.43    0.75    0.57    1.01    0.82
+3    1.66    1.03    0.79    0.63    0.48    0.43    0.76    0.57    1.01    0.82
+4    1.66    1.03    0.79    0.63    0.48    0.43    0.76    0.57    1.01    0.82
+5    1.67    1.04    0.80    0.63    0.49    0.44    0.76    0.58    1.01    0.82
+6    1.67    1.04    0.80    0.63    0.49    0.44    0.76    0.58    1.02    0.83
+7    1.68    1.05    0.81    0.64    0.51    0.44    0.77    0.59    1.02    0.83
+==== ======= ======= ======= ======= ======= ======= ======= ======= ======= =======
 
-At code 7 RBLR is back within 20 mV of VDD 5.6 ns after PREB falls at ss,
-2.9 ns at fs, 2.4 ns at tt, 2.0 ns at sf and 1.5 ns at ff.
+The table below gives, for the same runs, the sense trip, the extra time of
+the 4.4 sigma cell and of the weakest column, the nominal cell's slack at
+code 0, the mean step of one unit and the time RBLR takes at code 7 to come
+back within 20 mV of VDD after PREB falls.
 
-Note that the trim sets little. The replica's own detection (its sense
-output, its latch and Q, the SAE gate and driver) took about 0.5 to 1.9 ns
-after RBLR crosses the trip before the sense stage was narrowed, and about
-0.3 ns more since (trip to SAE 1.61 to 1.91 ns at ss 0 C, access bench),
-while the weak cell reaches the trip only 0.04 to 0.13 ns after the nominal
-one. Even a 4.4 sigma cell therefore reads at
-code 0, and a step (0.009 to 0.014 ns on average) changes the slack by less
-than the spread between corners. The trim stays on the pending list until the
-replica's detection is brought down to the bitline's own time.
+====== ====== ====== ======= ========= ================= ======= ===========
+Corner Temp C Trip V Cell ps Column ps Nominal code 0 ns Step ps Recovery ns
+====== ====== ====== ======= ========= ================= ======= ===========
+ss     0      0.769  144     296       1.94              5.7     6.13
+ss     70     0.799  173     334       1.34              6.8     3.75
+tt     0      0.840  55      142       0.92              5.4     2.97
+tt     70     0.864  70      167       0.78              4.1     2.32
+ff     0      0.900  25      83        0.55              5.6     1.89
+ff     70     0.923  32      96        0.53              1.7     1.63
+sf     0      0.760  31      84        0.83              3.2     2.81
+sf     70     0.787  41      100       0.66              3.9     2.21
+fs     0      0.911  105     296       1.29              4.0     3.28
+fs     70     0.930  124     326       1.14              4.0     2.51
+====== ====== ====== ======= ========= ================= ======= ===========
 
-4. Codes
+Note that the trim sets nothing yet. At code 0 the weakest column keeps
+0.43 to 1.64 ns of slack, because SAE follows the replica's sense output
+only after 0.50 ns (ff) to 1.60 ns (ss 0 C) through the replica latch, its
+output, the SAE gate and the SAE driver, while RBLR leads the nominal data
+bitline by at most 0.11 ns for any k from 4 to 16 (section 4). A unit moves
+SAE by 2 to 7 ps, so seven steps cannot reach a slack of zero at any corner,
+and the steps are not equal at this size (the 3 to 4 step is the smallest at
+every corner). The units stay at their old size until the SAE path is short
+enough for code 0 to fail the weakest column.
+
+4. Replica stacks
+=================
+
+RWLR turns on k stacks of the 72 cells on RBLR, and the rest of the
+replica cells load RBLR alone. The table below gives, from the column_read
+bench with k swept (schematic periphery, trim code 1), the time from RWLR to
+the RBLR trip, the lead of the replica's sense output over the nominal data
+column's, and the delay from the replica's sense output to SAE. The data
+bitline reaches the trip 0.83 ns after RWL at ss 0 C and 0.31 ns at ff 70 C.
+
+== ============== ============== ============== ============== ============== ==============
+k  ss RBLR ns     ss lead ns     ss to SAE ns   ff RBLR ns     ff lead ns     ff to SAE ns
+== ============== ============== ============== ============== ============== ==============
+4  1.00           -0.21          1.61           0.34           -0.05          0.50
+8  0.75           -0.00          1.61           0.22           0.07           0.50
+12 0.67           0.03           1.60           0.18           0.10           0.50
+16 0.64           0.02           1.60           0.16           0.11           0.50
+== ============== ============== ============== ============== ============== ==============
+
+k sets only where code 0 falls, and no k from 4 to 16 brings it ahead of the
+weakest column, so k = 8 is kept, as drawn.
+
+5. Codes
 ========
 
-Each corner takes the smallest code at which the weak cell has positive slack,
-plus one guard step. The codes below are held in the trim code file until the
-model's trim search exists.
+Each corner takes the smallest code at which the weakest column has positive
+slack, plus one guard step. The codes below are held in the trim code file
+until the model's trim search exists.
 
-====== ============= ==== ====================
-Corner process_index Code Weak slack at code ns
-====== ============= ==== ====================
-tt     0             1    0.95
-ss     1             1    2.10
-ff     2             1    0.59
-sf     3             1    0.75
-fs     4             1    1.40
-====== ============= ==== ====================
+====== ============= ==== ==================================
+Corner process_index Code Weakest column slack at code, ns
+====== ============= ==== ==================================
+tt     0             1    0.78 (0 C), 0.62 (70 C)
+ss     1             1    1.65 (0 C), 1.02 (70 C)
+ff     2             1    0.47 (0 C), 0.43 (70 C)
+sf     3             1    0.75 (0 C), 0.56 (70 C)
+fs     4             1    1.00 (0 C), 0.82 (70 C)
+====== ============= ==== ==================================

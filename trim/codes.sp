@@ -3,12 +3,12 @@
 * ============================================================================
 * process_index   0 tt   1 ss   2 ff   3 sf   4 fs
 *
-* Chosen from the sense slack table of Read trim table, section 3, until
-* the model's trim search exists. Each corner takes the smallest code
-* at which the weakened cell still has positive slack, plus one guard step. The
-* weakened cell keeps 0.42 ns or more at code 0 at every corner, so every
-* corner reads at code 1. trim_offset moves the code for the access bench's
-* runs one code below and at code 7.
+* Chosen from the trim table (Read trim table, section 3) until the model's
+* trim search exists: the smallest code at which the weakest column has
+* positive slack, plus one guard step. That column keeps 0.44 ns or more at
+* code 0 at every corner and temperature, so every corner reads at code 1.
+* trim_offset moves the code for the access bench's runs one code below and
+* at code 7.
 
 .param trim_offset = 0
 .param trim_table  = {process_index == 0 ? 1 : process_index == 1 ? 1 : process_index == 2 ? 1 : process_index == 3 ? 1 : 1}

@@ -32,13 +32,13 @@ C {devices/lab_pin.sym} 20 -250 0 1 {name=l9 lab=SO}
 C {devices/lab_pin.sym} -20 -220 0 0 {name=l10 lab=RBL}
 C {devices/lab_pin.sym} 20 -190 0 1 {name=l11 lab=VSS}
 C {devices/lab_pin.sym} 20 -220 0 1 {name=l12 lab=VSS}
-T {0.84/0.3: about 27 mV of offset; with the load it sets the DC trip, 0.81 V at ss and 0.95 V at ff} 60 -240 0 0 0.2 0.2 {}
+T {0.84/0.3: about 27 mV of offset; with the load it sets the DC trip, 0.81 V at ss and 0.94 V at ff} 60 -240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -100 0 0 {name=MLD W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -130 0 1 {name=l13 lab=VDD}
 C {devices/lab_pin.sym} -20 -100 0 0 {name=l14 lab=PRE}
 C {devices/lab_pin.sym} 20 -70 0 1 {name=l15 lab=SO}
 C {devices/lab_pin.sym} 20 -100 0 1 {name=l16 lab=VDD}
-T {one pfet, no series switch: 6 uA at ss moves SO in about 0.2 ns, 19 uA at tt while RBL stays high} 60 -120 0 0 0.2 0.2 {}
+T {0.42/0.15 alone, no series switch: 6 uA at ss, 19 uA at tt while RBL stays high} 60 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 20 0 0 {name=MPREP W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -10 0 1 {name=l17 lab=VDD}
 C {devices/lab_pin.sym} -20 20 0 0 {name=l18 lab=PREB}

@@ -17,18 +17,18 @@ C {devices/lab_pin.sym} 20 130 0 1 {name=l6 lab=VSS}
 C {devices/lab_pin.sym} -20 100 0 0 {name=l7 lab=A}
 C {devices/lab_pin.sym} 20 100 0 1 {name=l8 lab=VSS}
 T {minimum} 60 90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -100 0 0 {name=MP2 W=4.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -100 0 0 {name=MP2 W=2.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 -130 0 1 {name=l9 lab=VDD}
 C {devices/lab_pin.sym} 320 -70 0 1 {name=l10 lab=Y}
 C {devices/lab_pin.sym} 280 -100 0 0 {name=l11 lab=mid}
 C {devices/lab_pin.sym} 320 -100 0 1 {name=l12 lab=VDD}
-T {W 4: 80 fF of enable wire and gates in 0.3 ns at ss} 360 -110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 100 0 0 {name=MN2 W=2.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {W 2: the 16 line inputs of the write delay steps, about 20 fF, at a fan-out of about four} 360 -110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 100 0 0 {name=MN2 W=1.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 70 0 1 {name=l13 lab=Y}
 C {devices/lab_pin.sym} 320 130 0 1 {name=l14 lab=VSS}
 C {devices/lab_pin.sym} 280 100 0 0 {name=l15 lab=mid}
 C {devices/lab_pin.sym} 320 100 0 1 {name=l16 lab=VSS}
-T {W 2: fanout of about 5 from the first stage} 360 90 0 0 0.2 0.2 {}
+T {half the pfet} 360 90 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -600 -600 0 0 {name=p1 lab=A}
 C {devices/opin.sym} -600 -560 0 0 {name=p2 lab=Y}
 C {devices/iopin.sym} -600 -520 0 0 {name=p3 lab=VDD}

@@ -92,7 +92,7 @@ cqa      qa     0  20f
 cqb      qb     0  20f
 
 * ----------------------------------------------------------------------------
-* Trip of the sense stage, PREB and SAE high so its load is on
+* Trip of the sense stage, PREB high so its load is on
 * ----------------------------------------------------------------------------
 vtrip    rblt   0  {vdd}
 xst      rblt   vdd vdd qt vdd vss  rbl_sense
