@@ -285,7 +285,7 @@ xtrip    rbl_t vdd vdd q_t vdd 0 rbl_sense
 * ----------------------------------------------------------------------------
 * Read stack as one device of twice the length, for the headroom at the switch
 * ----------------------------------------------------------------------------
-vstack   rbl_s   0  {vdd}
+vstack   rbl_s   0  {0.7*vdd}
 xstack   rbl_s   vdd 0 0 sky130_fd_pr__nfet_01v8 w=0.79 l=0.60 ad=0.23 as=0.23 pd=2.16 ps=2.16
 bphit    phit    0  v=8.617333e-5*(temper+273.15)
 rphit    phit    0  1meg

@@ -97,7 +97,7 @@ C {devices/lab_pin.sym} 860 500 0 1 {name=l48 lab=armb}
 C {devices/lab_pin.sym} 860 520 0 1 {name=l49 lab=VDD}
 C {devices/lab_pin.sym} 860 540 0 1 {name=l50 lab=VSS}
 T {enables, held off until READY and cut at once by the clear} -60 620 0 0 0.35 0.35 {}
-C {timer_nand4.sym} 0 740 0 0 {name=xreadb}
+C {timer_nand4r.sym} 0 740 0 0 {name=xreadb}
 C {devices/lab_pin.sym} -60 740 0 0 {name=l51 lab=armed}
 C {devices/lab_pin.sym} -60 760 0 0 {name=l52 lab=READY}
 C {devices/lab_pin.sym} -60 780 0 0 {name=l53 lab=we_qb}
@@ -105,7 +105,7 @@ C {devices/lab_pin.sym} -60 800 0 0 {name=l54 lab=clrb}
 C {devices/lab_pin.sym} 60 740 0 1 {name=l55 lab=read_b}
 C {devices/lab_pin.sym} 60 760 0 1 {name=l56 lab=VDD}
 C {devices/lab_pin.sym} 60 780 0 1 {name=l57 lab=VSS}
-C {timer_nand4.sym} 400 740 0 0 {name=xprebb}
+C {timer_nand4r.sym} 400 740 0 0 {name=xprebb}
 C {devices/lab_pin.sym} 340 740 0 0 {name=l58 lab=armed}
 C {devices/lab_pin.sym} 340 760 0 0 {name=l59 lab=READY}
 C {devices/lab_pin.sym} 340 780 0 0 {name=l60 lab=we_qb}

@@ -66,11 +66,12 @@ C {devices/lab_pin.sym} 680 20 0 0 {name=l38 lab=Q}
 C {devices/lab_pin.sym} 720 50 0 1 {name=l39 lab=VSS}
 C {devices/lab_pin.sym} 720 20 0 1 {name=l40 lab=VSS}
 T {Reset once RBLR is back above the trip} 700 140 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 700 220 0 0 {name=MDP W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 700 220 0 0 {name=MDP W=1.26 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 720 190 0 1 {name=l41 lab=VDD}
 C {devices/lab_pin.sym} 680 220 0 0 {name=l42 lab=D}
 C {devices/lab_pin.sym} 720 250 0 1 {name=l43 lab=DB}
 C {devices/lab_pin.sym} 720 220 0 1 {name=l44 lab=VDD}
+T {W 1.26: the reset starts as soon as D falls, at the end of the read cycle} 760 200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 700 340 0 0 {name=MDN W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 720 310 0 1 {name=l45 lab=DB}
 C {devices/lab_pin.sym} 680 340 0 0 {name=l46 lab=D}

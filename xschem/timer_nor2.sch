@@ -12,13 +12,13 @@ C {devices/ipin.sym} -600 -560 0 0 {name=p2 lab=B}
 C {devices/opin.sym} -600 -520 0 0 {name=p3 lab=Y}
 C {devices/iopin.sym} -600 -480 0 0 {name=p4 lab=VDD}
 C {devices/iopin.sym} -600 -440 0 0 {name=p5 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -100 0 0 {name=MPA W=1.68 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -100 0 0 {name=MPA W=3.36 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -130 0 1 {name=l1 lab=VDD}
 C {devices/lab_pin.sym} -20 -100 0 0 {name=l2 lab=A}
 C {devices/lab_pin.sym} 20 -70 0 1 {name=l3 lab=mid}
 C {devices/lab_pin.sym} 20 -100 0 1 {name=l4 lab=VDD}
-T {W 1.68: two in series} 60 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 20 0 0 {name=MPB W=1.68 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {W 3.36: two in series, rising at ss sets when the read reset starts} 60 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 20 0 0 {name=MPB W=3.36 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -10 0 1 {name=l5 lab=mid}
 C {devices/lab_pin.sym} -20 20 0 0 {name=l6 lab=B}
 C {devices/lab_pin.sym} 20 50 0 1 {name=l7 lab=Y}
