@@ -110,24 +110,44 @@ enough for code 0 to fail the weakest column.
 4. Replica stacks
 =================
 
-RWLR turns on k stacks of the 72 cells on RBLR, and the rest of the
-replica cells load RBLR alone. The table below gives, from the column_read
-bench with k swept (schematic periphery, trim code 1), the time from RWLR to
-the RBLR trip, the lead of the replica's sense output over the nominal data
-column's, and the delay from the replica's sense output to SAE. The data
-bitline reaches the trip 0.83 ns after RWL at ss 0 C and 0.31 ns at ff 70 C.
+RWLR turns on k stacks of the 72 cells on RBLR, and the rest of the replica
+cells load RBLR alone. The table below gives, from the column_read bench with
+k swept (schematic periphery, trim code 1, each corner at its own
+temperature), the time from RWL to the data bitline's trip, the time from
+RWLR to the RBLR trip, the lead of the replica's sense output over the
+nominal data column's, and the delay from the replica's sense output to SAE.
 
-== ============== ============== ============== ============== ============== ==============
-k  ss RBLR ns     ss lead ns     ss to SAE ns   ff RBLR ns     ff lead ns     ff to SAE ns
-== ============== ============== ============== ============== ============== ==============
-4  1.00           -0.21          1.61           0.34           -0.05          0.50
-8  0.75           -0.00          1.61           0.22           0.07           0.50
-12 0.67           0.03           1.60           0.18           0.10           0.50
-16 0.64           0.02           1.60           0.16           0.11           0.50
-== ============== ============== ============== ============== ============== ==============
+====== == =========== =========== ========= =============
+Corner k  Data RBL ns RBLR ns     Lead ns   SO to SAE ns
+====== == =========== =========== ========= =============
+ss     4  0.83        1.00        -0.21     1.61
+ss     8  0.83        0.75        -0.00     1.61
+ss     12 0.83        0.67        0.03      1.60
+ss     16 0.83        0.64        0.02      1.60
+tt     4  0.45        0.51        -0.09     0.78
+tt     8  0.45        0.35        0.06      0.78
+tt     12 0.45        0.30        0.10      0.77
+tt     16 0.45        0.28        0.11      0.77
+ff     4  0.31        0.34        -0.05     0.50
+ff     8  0.31        0.22        0.07      0.50
+ff     12 0.31        0.18        0.10      0.50
+ff     16 0.31        0.16        0.11      0.50
+sf     4  0.40        0.45        -0.08     0.60
+sf     8  0.40        0.29        0.07      0.59
+sf     12 0.40        0.24        0.11      0.59
+sf     16 0.40        0.22        0.11      0.59
+fs     4  0.52        0.60        -0.10     1.25
+fs     8  0.52        0.43        0.05      1.22
+fs     12 0.52        0.39        0.09      1.21
+fs     16 0.52        0.36        0.10      1.21
+====== == =========== =========== ========= =============
 
-k sets only where code 0 falls, and no k from 4 to 16 brings it ahead of the
-weakest column, so k = 8 is kept, as drawn.
+k sets only where code 0 falls. At k = 8 RBLR reaches the trip only 1.1
+(ss) to 1.4 (ff) times as fast as a data bitline, because RWLR rises later
+and slower than RWL0 and RBLR carries six to seven times the capacitance of
+a data bitline for eight times the current, and no k
+from 4 to 16 brings code 0 ahead of the weakest column. k = 8 is kept, as
+drawn.
 
 5. Codes
 ========
