@@ -34,6 +34,6 @@ C {devices/lab_pin.sym} 1080 400 0 0 {name=l93 lab=RBLR}
 C {devices/lab_pin.sym} 1120 430 0 1 {name=l94 lab=trim_b[2]}
 C {devices/lab_pin.sym} 1120 400 0 1 {name=l95 lab=VSS}
 T {plate low: inverted channel loads RBLR down to the trip; plate at VDD: no channel, small residual load} 700 500 0 0 0.2 0.2 {}
-T {unit 1.5/0.6: one step of about 5 % of the replica bitline time at ss} 760 380 0 0 0.2 0.2 {}
+T {unit 1.5/0.6: 2 to 7 ps a step, about 1 % of the replica discharge, too small for the present SAE path} 760 380 0 0 0.2 0.2 {}
 T {two units} 960 380 0 0 0.2 0.2 {}
 T {four units} 1160 380 0 0 0.2 0.2 {}
