@@ -67,14 +67,14 @@ nominal and the weak cell read 1 at every code, corner and temperature.
 ==== ======= ======= ======= ======= ======= ======= ======= ======= ======= =======
 Code ss 0 C  ss 70 C tt 0 C  tt 70 C ff 0 C  ff 70 C sf 0 C  sf 70 C fs 0 C  fs 70 C
 ==== ======= ======= ======= ======= ======= ======= ======= ======= ======= =======
-0    1.64    1.01    0.78    0.61    0.47    0.43    0.75    0.56    1.00    0.81
-1    1.65    1.02    0.78    0.62    0.47    0.43    0.75    0.56    1.00    0.82
-2    1.66    1.02    0.79    0.62    0.48    0.43    0.75    0.57    1.01    0.82
-3    1.66    1.03    0.79    0.63    0.48    0.43    0.76    0.57    1.01    0.82
-4    1.66    1.03    0.79    0.63    0.48    0.43    0.76    0.57    1.01    0.82
-5    1.67    1.04    0.80    0.63    0.49    0.44    0.76    0.58    1.01    0.82
-6    1.67    1.04    0.80    0.63    0.49    0.44    0.76    0.58    1.02    0.83
-7    1.68    1.05    0.81    0.64    0.51    0.44    0.77    0.59    1.02    0.83
+0    1.66    1.04    0.79    0.62    0.48    0.43    0.75    0.57    1.01    0.82
+1    1.67    1.04    0.79    0.63    0.49    0.43    0.76    0.57    1.02    0.83
+2    1.68    1.05    0.80    0.63    0.50    0.43    0.76    0.58    1.02    0.83
+3    1.69    1.05    0.80    0.64    0.51    0.44    0.76    0.58    1.02    0.84
+4    1.68    1.05    0.80    0.64    0.51    0.43    0.76    0.58    1.02    0.83
+5    1.69    1.05    0.81    0.64    0.52    0.44    0.77    0.59    1.03    0.84
+6    1.70    1.06    0.81    0.65    0.53    0.44    0.77    0.60    1.03    0.84
+7    1.70    1.06    0.81    0.65    0.53    0.44    0.78    0.60    1.03    0.85
 ==== ======= ======= ======= ======= ======= ======= ======= ======= ======= =======
 
 The table below gives, for the same runs, the sense trip, the extra time of
@@ -85,20 +85,20 @@ back within 20 mV of VDD after PREB falls.
 ====== ====== ====== ======= ========= ================= ======= ===========
 Corner Temp C Trip V Cell ps Column ps Nominal code 0 ns Step ps Recovery ns
 ====== ====== ====== ======= ========= ================= ======= ===========
-ss     0      0.769  144     296       1.94              5.7     6.13
-ss     70     0.799  173     334       1.34              6.8     3.75
-tt     0      0.840  55      142       0.92              5.4     2.97
-tt     70     0.864  70      167       0.78              4.1     2.32
-ff     0      0.900  25      83        0.55              5.6     1.89
-ff     70     0.923  32      96        0.53              1.7     1.63
-sf     0      0.760  31      84        0.83              3.2     2.81
-sf     70     0.787  41      100       0.66              3.9     2.21
-fs     0      0.911  105     296       1.29              4.0     3.28
-fs     70     0.930  124     326       1.14              4.0     2.51
+ss     0      0.769  143     293       1.96              7.3     6.37
+ss     70     0.799  174     331       1.37              5.2     3.93
+tt     0      0.840  54      143       0.93              4.2     3.10
+tt     70     0.864  70      167       0.79              4.9     2.44
+ff     0      0.900  25      83        0.57              7.1     1.95
+ff     70     0.923  33      97        0.53              2.0     1.72
+sf     0      0.760  31      84        0.84              5.0     2.92
+sf     70     0.787  41      100       0.67              5.9     2.33
+fs     0      0.911  103     294       1.31              4.2     3.42
+fs     70     0.930  125     331       1.15              5.4     2.61
 ====== ====== ====== ======= ========= ================= ======= ===========
 
 Note that the trim sets nothing yet. At code 0 the weakest column keeps
-0.43 to 1.64 ns of slack, because SAE follows the replica's sense output
+0.43 to 1.66 ns of slack, because SAE follows the replica's sense output
 only after 0.50 ns (ff) to 1.60 ns (ss 0 C) through the replica latch, its
 output, the SAE gate and the SAE driver, while RBLR leads the nominal data
 bitline by at most 0.11 ns for any k from 4 to 16 (section 4). A unit moves
@@ -159,9 +159,9 @@ until the model's trim search exists.
 ====== ============= ==== ==================================
 Corner process_index Code Weakest column slack at code, ns
 ====== ============= ==== ==================================
-tt     0             1    0.78 (0 C), 0.62 (70 C)
-ss     1             1    1.65 (0 C), 1.02 (70 C)
-ff     2             1    0.47 (0 C), 0.43 (70 C)
-sf     3             1    0.75 (0 C), 0.56 (70 C)
-fs     4             1    1.00 (0 C), 0.82 (70 C)
+tt     0             1    0.79 (0 C), 0.63 (70 C)
+ss     1             1    1.67 (0 C), 1.04 (70 C)
+ff     2             1    0.49 (0 C), 0.43 (70 C)
+sf     3             1    0.76 (0 C), 0.57 (70 C)
+fs     4             1    1.02 (0 C), 0.83 (70 C)
 ====== ============= ==== ==================================

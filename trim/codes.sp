@@ -5,7 +5,7 @@
 *
 * Chosen from the trim table (Read trim table, section 3) until the model's
 * trim search exists: the smallest code at which the weakest column has
-* positive slack, plus one guard step. That column keeps 0.44 ns or more at
+* positive slack, plus one guard step. That column keeps 0.43 ns or more at
 * code 0 at every corner and temperature, so every corner reads at code 1.
 * trim_offset moves the code for the access bench's runs one code below and
 * at code 7.
