@@ -285,7 +285,7 @@ xtrip    rbl_t vdd vdd q_t vdd 0 rbl_sense
 * ----------------------------------------------------------------------------
 * Read stack as one device of twice the length, for the headroom at the switch
 * ----------------------------------------------------------------------------
-vstack   rbl_s   0  {0.7*vdd}
+vstack   rbl_s   0  {0.73*vdd}
 xstack   rbl_s   vdd 0 0 sky130_fd_pr__nfet_01v8 w=0.79 l=0.60 ad=0.23 as=0.23 pd=2.16 ps=2.16
 bphit    phit    0  v=8.617333e-5*(temper+273.15)
 rphit    phit    0  1meg
@@ -362,8 +362,10 @@ let low_margin_mv    = 1000*(trip_v - v_close)
 let q_swing_at_close = q_close/v(vdd)[0]
 let read_ok          = q_end gt vh
 let rbl_at_switch_mv = 1000*v_switch
+* the stack's operating point from the last step, as uic leaves it unset at 0
 let stack_vdsat      = @m.xstack.msky130_fd_pr__nfet_01v8[vdsat]
-let headroom_switch_phit = (v_switch - stack_vdsat[0])/v(phit)[0]
+let last             = length(stack_vdsat) - 1
+let headroom_switch_phit = (v_switch - stack_vdsat[last])/v(phit)[last]
 let t_rbl_trip_ns    = 1e9*(t_trip - t_rwl)
 let t_rblr_trip_ns   = 1e9*(t_rtrip - t_rwlr)
 let replica_lead_ns  = 1e9*(t_so - t_rso)

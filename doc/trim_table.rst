@@ -16,11 +16,13 @@ them, the replica segments of data rows 7 and 8. The timer adds TRIM units
 of MOS capacitance to RBLR, so that SAE rises later in equal steps.
 
 Each unit is an nfet_01v8 of 1.5/0.6 whose gate is RBLR and whose source and
-drain form a plate driven by an inverter from its TRIM bit. A set bit holds
-the plate at VSS, and the channel stays inverted while RBLR falls from VDD
-to the sense trip (0.76 to 0.93 V). A clear bit holds the plate at VDD, where
-no channel can form and only overlap and depletion capacitance remain. The
-units are weighted 1, 2 and 4, and no switch sits in series with the load.
+drain form a plate driven from its TRIM bit. A set bit holds the plate at
+VSS, and the channel stays inverted while RBLR falls from VDD to the sense
+trip (0.76 to 0.93 V). A clear bit holds the plate at VDD, where no channel
+can form and only overlap and depletion capacitance remain. The units are
+weighted 1, 2 and 4, and so are their plate inverters, because each unit's
+channel charge leaves through its plate driver. No switch sits in series
+with the load.
 
 2. Weakest column
 =================
@@ -68,13 +70,13 @@ nominal and the weak cell read 1 at every code, corner and temperature.
 Code ss 0 C  ss 70 C tt 0 C  tt 70 C ff 0 C  ff 70 C sf 0 C  sf 70 C fs 0 C  fs 70 C
 ==== ======= ======= ======= ======= ======= ======= ======= ======= ======= =======
 0    1.66    1.04    0.79    0.62    0.48    0.43    0.75    0.57    1.01    0.82
-1    1.67    1.04    0.79    0.63    0.49    0.43    0.76    0.57    1.02    0.83
-2    1.68    1.05    0.80    0.63    0.50    0.43    0.76    0.58    1.02    0.83
-3    1.69    1.05    0.80    0.64    0.51    0.44    0.76    0.58    1.02    0.84
-4    1.68    1.05    0.80    0.64    0.51    0.43    0.76    0.58    1.02    0.83
-5    1.69    1.05    0.81    0.64    0.52    0.44    0.77    0.59    1.03    0.84
-6    1.70    1.06    0.81    0.65    0.53    0.44    0.77    0.60    1.03    0.84
-7    1.70    1.06    0.81    0.65    0.53    0.44    0.78    0.60    1.03    0.85
+1    1.67    1.04    0.80    0.63    0.50    0.43    0.76    0.57    1.02    0.83
+2    1.68    1.05    0.80    0.64    0.51    0.43    0.76    0.58    1.02    0.83
+3    1.69    1.05    0.80    0.64    0.52    0.44    0.77    0.59    1.03    0.84
+4    1.70    1.06    0.81    0.65    0.53    0.44    0.77    0.59    1.03    0.85
+5    1.71    1.07    0.81    0.65    0.53    0.44    0.78    0.60    1.04    0.85
+6    1.71    1.07    0.82    0.65    0.54    0.44    0.79    0.61    1.04    0.86
+7    1.72    1.08    0.82    0.66    0.54    0.45    0.80    0.62    1.05    0.86
 ==== ======= ======= ======= ======= ======= ======= ======= ======= ======= =======
 
 The table below gives, for the same runs, the sense trip, the extra time of
@@ -82,29 +84,30 @@ the 4.4 sigma cell and of the weakest column, the nominal cell's slack at
 code 0, the mean step of one unit and the time RBLR takes at code 7 to come
 back within 20 mV of VDD after PREB falls.
 
-====== ====== ====== ======= ========= ================= ======= ===========
-Corner Temp C Trip V Cell ps Column ps Nominal code 0 ns Step ps Recovery ns
-====== ====== ====== ======= ========= ================= ======= ===========
-ss     0      0.769  143     293       1.96              7.3     6.37
-ss     70     0.799  174     331       1.37              5.2     3.93
-tt     0      0.840  54      143       0.93              4.2     3.10
-tt     70     0.864  70      167       0.79              4.9     2.44
-ff     0      0.900  25      83        0.57              7.1     1.95
-ff     70     0.923  33      97        0.53              2.0     1.72
-sf     0      0.760  31      84        0.84              5.0     2.92
-sf     70     0.787  41      100       0.67              5.9     2.33
-fs     0      0.911  103     294       1.31              4.2     3.42
-fs     70     0.930  125     331       1.15              5.4     2.61
-====== ====== ====== ======= ========= ================= ======= ===========
+====== ====== ====== ======= ========= ================= ======= ============= ===========
+Corner Temp C Trip V Cell ps Column ps Nominal code 0 ns Step ps Steps max/min Recovery ns
+====== ====== ====== ======= ========= ================= ======= ============= ===========
+ss     0      0.769  143     293       1.96              9.3     1.6           6.32
+ss     70     0.799  174     331       1.37              7.6     1.4           3.86
+tt     0      0.840  54      143       0.93              5.6     1.2           3.10
+tt     70     0.864  70      167       0.79              6.2     1.8           2.39
+ff     0      0.900  25      83        0.57              7.8     4.9           1.91
+ff     70     0.923  33      97        0.53              3.2     1.8           1.66
+sf     0      0.760  31      84        0.84              7.6     2.6           2.90
+sf     70     0.787  41      100       0.67              7.8     1.4           2.26
+fs     0      0.911  103     294       1.31              6.6     1.4           3.35
+fs     70     0.930  125     331       1.15              7.1     1.8           2.54
+====== ====== ====== ======= ========= ================= ======= ============= ===========
 
 Note that the trim sets nothing yet. At code 0 the weakest column keeps
 0.43 to 1.66 ns of slack, because SAE follows the replica's sense output
 only after 0.50 ns (ff) to 1.60 ns (ss 0 C) through the replica latch, its
 output, the SAE gate and the SAE driver, while RBLR leads the nominal data
-bitline by at most 0.11 ns for any k from 4 to 16 (section 4). A unit moves
-SAE by 2 to 7 ps, so seven steps cannot reach a slack of zero at any corner,
-and the steps are not equal at this size (the 3 to 4 step is the smallest at
-every corner). The units stay at their old size until the SAE path is short
+bitline by at most 0.11 ns for any k from 4 to 16 (section 4). A step
+moves SAE by 3 to 9 ps on average, so seven steps cannot reach a slack of
+zero at any corner. The steps are monotonic at every corner, but at this size
+they are within the bench's time resolution, and the largest is 1.1 to 4.8
+times the smallest. The units stay at their size until the SAE path is short
 enough for code 0 to fail the weakest column.
 
 4. Replica stacks
@@ -159,9 +162,9 @@ until the model's trim search exists.
 ====== ============= ==== ==================================
 Corner process_index Code Weakest column slack at code, ns
 ====== ============= ==== ==================================
-tt     0             1    0.79 (0 C), 0.63 (70 C)
+tt     0             1    0.80 (0 C), 0.63 (70 C)
 ss     1             1    1.67 (0 C), 1.04 (70 C)
-ff     2             1    0.49 (0 C), 0.43 (70 C)
+ff     2             1    0.50 (0 C), 0.43 (70 C)
 sf     3             1    0.76 (0 C), 0.57 (70 C)
 fs     4             1    1.02 (0 C), 0.83 (70 C)
 ====== ============= ==== ==================================
