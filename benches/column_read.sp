@@ -3,8 +3,9 @@
 * ============================================================================
 
 * Row 0 is read. Its cell holds 1 and the 15 cells below it in the column hold
-* 0. The replica column, the row-line loads and the wire loads are those of the
-* array and top netlists. The other 15 columns appear as their sense stages on
+* 0. The row-line and wire loads are those of the array and top netlists, and
+* the replica columns are those of the array with its replica rows in the
+* interior (k = 8 by default). The other 15 columns appear as their sense stages on
 * PREB and SAE, 15 real cells on RWL0, and capacitors on the quiet row lines
 * and on the write drivers' pins (about 1.4 fF of WCLK, 3 fF of WEN and 2.5 fF
 * of SLEEP each).
