@@ -3,13 +3,16 @@
 * ============================================================================
 
 * Row 0 is read. Its cell holds 1 and the 15 cells below it in the column hold
-* 0. The replica column, the row-line loads and the wire loads are those of the
-* array and top netlists. The other 15 columns appear as their sense stages on
+* 0. The row-line and wire loads are those of the array and top netlists, and
+* the replica columns are those of the array with its replica rows in the
+* interior (k = 8 by default). The other 15 columns appear as their sense stages on
 * PREB and SAE, 15 real cells on RWL0, and capacitors on the quiet row lines
 * and on the write drivers' pins (about 1.4 fF of WCLK, 3 fF of WEN and 2.5 fF
 * of SLEEP each).
 
 .include ../trim/codes.sp
+
+.param stacks = 8
 
 * ----------------------------------------------------------------------------
 * Supplies and drive
@@ -158,84 +161,117 @@ xcol13   vdd preb sae qx13 vdd 0 rbl_sense
 xcol14   vdd preb sae qx14 vdd 0 rbl_sense
 
 * ----------------------------------------------------------------------------
-* Replica column as in the array
+* Replica columns as in the array
 * ----------------------------------------------------------------------------
-xrep0    vdd rwlr vdd 0 rblr vdd 0 bitcell
-xrep1    vdd rwlr vdd 0 rblr vdd 0 bitcell
-xrep2    vdd rwlr vdd 0 rblr vdd 0 bitcell
-xrep3    vdd rwlr vdd 0 rblr vdd 0 bitcell
-xrep4    vdd 0    vdd 0 rblr vdd 0 bitcell
-xrep5    vdd 0    vdd 0 rblr vdd 0 bitcell
-xrep6    vdd 0    vdd 0 rblr vdd 0 bitcell
-xrep7    vdd 0    vdd 0 rblr vdd 0 bitcell
-xrep8    vdd 0    vdd 0 rblr vdd 0 bitcell
-xrep9    vdd 0    vdd 0 rblr vdd 0 bitcell
-xrep10   vdd 0    vdd 0 rblr vdd 0 bitcell
-xrep11   vdd 0    vdd 0 rblr vdd 0 bitcell
-xrep12   vdd 0    vdd 0 rblr vdd 0 bitcell
-xrep13   vdd 0    vdd 0 rblr vdd 0 bitcell
-xrep14   vdd 0    vdd 0 rblr vdd 0 bitcell
-xrep15   vdd 0    vdd 0 rblr vdd 0 bitcell
-xrbl0    vdd 0    vdd 0 rblr vdd 0 bitcell
-xrbl1    vdd 0    vdd 0 rblr vdd 0 bitcell
-xrbl2    vdd 0    vdd 0 rblr vdd 0 bitcell
-xrbl3    vdd 0    vdd 0 rblr vdd 0 bitcell
-xrbl4    vdd 0    vdd 0 rblr vdd 0 bitcell
-xrbl5    vdd 0    vdd 0 rblr vdd 0 bitcell
-xrbl6    vdd 0    vdd 0 rblr vdd 0 bitcell
-xrbl7    vdd 0    vdd 0 rblr vdd 0 bitcell
-xrbl8    vdd 0    vdd 0 rblr vdd 0 bitcell
-xrbl9    vdd 0    vdd 0 rblr vdd 0 bitcell
-xrbl10   vdd 0    vdd 0 rblr vdd 0 bitcell
-xrbl11   vdd 0    vdd 0 rblr vdd 0 bitcell
-xrbl12   vdd 0    vdd 0 rblr vdd 0 bitcell
-xrbl13   vdd 0    vdd 0 rblr vdd 0 bitcell
-xrbl14   vdd 0    vdd 0 rblr vdd 0 bitcell
-xrbl15   vdd 0    vdd 0 rblr vdd 0 bitcell
-xrbl16   vdd 0    vdd 0 rblr vdd 0 bitcell
-xrbl17   vdd 0    vdd 0 rblr vdd 0 bitcell
-xrbl18   vdd 0    vdd 0 rblr vdd 0 bitcell
-xrbl19   vdd 0    vdd 0 rblr vdd 0 bitcell
-xrbl20   vdd 0    vdd 0 rblr vdd 0 bitcell
-xrbl21   vdd 0    vdd 0 rblr vdd 0 bitcell
-xrbl22   vdd 0    vdd 0 rblr vdd 0 bitcell
-xrbl23   vdd 0    vdd 0 rblr vdd 0 bitcell
-xrbl24   vdd 0    vdd 0 rblr vdd 0 bitcell
-xrbl25   vdd 0    vdd 0 rblr vdd 0 bitcell
-xrbl26   vdd 0    vdd 0 rblr vdd 0 bitcell
-xrbl27   vdd 0    vdd 0 rblr vdd 0 bitcell
-xrbl28   vdd 0    vdd 0 rblr vdd 0 bitcell
-xrbl29   vdd 0    vdd 0 rblr vdd 0 bitcell
-xrbl30   vdd 0    vdd 0 rblr vdd 0 bitcell
-xrbl31   vdd 0    vdd 0 rblr vdd 0 bitcell
-xrbl32   vdd 0    vdd 0 rblr vdd 0 bitcell
-xrbl33   vdd 0    vdd 0 rblr vdd 0 bitcell
-xrbl34   vdd 0    vdd 0 rblr vdd 0 bitcell
-xrbl35   vdd 0    vdd 0 rblr vdd 0 bitcell
-xrbl36   vdd 0    vdd 0 rblr vdd 0 bitcell
-xrbl37   vdd 0    vdd 0 rblr vdd 0 bitcell
-xrbl38   vdd 0    vdd 0 rblr vdd 0 bitcell
-xrbl39   vdd 0    vdd 0 rblr vdd 0 bitcell
-xrbl40   vdd 0    vdd 0 rblr vdd 0 bitcell
-xrbl41   vdd 0    vdd 0 rblr vdd 0 bitcell
-xrbl42   vdd 0    vdd 0 rblr vdd 0 bitcell
-xrbl43   vdd 0    vdd 0 rblr vdd 0 bitcell
-xrbl44   vdd 0    vdd 0 rblr vdd 0 bitcell
-xrbl45   vdd 0    vdd 0 rblr vdd 0 bitcell
-xrbl46   vdd 0    vdd 0 rblr vdd 0 bitcell
-xrbl47   vdd 0    vdd 0 rblr vdd 0 bitcell
-xrwl0    vdd rwlr 0 vdd vdd vdd 0 bitcell
-xrwl1    vdd rwlr 0 vdd vdd vdd 0 bitcell
-xrwl2    vdd rwlr 0 vdd vdd vdd 0 bitcell
-xrwl3    vdd rwlr 0 vdd vdd vdd 0 bitcell
-xrwl4    vdd rwlr 0 vdd vdd vdd 0 bitcell
-xrwl5    vdd rwlr 0 vdd vdd vdd 0 bitcell
-xrwl6    vdd rwlr 0 vdd vdd vdd 0 bitcell
-xrwl7    vdd rwlr 0 vdd vdd vdd 0 bitcell
-xrwl8    vdd rwlr 0 vdd vdd vdd 0 bitcell
-xrwl9    vdd rwlr 0 vdd vdd vdd 0 bitcell
-xrwl10   vdd rwlr 0 vdd vdd vdd 0 bitcell
-xrwl11   vdd rwlr 0 vdd vdd vdd 0 bitcell
+* RBLR carries the four replica columns, 16 data rows and the two dummy rows
+* (72 cells, every one holding 1). RWLR reaches the first k of them (rows 7
+* and 8 of the four columns in the array, k = 8); the bench's resistors move
+* the rest of the 16 candidates onto a grounded wordline, so that k can be
+* swept from 4 to 16 with the load of RWLR following it.
+rrep0     rwlr   rwr0   {0 < stacks ? 1 : 1e12}
+roff0     rwr0   0      {0 < stacks ? 1e12 : 1}
+rrep1     rwlr   rwr1   {1 < stacks ? 1 : 1e12}
+roff1     rwr1   0      {1 < stacks ? 1e12 : 1}
+rrep2     rwlr   rwr2   {2 < stacks ? 1 : 1e12}
+roff2     rwr2   0      {2 < stacks ? 1e12 : 1}
+rrep3     rwlr   rwr3   {3 < stacks ? 1 : 1e12}
+roff3     rwr3   0      {3 < stacks ? 1e12 : 1}
+rrep4     rwlr   rwr4   {4 < stacks ? 1 : 1e12}
+roff4     rwr4   0      {4 < stacks ? 1e12 : 1}
+rrep5     rwlr   rwr5   {5 < stacks ? 1 : 1e12}
+roff5     rwr5   0      {5 < stacks ? 1e12 : 1}
+rrep6     rwlr   rwr6   {6 < stacks ? 1 : 1e12}
+roff6     rwr6   0      {6 < stacks ? 1e12 : 1}
+rrep7     rwlr   rwr7   {7 < stacks ? 1 : 1e12}
+roff7     rwr7   0      {7 < stacks ? 1e12 : 1}
+rrep8     rwlr   rwr8   {8 < stacks ? 1 : 1e12}
+roff8     rwr8   0      {8 < stacks ? 1e12 : 1}
+rrep9     rwlr   rwr9   {9 < stacks ? 1 : 1e12}
+roff9     rwr9   0      {9 < stacks ? 1e12 : 1}
+rrep10    rwlr   rwr10  {10 < stacks ? 1 : 1e12}
+roff10    rwr10  0      {10 < stacks ? 1e12 : 1}
+rrep11    rwlr   rwr11  {11 < stacks ? 1 : 1e12}
+roff11    rwr11  0      {11 < stacks ? 1e12 : 1}
+rrep12    rwlr   rwr12  {12 < stacks ? 1 : 1e12}
+roff12    rwr12  0      {12 < stacks ? 1e12 : 1}
+rrep13    rwlr   rwr13  {13 < stacks ? 1 : 1e12}
+roff13    rwr13  0      {13 < stacks ? 1e12 : 1}
+rrep14    rwlr   rwr14  {14 < stacks ? 1 : 1e12}
+roff14    rwr14  0      {14 < stacks ? 1e12 : 1}
+rrep15    rwlr   rwr15  {15 < stacks ? 1 : 1e12}
+roff15    rwr15  0      {15 < stacks ? 1e12 : 1}
+xrep0     vdd rwr0   vdd 0 rblr vdd 0 bitcell
+xrep1     vdd rwr1   vdd 0 rblr vdd 0 bitcell
+xrep2     vdd rwr2   vdd 0 rblr vdd 0 bitcell
+xrep3     vdd rwr3   vdd 0 rblr vdd 0 bitcell
+xrep4     vdd rwr4   vdd 0 rblr vdd 0 bitcell
+xrep5     vdd rwr5   vdd 0 rblr vdd 0 bitcell
+xrep6     vdd rwr6   vdd 0 rblr vdd 0 bitcell
+xrep7     vdd rwr7   vdd 0 rblr vdd 0 bitcell
+xrep8     vdd rwr8   vdd 0 rblr vdd 0 bitcell
+xrep9     vdd rwr9   vdd 0 rblr vdd 0 bitcell
+xrep10    vdd rwr10  vdd 0 rblr vdd 0 bitcell
+xrep11    vdd rwr11  vdd 0 rblr vdd 0 bitcell
+xrep12    vdd rwr12  vdd 0 rblr vdd 0 bitcell
+xrep13    vdd rwr13  vdd 0 rblr vdd 0 bitcell
+xrep14    vdd rwr14  vdd 0 rblr vdd 0 bitcell
+xrep15    vdd rwr15  vdd 0 rblr vdd 0 bitcell
+xrbl0     vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl1     vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl2     vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl3     vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl4     vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl5     vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl6     vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl7     vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl8     vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl9     vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl10    vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl11    vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl12    vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl13    vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl14    vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl15    vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl16    vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl17    vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl18    vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl19    vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl20    vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl21    vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl22    vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl23    vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl24    vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl25    vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl26    vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl27    vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl28    vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl29    vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl30    vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl31    vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl32    vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl33    vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl34    vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl35    vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl36    vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl37    vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl38    vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl39    vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl40    vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl41    vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl42    vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl43    vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl44    vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl45    vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl46    vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl47    vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl48    vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl49    vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl50    vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl51    vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl52    vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl53    vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl54    vdd 0    vdd 0 rblr vdd 0 bitcell
+xrbl55    vdd 0    vdd 0 rblr vdd 0 bitcell
 crwlr    rwlr    0  20f
 crblr    rblr    0  40f
 
@@ -246,6 +282,14 @@ crblr    rblr    0  40f
 * against its output edge. Under mismatch the copy draws its own sample.
 vtrip    rbl_t   0  pwl(0 {vdd} 2n {vdd} 22n 0)
 xtrip    rbl_t vdd vdd q_t vdd 0 rbl_sense
+
+* ----------------------------------------------------------------------------
+* Read stack as one device of twice the length, for the headroom at the switch
+* ----------------------------------------------------------------------------
+vstack   rbl_s   0  {0.73*vdd}
+xstack   rbl_s   vdd 0 0 sky130_fd_pr__nfet_01v8 w=0.79 l=0.60 ad=0.23 as=0.23 pd=2.16 ps=2.16
+bphit    phit    0  v=8.617333e-5*(temper+273.15)
+rphit    phit    0  1meg
 
 * ----------------------------------------------------------------------------
 * Initial state: cells written, Q holding 0
@@ -276,36 +320,75 @@ xtrip    rbl_t vdd vdd q_t vdd 0 rbl_sense
 
 .control
 set num_threads=1
-save clk sae preb rbl rblr rwl0 rwlr q rbl_t xtrip.so vdd
+save clk sae preb rbl rblr rwl0 rwlr q rbl_t xtrip.so vdd xsense.so xtimer.det xtimer.xreplica.so xtimer.open phit
+save @m.xstack.msky130_fd_pr__nfet_01v8[vdsat]
 run
 let vh = 0.5*v(vdd)[0]
 
-* trip, then the read against it
 * crossings from 1 ns on, past the settling of the nodes that uic leaves unset
 meas tran t_trip_ramp when v(xtrip.so)=vh rise=1 td=1n
 meas tran trip_v find v(rbl_t) at=t_trip_ramp
 meas tran sae_max max v(sae) from=2n to=22n
 let launched = sae_max gt vh
 echo "launched = $&launched"
-meas tran t_clk  when v(clk)=vh rise=1 td=1n
-meas tran t_sae  when v(sae)=vh rise=1 td=1n
-meas tran t_rwl  when v(rwl0)=vh rise=1 td=1n
-meas tran t_trip when v(rbl)=trip_v fall=1 td=1n
-meas tran v_sae  find v(rbl) at=t_sae
-meas tran t_q    when v(q)=vh rise=1 td=1n
-meas tran q_end  find v(q) at=21.9n
 
-let low_margin_mv  = 1000*(trip_v - v_sae)
-let slack_ns       = 1e9*(t_sae - t_trip)
-let read_ok        = q_end gt vh
-let t_rbl_trip_ns  = 1e9*(t_trip - t_rwl)
-let t_sae_q_ns     = 1e9*(t_q - t_sae)
-let t_clk_q_ns     = 1e9*(t_q - t_clk)
+* ----------------------------------------------------------------------------
+* Edges
+* ----------------------------------------------------------------------------
+meas tran t_clk    when v(clk)=vh rise=1 td=1n
+meas tran t_rwl    when v(rwl0)=vh rise=1 td=1n
+meas tran t_rwlr   when v(rwlr)=vh rise=1 td=1n
+meas tran t_trip   when v(rbl)=trip_v fall=1 td=1n
+meas tran t_so     when v(xsense.so)=vh rise=1 td=1n
+meas tran t_rtrip  when v(rblr)=trip_v fall=1 td=1n
+meas tran t_rso    when v(xtimer.xreplica.so)=vh rise=1 td=1n
+meas tran t_det    when v(xtimer.det)=vh rise=1 td=1n
+meas tran t_sae    when v(sae)=vh rise=1 td=1n
+meas tran t_close  when v(sae)=vh fall=1 td=1n
+meas tran t_q      when v(q)=vh rise=1 td=1n
+
+* ----------------------------------------------------------------------------
+* Levels
+* ----------------------------------------------------------------------------
+meas tran v_close  find v(rbl) at=t_close
+meas tran v_switch find v(rbl) at=t_so
+meas tran q_close  find v(q) at=t_close
+meas tran q_end    find v(q) at=21.9n
+
+* slack as SAE opens the latch; the read is decided as SAE falls, so the low
+* margin, the close slack and Q are taken there
+let slack_ns         = 1e9*(t_sae - t_trip)
+let close_slack_ns   = 1e9*(t_close - t_so)
+let low_margin_mv    = 1000*(trip_v - v_close)
+let q_swing_at_close = q_close/v(vdd)[0]
+let read_ok          = q_end gt vh
+let rbl_at_switch_mv = 1000*v_switch
+* the stack's operating point from the last step, as uic leaves it unset at 0
+let stack_vdsat      = @m.xstack.msky130_fd_pr__nfet_01v8[vdsat]
+let last             = length(stack_vdsat) - 1
+let headroom_switch_phit = (v_switch - stack_vdsat[last])/v(phit)[last]
+let t_rbl_trip_ns    = 1e9*(t_trip - t_rwl)
+let t_rblr_trip_ns   = 1e9*(t_rtrip - t_rwlr)
+let replica_lead_ns  = 1e9*(t_so - t_rso)
+let so_to_sae_ns     = 1e9*(t_sae - t_rso)
+let det_to_sae_ns    = 1e9*(t_sae - t_det)
+let sae_width_ns     = 1e9*(t_close - t_sae)
+let t_sae_q_ns       = 1e9*(t_q - t_sae)
+let t_clk_q_ns       = 1e9*(t_q - t_clk)
 echo "trip_v = $&trip_v"
-echo "low_margin_mv = $&low_margin_mv"
 echo "slack_ns = $&slack_ns"
+echo "close_slack_ns = $&close_slack_ns"
+echo "low_margin_mv = $&low_margin_mv"
+echo "q_swing_at_close = $&q_swing_at_close"
 echo "read_ok = $&read_ok"
+echo "rbl_at_switch_mv = $&rbl_at_switch_mv"
+echo "headroom_switch_phit = $&headroom_switch_phit"
 echo "t_rbl_trip_ns = $&t_rbl_trip_ns"
+echo "t_rblr_trip_ns = $&t_rblr_trip_ns"
+echo "replica_lead_ns = $&replica_lead_ns"
+echo "so_to_sae_ns = $&so_to_sae_ns"
+echo "det_to_sae_ns = $&det_to_sae_ns"
+echo "sae_width_ns = $&sae_width_ns"
 echo "t_sae_q_ns = $&t_sae_q_ns"
 echo "t_clk_q_ns = $&t_clk_q_ns"
 .endc
