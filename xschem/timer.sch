@@ -28,7 +28,7 @@ T {the latch and the CE register together, so an operation launches once. SLEEP 
 T {READY gates the latch output, so an operation taken before READY keeps its set state and starts at READY.} -400 -620 0 0 0.2 0.2 {}
 T {WCLK, the clock of the write-data registers, follows CLK only in a cycle whose WE was high before CLK rose.} -400 -600 0 0 0.2 0.2 {}
 T {control registers, clocked by the buffered clock only} -60 -100 0 0 0.35 0.35 {}
-C {timer_dff.sym} 0 20 0 0 {name=xce}
+C {reg.sym} 0 20 0 0 {name=xce WS=1.5 WF=2.0 WP=2.0 WN=1.5}
 C {devices/lab_pin.sym} -60 20 0 0 {name=l1 lab=CE}
 C {devices/lab_pin.sym} -60 40 0 0 {name=l2 lab=CLK}
 C {devices/lab_pin.sym} -60 60 0 0 {name=l3 lab=clr}
@@ -36,7 +36,7 @@ C {devices/lab_pin.sym} 60 20 0 1 {name=l4 lab=ce_q}
 C {devices/lab_pin.sym} 60 40 0 1 {name=l5 lab=ce_qb}
 C {devices/lab_pin.sym} 60 60 0 1 {name=l6 lab=VDD}
 C {devices/lab_pin.sym} 60 80 0 1 {name=l7 lab=VSS}
-C {timer_dff.sym} 400 20 0 0 {name=xwe}
+C {reg.sym} 400 20 0 0 {name=xwe WS=1.5 WF=2.0 WP=2.0 WN=1.5}
 C {devices/lab_pin.sym} 340 20 0 0 {name=l8 lab=WE}
 C {devices/lab_pin.sym} 340 40 0 0 {name=l9 lab=CLK}
 C {devices/lab_pin.sym} 340 60 0 0 {name=l10 lab=VSS}
@@ -51,7 +51,7 @@ C {devices/lab_pin.sym} 1260 20 0 1 {name=lw3 lab=WCLK}
 C {devices/lab_pin.sym} 1260 40 0 1 {name=lw4 lab=VDD}
 C {devices/lab_pin.sym} 1260 60 0 1 {name=lw5 lab=VSS}
 T {clock of the write-data registers, still in reads} 1140 -20 0 0 0.2 0.2 {}
-C {timer_dff.sym} 800 20 0 0 {name=xsleep}
+C {reg.sym} 800 20 0 0 {name=xsleep WS=1.5 WF=2.0 WP=2.0 WN=1.5}
 C {devices/lab_pin.sym} 740 20 0 0 {name=l15 lab=SLEEP}
 C {devices/lab_pin.sym} 740 40 0 0 {name=l16 lab=CLK}
 C {devices/lab_pin.sym} 740 60 0 0 {name=l17 lab=VSS}
@@ -69,7 +69,7 @@ C {devices/lab_pin.sym} -60 340 0 0 {name=l26 lab=SLEEP}
 C {devices/lab_pin.sym} 60 260 0 1 {name=l27 lab=clrb}
 C {devices/lab_pin.sym} 60 280 0 1 {name=l28 lab=VDD}
 C {devices/lab_pin.sym} 60 300 0 1 {name=l29 lab=VSS}
-C {timer_inv.sym} 400 260 0 0 {name=xclr}
+C {inv.sym} 400 260 0 0 {name=xclr WP=0.84 WN=0.42 NF=1}
 C {devices/lab_pin.sym} 340 260 0 0 {name=l30 lab=clrb}
 C {devices/lab_pin.sym} 460 260 0 1 {name=l31 lab=clr}
 C {devices/lab_pin.sym} 460 280 0 1 {name=l32 lab=VDD}
@@ -136,7 +136,7 @@ C {devices/lab_pin.sym} 340 960 0 0 {name=l80 lab=write_b}
 C {devices/lab_pin.sym} 460 960 0 1 {name=l81 lab=WEN}
 C {devices/lab_pin.sym} 460 980 0 1 {name=l82 lab=VDD}
 C {devices/lab_pin.sym} 460 1000 0 1 {name=l83 lab=VSS}
-C {timer_inv.sym} 800 960 0 0 {name=xwrite}
+C {inv.sym} 800 960 0 0 {name=xwrite WP=0.84 WN=0.42 NF=1}
 C {devices/lab_pin.sym} 740 960 0 0 {name=l84 lab=write_b}
 C {devices/lab_pin.sym} 860 960 0 1 {name=l85 lab=write}
 C {devices/lab_pin.sym} 860 980 0 1 {name=l86 lab=VDD}
@@ -279,7 +279,7 @@ C {devices/lab_pin.sym} 1140 2820 0 0 {name=l200 lab=wwl_off}
 C {devices/lab_pin.sym} 1260 2800 0 1 {name=l201 lab=write_done}
 C {devices/lab_pin.sym} 1260 2820 0 1 {name=l202 lab=VDD}
 C {devices/lab_pin.sym} 1260 2840 0 1 {name=l203 lab=VSS}
-C {timer_inv.sym} 0 3020 0 0 {name=xwwloffb}
+C {inv.sym} 0 3020 0 0 {name=xwwloffb WP=0.84 WN=0.42 NF=1}
 C {devices/lab_pin.sym} -60 3020 0 0 {name=l204 lab=wwl_off}
 C {devices/lab_pin.sym} 60 3020 0 1 {name=l205 lab=wwl_offb}
 C {devices/lab_pin.sym} 60 3040 0 1 {name=l206 lab=VDD}

@@ -7,7 +7,7 @@ E {}
 T {timer_wclk.sch : clock gate of the write-data registers} -400 -700 0 0 0.4 0.4 {}
 T {GCK follows CK only in a cycle whose EN was high before CK rose, so the sixteen data} -400 -660 0 0 0.2 0.2 {}
 T {registers of the write drivers stay still in reads. EN is held by a latch that is} -400 -640 0 0 0.2 0.2 {}
-T {written by nfets while CK is low, as in timer_dff, so GCK has no glitch.} -400 -620 0 0 0.2 0.2 {}
+T {written by nfets while CK is low, so GCK has no glitch.} -400 -620 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -600 -560 0 0 {name=p1 lab=CK}
 C {devices/ipin.sym} -600 -520 0 0 {name=p2 lab=EN}
 C {devices/opin.sym} -600 -480 0 0 {name=p3 lab=GCK}
@@ -18,7 +18,7 @@ C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=VDD}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l2 lab=ckb}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l3 lab=CK}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=VDD}
-T {W 0.84: one tail gate, as in timer_dff} 40 -50 0 0 0.2 0.2 {}
+T {W 0.84: one tail gate} 40 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 340 0 0 0 {name=MNCK W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 360 -30 0 1 {name=l5 lab=ckb}
 C {devices/lab_pin.sym} 360 30 0 1 {name=l6 lab=VSS}

@@ -98,8 +98,10 @@ cwen    wen  0 12f
 * ----------------------------------------------------------------------------
 * Register and latch states
 * ----------------------------------------------------------------------------
-.ic v(xdut.xce.s)=0 v(xdut.xce.sb)={vdd} v(xdut.xwe.s)=0 v(xdut.xwe.sb)={vdd}
-.ic v(xdut.xsleep.s)=0 v(xdut.xsleep.sb)={vdd} v(xdut.armed)=0 v(xdut.armb)={vdd}
+.ic v(xdut.xce.m)=0 v(xdut.xce.mb)={vdd} v(xdut.xce.sb)={vdd} v(xdut.xce.rb)={vdd} v(xdut.ce_q)=0 v(xdut.ce_qb)={vdd}
+.ic v(xdut.xwe.m)=0 v(xdut.xwe.mb)={vdd} v(xdut.xwe.sb)={vdd} v(xdut.xwe.rb)={vdd} v(xdut.we_q)=0 v(xdut.we_qb)={vdd}
+.ic v(xdut.xsleep.m)=0 v(xdut.xsleep.mb)={vdd} v(xdut.xsleep.sb)={vdd} v(xdut.xsleep.rb)={vdd} v(xdut.sleep_q)=0 v(xdut.sleep_qb)={vdd}
+.ic v(xdut.armed)=0 v(xdut.armb)={vdd}
 .ic v(xdut.xwclk.m)=0 v(xdut.xwclk.mb)={vdd}
 .ic v(rblr)={vdd} v(xdut.xdone.qn)=0
 

@@ -55,8 +55,10 @@ crblr   rblr 0 100f
 * ----------------------------------------------------------------------------
 * Register and latch states
 * ----------------------------------------------------------------------------
-.ic v(xdut.xce.s)=0 v(xdut.xce.sb)={vdd} v(xdut.xwe.s)=0 v(xdut.xwe.sb)={vdd}
-.ic v(xdut.xsleep.s)={vdd} v(xdut.xsleep.sb)=0 v(xdut.armed)=0 v(xdut.armb)={vdd}
+.ic v(xdut.xce.m)=0 v(xdut.xce.mb)={vdd} v(xdut.xce.sb)={vdd} v(xdut.xce.rb)={vdd} v(xdut.ce_q)=0 v(xdut.ce_qb)={vdd}
+.ic v(xdut.xwe.m)=0 v(xdut.xwe.mb)={vdd} v(xdut.xwe.sb)={vdd} v(xdut.xwe.rb)={vdd} v(xdut.we_q)=0 v(xdut.we_qb)={vdd}
+.ic v(xdut.xsleep.m)={vdd} v(xdut.xsleep.mb)=0 v(xdut.xsleep.sb)={vdd} v(xdut.xsleep.rb)={vdd} v(xdut.sleep_q)={vdd} v(xdut.sleep_qb)=0
+.ic v(xdut.armed)=0 v(xdut.armb)={vdd}
 .ic v(xdut.xwclk.m)=0 v(xdut.xwclk.mb)={vdd}
 
 .save v(clk) v(sleep) v(xdut.armed) v(xdut.ce_q) v(rwl_en) v(pv)
