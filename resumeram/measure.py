@@ -279,11 +279,12 @@ def access(runs, sequence, report):
 
 
 def rbl_margin(waves, sequence, report):
-    """Both sides of the bitline margin at SAE against the sense stage's trip."""
+    """Both sides of the bitline margin against the sense stage's trip as the latches close (SAE falling)."""
     vdd = supply(waves)
     (entry,) = sequence.reads()
     start = clock_edge(waves, entry.clock, vdd)
-    sae = waves.cross("v(xmacro.sae)", vdd / 2, "rise", start, entry.sample)
+    rise = waves.cross("v(xmacro.sae)", vdd / 2, "rise", start, entry.sample)
+    sae = waves.cross("v(xmacro.sae)", vdd / 2, "fall", rise, entry.sample)
     trip = trip_level(waves, vdd)
     low = [trip - waves.at(f"v(xmacro.rbl{bit})", sae) for bit in range(BITS) if entry.expected >> bit & 1]
     high = [waves.at(f"v(xmacro.rbl{bit})", sae) - trip for bit in range(BITS) if not entry.expected >> bit & 1]

@@ -107,7 +107,8 @@ def trip_columns(time, trip):
 
 def margin_waves(trip=0.8, high=1.1, low=0.6):
     sequence = stimulus.rbl_margin()
-    extra = {"v(xmacro.sae)": lambda time: ramp(time, 16e-9, 0, VDD)}
+    # SAE high from 14 to 16 ns, so the latches close as the low bitlines reach low
+    extra = {"v(xmacro.sae)": lambda time: ramp(time, 14e-9, 0, VDD) - ramp(time, 16e-9, 0, VDD)}
     for bit in range(stimulus.BITS):
         if sequence.cells[stimulus.MARGIN_ROW] >> bit & 1:
             # falls from VDD at 1 V/ns from 14 ns to low at 16.1 ns
@@ -124,6 +125,20 @@ def test_margin_high_side_known_answer():
     figures = measure.rbl_margin(waves, sequence, [])
     assert figures["trip_v"] == pytest.approx(0.8, abs=0.01)
     assert figures["margin_high_mv"] == pytest.approx(200, abs=10)
+
+
+def test_margin_low_side_is_taken_as_the_latches_close():
+    # at SAE rise the low bitlines are still near VDD, so a margin taken there is negative
+    sequence, waves = margin_waves(trip=0.8, high=1.2, low=0.5)
+    figures = measure.rbl_margin(waves, sequence, [])
+    assert figures["margin_low_mv"] == pytest.approx(300, abs=15)
+
+
+def test_margin_without_sae_fall_fails():
+    sequence, waves = margin_waves()
+    waves.columns["v(xmacro.sae)"] = ramp(waves.time, 14e-9, 0, VDD)
+    with pytest.raises(WaveError):
+        measure.rbl_margin(waves, sequence, [])
 
 
 def test_margin_takes_the_smaller_side_both_ways():
