@@ -414,3 +414,113 @@ RWLR's route over the replica read bitline and its metal 2 pieces beside it
 coupled 1.66 fF into RBLR, so the replica's wordline edge kicked its own
 bitline. The metal 3 run moved to the VDDA tie track and only the first
 replica column carries the RWLR piece, which leaves 0.84 fF.
+
+44. A C2MOS slave too slow at ss
+================================
+
+The first shared register had a clocked-CMOS slave, and its Q fell 1.7 ns
+after the clock at ss (register bench), because the slave's output rose
+through two series pfets near threshold. The slave is now a pair of NAND2
+gates of the clock with the master's outputs, feeding a NAND set-reset
+latch, so every output edge comes through one pfet or an nfet stack.
+
+45. A decode replica that led the lines
+=======================================
+
+The first dummy row path raised DEC_DONE 7 ps before the real predecoder
+lines had settled at ss (decoder bench), because the dummy register's outputs
+were unloaded while each real address output drives two predecoder inputs.
+The dummy outputs now carry real predecoder-input loads, and one more such
+load on the dummy line keeps DEC_DONE about a gate behind at sf and ff
+(row decoder_select_settle).
+
+46. A late DEC_DONE fall under mismatch
+=======================================
+
+With a 0.42 um clear pfet in the register, the dummy register's QB took
+2.2 ns to rise at ss, so DEC_DONE fell 7.4 ns after CLK and the bench's
+enables held row 0 into the next cycle. The clear pfet and the clear
+inverter's pfet were widened to 0.84 um.
+
+47. A relaunch with a long clock-high phase
+===========================================
+
+With CLK high for 18 ns at fs, the timer relaunched four times (timer
+bench), because DEC_DONE fell only after the eight-gate dummy clear. DEC_DONE
+is now gated by CLKI, so it falls two gates after CLK, and the dummy clear
+runs from the clock's fall until its own line falls.
+
+48. RWLR ahead of RWL
+=====================
+
+Once the enables gated the four PB lines, the replica's enable line PRR
+drove one row driver input against four on a real PR line, and RWLR rose
+0.15 ns before RWL at ss. Three NAND2 input loads on PRR bring the skew to
+0.045 ns.
+
+49. A register bench that counted its own clear
+===============================================
+
+The register bench sampled Q 4 ns after a clock edge while its first CLR
+pulse had already begun, so three of ten samples counted as capture errors.
+The samples are now taken 3 ns after the edge and the clear starts at 72 ns.
+
+50. A bench enable too weak for its new load
+============================================
+
+The decoder bench's kit buffer stood in for the timer's enable driver and
+gave a 1.4 ns RWL_EN edge into the five inputs the enable now drives. The
+bench now ends each enable in an inverter of the timer's own output sizes
+(3.36/1.26 and 8/4 um).
+
+51. A replica latch that copied the faster write
+================================================
+
+SAE first ended when a replica latch had been written with a 1, but the
+sense block bench showed that writing a 0 (QN rising through two series
+pfets) is slower at every corner: at ss Q came 1.71 ns after SAE against
+1.05 ns, so SAE could end before a 0 was latched. The replica latch now
+copies the write of a 0.
+
+52. A replica latch reset that restarted SAE
+============================================
+
+SAE is the replica stage's output ANDed with the replica latch's output, and
+the stage's output stays high until RBLR recovers past the trip. Resetting
+the replica latch when precharge returned would have opened SAE again. The
+reset now waits for the replica stage's output to fall, and the latch's hold
+is released by the same signal.
+
+53. RWLR overloaded in the column decks
+=======================================
+
+The column decks kept sixteen candidate replica cells on RWLR together with
+the decoder's pad for the old four-cell replica, which slowed RWLR so far
+that the replica trailed the data bitline by 0.13 ns at ss with eight
+stacks. Unused candidates now sit on a grounded wordline, so RWLR's load
+follows k.
+
+54. Unequal trim steps
+======================
+
+The three trim units first shared minimum-size plate inverters, so the
+four-unit step came out smaller than the one- and two-unit steps together,
+and the step from code 3 to code 4 was negative at every corner (trim
+table). The plate inverters are now weighted 1, 2 and 4 like their units.
+
+55. Read reset slack after SAE widened
+======================================
+
+Once SAE followed the replica latch, the read reset slack fell to 0.24 ns at
+ss over 10 samples (timer bench). The enable NAND4's 0.84 um reset pull-up
+drove 12 um of drivers, and the reset NOR was slow. A NAND4 with a 3.36 um
+reset pull-up (timer_nand4r), a wider NOR and a faster replica latch reset
+brought the slack back to 1.19 ns.
+
+56. VDSAT read before the operating point
+=========================================
+
+The column deck first read the stack's VDSAT at the first time point of its
+uic transient and got 269 mV against 319 mV, because the device had no
+operating point there yet. The deck now reads the last time point, and the
+access bench reads it where its own trip ramp passes the switching level.

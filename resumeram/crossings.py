@@ -13,9 +13,10 @@ CONFIG = "signoff/resumeram.toml"
 # bench, then the figures of its table
 BLOCKS = {
     "block_bitcell":      ["t_write1_ps", "t_write0_ps", "i_read_ua"],
-    "block_rbl_sense":    ["margin_high_mv", "t_rbl_trip_ns", "t_q_rise_ns"],
+    "block_rbl_sense":    ["trip_v", "margin_high_mv", "t_rbl_trip_ns", "t_q_rise_ns"],
     "block_write_driver": ["errors", "cell_flip_ns", "bitline_fall_ns"],
-    "block_decoder":      ["clk_to_dec_done_ns", "wl_glitch_mv", "measure_failures"],
+    "block_decoder":      ["clk_to_dec_done_ns", "wl_glitch_mv", "select_settle_margin_ns"],
+    "block_reg":          ["errors", "clk_to_q_ns", "setup_slack_ns"],
     "block_header":       ["ready_margin_ns", "vret_drop_mv", "measure_failures"],
     "block_timer":        ["launch_errors", "reset_slack_ns", "wwl_width_ns"],
 }
