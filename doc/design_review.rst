@@ -355,10 +355,118 @@ runs named in section 2.
      - rows timer_reset_slack and timer_rblr_slack (10 samples at ss),
        read_cycle_recovery at ss 0 and 70 C
      - passes (reset slack at least 1.98 ns at ss)
+   * - 43
+     - The replica lags the data bitline and its detector adds 1.9 ns, so
+       every trim code passes a 4.4 sigma cell
+     - serious
+     - Eight replica stacks on RBLR, the data column's own sense stage in
+       the replica, SAE two gates after the replica stage, binary MOS
+       capacitor trim units
+     - trim_table at every corner and both temperatures, rows
+       trim_code0_fails and trim_code6_covers
+     - fails (the weakest column still has +0.43 to +1.66 ns of slack at
+       code 0; replica stage to SAE is 1.5 to 1.8 ns at ss)
+   * - 44
+     - The data sense stage is ratioed and decides only at SAE
+     - serious
+     - A skewed nfet-input stage with a DC trip whose output switches at
+       the trip, its load open from the launch until precharge returns,
+       and a latch that follows while SAE is high
+     - column_read at ss and ff (40 samples), Q at SAE fall; energy split
+     - passes for the read (Q at least 0.998 VDD at SAE fall), fails for
+       the energy (the load stays open until precharge returns)
+   * - 45
+     - SAE width does not follow the latch
+     - moderate
+     - SAE ends once a replica latch has been written with a 0, the slower
+       write
+     - column_read at ss and ff, row read_column_q_swing
+     - passes (SAE 2.3 ns wide at ss and 0.56 ns at ff)
+   * - 46
+     - Energy is not out of reach, the periphery is ratioed and oversized
+     - serious
+     - Static master-slave registers (one shared cell), NAND decode, a
+       decode replica that swings no full-size load, drivers sized to
+       their loads
+     - energy_pair, split by block from a diagnostic run
+     - fails (6.16 pJ at tt)
+   * - 47
+     - Decode misses its budget through three pfet-rising edges
+     - moderate
+     - NAND predecode and select, clock buffer at a fan-out of four, DEC_DONE
+       gated by CLKI
+     - row decoder_clk_to_dec_done at ss, access split
+     - passes for CLK to DEC_DONE (2.42 ns at ss), fails for DEC_DONE to
+       RWL (2.46 ns at ss against 1.5)
+   * - 48
+     - The replica sits in the edge row, in one orientation
+     - serious
+     - Dummy rows at the top and bottom, replica rows 7 and 8 as a mirrored
+       pair
+     - LVS of the 18 by 22 array, array_rbl on row 8 and row 15
+     - passes (LVS match, 560 and 558 ps at tt)
+   * - 49
+     - The drawn core cannot be placed
+     - moderate
+     - Abutment box, every pin on metal at the edge, VDDA and VSS straps,
+       LEF abstract
+     - signoff/array.toml drc, lvs and lef checks
+     - passes
+   * - 50
+     - A tap column costs 15 % of the cell width
+     - minor
+     - Tap butted to the read stack's ground source
+     - signoff/array.toml drc and lvs, README area
+     - passes (5.28 by 2.59 um, 13.68 um2)
+   * - 51
+     - One replica lead cannot suit every corner behind a slow detector
+     - serious
+     - The data column's own stage in the replica, SAE within 0.3 ns of it
+     - trim_table, column_read (replica stage to SAE)
+     - fails (1.5 to 1.8 ns at ss, four gate delays of the kit at that
+       corner)
+   * - 52
+     - A clocked single-ended stage has no defined trip
+     - serious
+     - Skewed stage with a DC trip, measured at every corner and used by
+       the margins and the slack
+     - block_rbl_sense at every corner, rbl_margin at ff
+     - passes (trip 0.81 V at ss to 0.94 V at ff; margin 378 mV at ff)
+   * - 53
+     - Switching off replica stacks gives unequal steps
+     - serious
+     - Binary-weighted MOS capacitor units with plate drivers weighted
+       like the units
+     - trim_table step at every corner
+     - fails (steps monotonic but 3 to 9 ps, and the largest 1.1 to 4.8
+       times the smallest)
+   * - 54
+     - Offsets larger than a step were left out of the coverage
+     - serious
+     - The weakest column adds its own and the replica's sense offsets and
+       the replica stacks' mean to the 4.4 sigma cell
+     - trim_table (Read trim table, section 2)
+     - passes for the offsets; the SAE chain's mismatch is not included
+   * - 55
+     - The model cannot rank the trim codes
+     - serious
+     - Model takes the replica's discharge and stage-to-SAE delay from
+       block simulations
+     - model bench and trim record
+     - later (the model is not built)
+   * - 56
+     - The energy shares did not add up by supply branch
+     - moderate
+     - Shares rebalanced in the plan
+     - energy_pair and its split (Energy by block)
+     - fails (decoder 1.12 and write drivers 1.29 pJ a pair against 0.5
+       and 1.0)
 
 Findings 26 to 28 came from a second reading of the plan and the
 specification, after the first review. Findings 29 to 42 came from the runs
-of the first release and from a reading of the revised plan.
+of the first release and from a reading of the revised plan, and findings 43
+to 56 from the runs of the second release and a reading of the plan revised
+after them.
 
 2. States from the runs
 =======================
@@ -369,5 +477,7 @@ from this release's `.ci/run` (41 minutes 5 seconds in a fresh clone). Those
 of findings 29 to 42 come from the single `signoff sim` runs of this release
 (one run a bench and corner, with the drawn array extracted in every
 whole-macro bench), which the README's results table lists, and that of
-finding 36 from this release's `.ci/run`. A failing test stays in CI and its
+finding 36 from this release's `.ci/run`. The states of findings 43 to 56
+come from single `signoff sim` runs of the third release (one run a bench and
+corner), listed in the README's results table. A failing test stays in CI and its
 row stays on the pending list.

@@ -18,6 +18,11 @@ WAKE_GUARD = 2e-9
 EDGE_TAIL  = 1e-9
 FIRST_AFTER = 4.5e-9
 
+# The decks start from presets with uic, and the nodes that no preset sets
+# kick every line by up to 0.15 V in the first picoseconds. Glitches are read
+# from here on.
+START_SETTLE = 1e-9
+
 # sense output of a data column, which rises in SAE when its bitline has discharged
 SENSE_NODE = "v(xmacro.xsense{bit}.so)"
 
@@ -134,6 +139,7 @@ def wordline_glitch(waves, sequence, vdd):
         for row in range(stimulus.WORDS):
             name = f"v(xmacro.{kind}{row})"
             values = waves[name].copy()
+            values[waves.time < START_SETTLE] = 0.0
             for clock in sequence.clocks:
                 if clock.address != row or clock.op != ("read" if kind == "rwl" else "write") or sequence.asleep(clock.time):
                     continue

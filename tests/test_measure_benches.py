@@ -198,7 +198,7 @@ def test_wake_second_clock_inside_rule_fails():
 
 
 # wordline glitches
-def glitch_waves(bump=0.0, late=0.0):
+def glitch_waves(bump=0.0, late=0.0, at=100e-9):
     sequence = stimulus.checkerboard_short()
     extra = {}
     for kind in ("rwl", "wwl"):
@@ -209,7 +209,7 @@ def glitch_waves(bump=0.0, late=0.0):
                     if clock.address == row and clock.op == ("read" if kind == "rwl" else "write"):
                         level += ramp(time, clock.time + 8e-9 + late, 0, VDD) - ramp(time, clock.time + 12e-9 + late, 0, VDD)
                 if kind == "rwl" and row == 3:
-                    level += ramp(time, 100e-9, 0, bump) - ramp(time, 101e-9, 0, bump)
+                    level += ramp(time, at, 0, bump, 0.01e-9) - ramp(time, at + 0.2e-9, 0, bump, 0.01e-9)
                 return level
             extra[f"v(xmacro.{kind}{row})"] = line
     return sequence, waves_from(sequence, **extra)
@@ -218,6 +218,16 @@ def glitch_waves(bump=0.0, late=0.0):
 def test_glitch_on_unselected_row_known_answer():
     sequence, waves = glitch_waves(bump=0.25)
     assert measure.wordline_glitch(waves, sequence, VDD) == pytest.approx(0.25, abs=0.005)
+
+
+def test_start_up_kick_is_no_glitch():
+    sequence, waves = glitch_waves(bump=0.15, at=0.0)
+    assert measure.wordline_glitch(waves, sequence, VDD) == pytest.approx(0.0, abs=0.001)
+
+
+def test_glitch_just_after_the_start_counts():
+    sequence, waves = glitch_waves(bump=0.15, at=1.5e-9)
+    assert measure.wordline_glitch(waves, sequence, VDD) == pytest.approx(0.15, abs=0.005)
 
 
 def test_late_selected_pulse_is_no_glitch():

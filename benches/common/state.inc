@@ -20,21 +20,6 @@
 .ic v(xmacro.xdecoder.xaddr3.m)=0 v(xmacro.xdecoder.xaddr3.mb)={vdd} v(xmacro.xdecoder.xaddr3.sb)={vdd} v(xmacro.xdecoder.xaddr3.rb)={vdd} v(xmacro.xdecoder.aq3)=0 v(xmacro.xdecoder.aqb3)={vdd}
 .ic v(xmacro.xdecoder.xdummy.m)={vdd} v(xmacro.xdecoder.xdummy.mb)=0 v(xmacro.xdecoder.xdummy.sb)={vdd} v(xmacro.xdecoder.xdummy.rb)={vdd} v(xmacro.xdecoder.dq)=0 v(xmacro.xdecoder.dqb)={vdd}
 
-* decoder: every row driver and enable off, so no wordline rises at time zero
-.ic v(xmacro.xdecoder.xrwl0.yb)={vdd} v(xmacro.xdecoder.xrwl1.yb)={vdd} v(xmacro.xdecoder.xrwl2.yb)={vdd} v(xmacro.xdecoder.xrwl3.yb)={vdd} v(xmacro.xdecoder.xrwl4.yb)={vdd} v(xmacro.xdecoder.xrwl5.yb)={vdd}
-.ic v(xmacro.xdecoder.xrwl6.yb)={vdd} v(xmacro.xdecoder.xrwl7.yb)={vdd} v(xmacro.xdecoder.xrwl8.yb)={vdd} v(xmacro.xdecoder.xrwl9.yb)={vdd} v(xmacro.xdecoder.xrwl10.yb)={vdd} v(xmacro.xdecoder.xrwl11.yb)={vdd}
-.ic v(xmacro.xdecoder.xrwl12.yb)={vdd} v(xmacro.xdecoder.xrwl13.yb)={vdd} v(xmacro.xdecoder.xrwl14.yb)={vdd} v(xmacro.xdecoder.xrwl15.yb)={vdd} v(xmacro.xdecoder.xwwl0.yb)={vdd} v(xmacro.xdecoder.xwwl1.yb)={vdd}
-.ic v(xmacro.xdecoder.xwwl2.yb)={vdd} v(xmacro.xdecoder.xwwl3.yb)={vdd} v(xmacro.xdecoder.xwwl4.yb)={vdd} v(xmacro.xdecoder.xwwl5.yb)={vdd} v(xmacro.xdecoder.xwwl6.yb)={vdd} v(xmacro.xdecoder.xwwl7.yb)={vdd}
-.ic v(xmacro.xdecoder.xwwl8.yb)={vdd} v(xmacro.xdecoder.xwwl9.yb)={vdd} v(xmacro.xdecoder.xwwl10.yb)={vdd} v(xmacro.xdecoder.xwwl11.yb)={vdd} v(xmacro.xdecoder.xwwl12.yb)={vdd} v(xmacro.xdecoder.xwwl13.yb)={vdd}
-.ic v(xmacro.xdecoder.xwwl14.yb)={vdd} v(xmacro.xdecoder.xwwl15.yb)={vdd} v(xmacro.xdecoder.xrwlr.yb)={vdd} v(xmacro.xdecoder.xer0.yb)={vdd} v(xmacro.xdecoder.xer1.yb)={vdd} v(xmacro.xdecoder.xer2.yb)={vdd}
-.ic v(xmacro.xdecoder.xer3.yb)={vdd} v(xmacro.xdecoder.xew0.yb)={vdd} v(xmacro.xdecoder.xew1.yb)={vdd} v(xmacro.xdecoder.xew2.yb)={vdd} v(xmacro.xdecoder.xew3.yb)={vdd} v(xmacro.xdecoder.xerr.yb)={vdd}
-.ic v(xmacro.rwl0)=0 v(xmacro.rwl1)=0 v(xmacro.rwl2)=0 v(xmacro.rwl3)=0 v(xmacro.rwl4)=0 v(xmacro.rwl5)=0
-.ic v(xmacro.rwl6)=0 v(xmacro.rwl7)=0 v(xmacro.rwl8)=0 v(xmacro.rwl9)=0 v(xmacro.rwl10)=0 v(xmacro.rwl11)=0
-.ic v(xmacro.rwl12)=0 v(xmacro.rwl13)=0 v(xmacro.rwl14)=0 v(xmacro.rwl15)=0 v(xmacro.wwl0)=0 v(xmacro.wwl1)=0
-.ic v(xmacro.wwl2)=0 v(xmacro.wwl3)=0 v(xmacro.wwl4)=0 v(xmacro.wwl5)=0 v(xmacro.wwl6)=0 v(xmacro.wwl7)=0
-.ic v(xmacro.wwl8)=0 v(xmacro.wwl9)=0 v(xmacro.wwl10)=0 v(xmacro.wwl11)=0 v(xmacro.wwl12)=0 v(xmacro.wwl13)=0
-.ic v(xmacro.wwl14)=0 v(xmacro.wwl15)=0 v(xmacro.rwlr)=0
-
 * write drivers: data 0
 .ic v(xmacro.xwrite0.xdata.m)=0 v(xmacro.xwrite0.xdata.mb)={vdd} v(xmacro.xwrite0.xdata.sb)={vdd} v(xmacro.xwrite0.xdata.rb)={vdd} v(xmacro.xwrite0.dq)=0 v(xmacro.xwrite0.dqb)={vdd}
 .ic v(xmacro.xwrite1.xdata.m)=0 v(xmacro.xwrite1.xdata.mb)={vdd} v(xmacro.xwrite1.xdata.sb)={vdd} v(xmacro.xwrite1.xdata.rb)={vdd} v(xmacro.xwrite1.dq)=0 v(xmacro.xwrite1.dqb)={vdd}
