@@ -19,9 +19,9 @@ EDGE_TAIL  = 1e-9
 FIRST_AFTER = 4.5e-9
 
 # The decks start from presets with uic, and the nodes that no preset sets
-# kick every line by up to 0.15 V in the first picoseconds. Glitches are read
-# from here on.
-START_SETTLE = 1e-9
+# kick every wordline by up to 0.15 V at the start, which takes a few ns to
+# drain at ss. Glitches are read from 5 ns on, half way to the first clock.
+START_SETTLE = 5e-9
 
 # sense output of a data column, which rises in SAE when its bitline has discharged
 SENSE_NODE = "v(xmacro.xsense{bit}.so)"

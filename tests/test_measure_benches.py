@@ -226,7 +226,7 @@ def test_start_up_kick_is_no_glitch():
 
 
 def test_glitch_just_after_the_start_counts():
-    sequence, waves = glitch_waves(bump=0.15, at=1.5e-9)
+    sequence, waves = glitch_waves(bump=0.15, at=5.5e-9)
     assert measure.wordline_glitch(waves, sequence, VDD) == pytest.approx(0.15, abs=0.005)
 
 
