@@ -16,7 +16,6 @@ BLOCKS = {
     "block_rbl_sense":    ["trip_v", "margin_high_mv", "t_rbl_trip_ns", "t_q_rise_ns"],
     "block_write_driver": ["errors", "cell_flip_ns", "bitline_fall_ns"],
     "block_decoder":      ["clk_to_dec_done_ns", "wl_glitch_mv", "select_settle_margin_ns"],
-    "block_reg":          ["errors", "clk_to_q_ns", "setup_slack_ns"],
     "block_header":       ["ready_margin_ns", "vret_drop_mv", "measure_failures"],
     "block_timer":        ["launch_errors", "reset_slack_ns", "wwl_width_ns"],
 }
