@@ -164,6 +164,23 @@ doc/block_crossings.rst, the power sequence in doc/power_sequence.rst and
 the wake bench under five mismatch seeds in doc/wake_seeds.rst and the energy
 by block in doc/energy_split.rst.
 
+The periphery is static CMOS but for the read sense stages. Every register is
+one shared cell (`xschem/reg.sch`), a clocked-CMOS master and a NAND
+set-reset slave clocked by CLKI alone, and one shared inverter
+(`xschem/inv.sch`) takes its widths as instance parameters. The decoder
+predecodes with NAND2 gates, gates the four PB lines with the enables and
+SLEEP, and drives each wordline through a NAND2 and an inverter. Its dummy
+row path is one cleared register with the predecoder's input loads, and
+DEC_DONE is gated by CLKI, so it falls two gates after CLK.
+
+Each column and the replica use one sense stage: an nfet on RBL against a
+pfet load that is open while precharge is released, so the stage's output
+switches at a DC trip (0.81 V at ss, 0.94 V at ff). The latch behind it
+follows while SAE is high and holds once SAE falls. SAE rises two gates after
+the replica stage's output and falls once a replica latch has been written
+with a 0, the slower write. The trim adds 1, 2 and 4 units of MOS capacitance
+to RBLR, each unit an nfet whose plate its TRIM bit holds at VSS.
+
 The core is drawn by `layout/core.tcl`. One bitcell is tiled with mirroring
 over a grid of 18 rows by 22 columns, so that row pairs share their contacts.
 A dummy row lies at the top and bottom edge and a dummy column at each side,
