@@ -292,25 +292,25 @@ set xUpW   [expr {$W + $xGapR}]
 set xUpR   [expr {$W + $xRWLc}]
 set yWWL3  [expr {$yWWL + 0.06}]
 
+# Row line up to metal 3 in data column 0, then out to its pin at the left edge
+proc rowEscape {name g x yVia1 yVia3 yLow} {
+    global xBoxL
+    cut via1 $x [rowy $g $yVia1] 0.26
+    cut via2 $x [rowy $g $yVia3] 0.28
+    rowrect m2 $g [expr {$x - 0.14}] $yLow [expr {$x + 0.14}] [expr {$yVia3 + 0.185}]
+    cut m3 $x [rowy $g $yVia3] 0.33
+    rowrect m3 $g $xBoxL [expr {$yVia3 - 0.15}] $x [expr {$yVia3 + 0.15}]
+    addPin $name m3 $xBoxL [expr {[rowy $g $yVia3] - 0.15}] [expr {$xBoxL + 0.30}] [expr {[rowy $g $yVia3] + 0.15}]
+}
+
 for {set r 0} {$r < 16} {incr r} {
     set g [expr {$r + 1}]
 
     rowrect m1 $g $xRowL [expr {$yWWL - 0.115}] $xRowR [expr {$yWWL + 0.115}]
     rowrect m1 $g $xRowL [expr {$yRWL - 0.115}] $xRowR [expr {$yRWL + 0.115}]
 
-    cut via1 $xUpW [rowy $g $yWWL] 0.26
-    cut via2 $xUpW [rowy $g $yWWL3] 0.28
-    rowrect m2 $g [expr {$xUpW - 0.14}] [expr {$yWWL - 0.16}] [expr {$xUpW + 0.14}] [expr {$yWWL3 + 0.185}]
-    cut m3 $xUpW [rowy $g $yWWL3] 0.33
-    rowrect m3 $g $xBoxL [expr {$yWWL3 - 0.15}] $xUpW [expr {$yWWL3 + 0.15}]
-    addPin "WWL\[$r\]" m3 $xBoxL [expr {[rowy $g $yWWL3] - 0.15}] [expr {$xBoxL + 0.30}] [expr {[rowy $g $yWWL3] + 0.15}]
-
-    cut via1 $xUpR [rowy $g $yRWL] 0.26
-    cut via2 $xUpR [rowy $g $yRWL] 0.28
-    rowrect m2 $g [expr {$xUpR - 0.14}] [expr {$yRWL - 0.185}] [expr {$xUpR + 0.14}] [expr {$yRWL + 0.185}]
-    cut m3 $xUpR [rowy $g $yRWL] 0.33
-    rowrect m3 $g $xBoxL [expr {$yRWL - 0.15}] $xUpR [expr {$yRWL + 0.15}]
-    addPin "RWL\[$r\]" m3 $xBoxL [expr {[rowy $g $yRWL] - 0.15}] [expr {$xBoxL + 0.30}] [expr {[rowy $g $yRWL] + 0.15}]
+    rowEscape "WWL\[$r\]" $g $xUpW $yWWL $yWWL3 [expr {$yWWL - 0.16}]
+    rowEscape "RWL\[$r\]" $g $xUpR $yRWL $yRWL [expr {$yRWL - 0.185}]
 }
 
 # ----------------------------------------------------------------------------
