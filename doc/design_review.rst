@@ -35,7 +35,9 @@ runs named in section 2.
        bitlines only after it falls
      - checkerboard_short at every corner, words 0, 5, 10, 15 and back to 0,
        errors and wl_glitch_mv
-     - passes (errors 0 and wl_glitch_mv 6 to 14 mV at all five corners)
+     - passes (errors 0 at all five corners; wl_glitch_mv 22 to 40 mV from
+       5 ns on, the coupling of a row's own write and read wordlines in
+       the redrawn array)
    * - 2
      - Replica path tracks neither the row decode nor the keeper
      - serious
@@ -471,13 +473,14 @@ after them.
 2. States from the runs
 =======================
 
-The states of findings 1 to 28 were set from the first release's `.ci/run`
+The states of findings 2 to 28 were set from the first release's `.ci/run`
 on the schematic netlists, except those of findings 18 and 27, which come
-from this release's `.ci/run` (41 minutes 5 seconds in a fresh clone). Those
-of findings 29 to 42 come from the single `signoff sim` runs of this release
-(one run a bench and corner, with the drawn array extracted in every
-whole-macro bench), which the README's results table lists, and that of
-finding 36 from this release's `.ci/run`. The states of findings 43 to 56
-come from single `signoff sim` runs of the third release (one run a bench and
-corner), listed in the README's results table. A failing test stays in CI and its
+from the second release's `.ci/run` (41 minutes 5 seconds in a fresh clone).
+Those of findings 29 to 42 come from the single `signoff sim` runs of the
+second release (one run a bench and corner, with the drawn array extracted
+in every whole-macro bench), and that of finding 36 from that release's
+`.ci/run`. The states of findings 1 and 43 to 56 come from the third
+release's `.ci/run` (27 minutes 25 seconds in a fresh clone), and for the k
+sweep and the energy split from single runs outside CI that the Read trim
+table and Energy by block documents name. A failing test stays in CI and its
 row stays on the pending list.

@@ -6,6 +6,58 @@
 Energy by block
 ==========================
 
+1. Third release
+================
+
+The energy bench gives 6.16 pJ a pair at tt, 1.2 V, 27 C (extracted core,
+schematic periphery, the release's `.ci/run`): 3.49 pJ in the read cycles and
+2.67 pJ in the write cycles, 6.05 pJ from VDD and 0.11 pJ from VDDM. The
+blocks share VDD inside the macro, so the split by block comes from one-off
+diagnostic runs outside CI on copies of the netlists with a 0 V source in
+series with each block's VDD pin. Neither the copies nor the runs are part of
+CI.
+
+The table below gives pJ a pair from the energy bench's 16 pairs on a copy
+of the top netlist, run while the static decoder, write driver and shared
+register were in place but the timer and the sense stages were still those
+of the second release (whole pair 5.56 pJ on that netlist).
+
+============== ====== ======= ========
+Block          Pair   Reads   Writes
+============== ====== ======= ========
+decoder        1.123  0.582   0.541
+timer          1.716  0.932   0.784
+sense stages   1.340  1.339   0.001
+write drivers  1.289  0.052   1.238
+all of VDD     5.469
+============== ====== ======= ========
+
+Within the decoder, the same run gave a pair 0.284 pJ for the clock buffer,
+0.154 pJ for the four address registers, 0.050 pJ for the predecoders,
+0.100 pJ for the enables, 0.260 pJ for the row drivers with their wordlines
+and 0.275 pJ for the dummy row path. About half of CLKI's load is the timer's
+registers, the write clock gate and the wire. In the write drivers the
+full-swing restore of the write bitlines takes about 45 fJ a column and a
+write, 0.72 pJ for sixteen.
+
+The static sense stage of the third release was split on a copy of the column
+read deck at tt, with one column reading 1 and fifteen held high, in one
+read: the sixteen sense stages draw 1.34 pJ and the replica stage with RBLR
+0.40 pJ, and the rest of the timer 0.64 pJ. The load of each stage is open
+for the 3.35 ns that precharge is released, and in every column whose
+bitline stays high it carries about 19 uA against the stage's nfet for that
+time. That current sets the speed at which the stage's output rises after
+the trip, and with it the RBL level at the switching moment, which the row
+headroom_at_switch holds to 4 phiT above the stack's VDSAT (4.32 phiT at ss,
+0 C). A weaker load would lower that level further; it was not tried.
+
+The split of the whole third-release netlist was not completed: its
+diagnostic run with the per-block sources did not finish in the time its
+whole-macro runs normally take, and it was stopped.
+
+2. Second release
+=================
+
 The energy bench gives the energy of a write and read pair by supply and by
 read and write cycle, but the blocks share VDD inside the macro. To split it
 by block, the energy bench was run at tt, 1.2 V, 27 C outside CI on a copy of
@@ -17,7 +69,7 @@ edit of the top netlist. Each cycle runs from 2 ns before its clock edge to
 2 ns before the next.
 
 The table gives pJ a pair, for the periphery as it stood before the two
-energy changes of this release (write clock gate and narrowed sense stage,
+energy changes of that release (write clock gate and narrowed sense stage,
 Design failures, 33 and 34) and after them. The header draws no VDD energy
 in active cycles; the array's VDDA current comes through the header from
 VDDM (about 0.08 pJ a pair, energy bench).

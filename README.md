@@ -56,40 +56,58 @@ met and parts not built stay in `signoff/pending`.
 |---|---|---|---|---|---|---|
 | function_typical | at most 0 | 0 | | tt | extracted core | met |
 | function_corners | at most 0 | 0 | | all five | extracted core | met |
-| access_time | at most 12 | 10.11 | ns | ss 0 C (7.46 at 70 C) | extracted core | met |
-| hold_snm | at least 60 | 176.5 | mV | ff 0 C, 3 sigma of 40 | extracted bitcell | met |
-| rbl_margin | at least 150 | 427.2 | mV | ff | extracted core | met |
-| retention_current | at most 400 | 3.74 | nA | ff | extracted core | met |
-| wake_time | at most 100 | 25.1 | ns | ss | extracted core | met |
-| energy_pair | at most 4 | 6.39 | pJ | tt | extracted core | missed |
+| access_time | at most 12 | 9.02 | ns | ss 0 C (6.64 at 70 C) | extracted core | met |
+| hold_snm | at least 60 | 176.9 | mV | ff 0 C, 3 sigma of 40 | extracted bitcell | met |
+| rbl_margin | at least 150 | 377.5 | mV | ff | extracted core | met |
+| retention_current | at most 400 | 4.25 | nA | ff | extracted core | met |
+| wake_time | at most 100 | 24.3 | ns | ss | extracted core | met |
+| energy_pair | at most 4 | 6.16 | pJ | tt | extracted core | missed |
 | model_access | at most 15 | | % | tt | | not built |
-| periphery_leakage | reported | 3,548 | nA | ff | extracted core | reported |
-| wake_time_stretch | at most 40 | 25.1 | ns | ss | extracted core | met (stretch) |
-| hold_snm_0v6 | at least 40 | 126.8 | mV | ff 0 C, 3 sigma of 40 | extracted bitcell | met (stretch) |
-| hold_snm_skewed | at least 60 | 130.7 | mV | sf 0 C, 3 sigma of 40 | extracted bitcell | met |
-| retention_skewed | at most 400 | 1.14 | nA | fs 70 C | extracted core | met |
-| retention_sf_drop | at most 7 | -0.141 | mV | sf (VDDA above VRET) | extracted core | met |
-| headroom | at least 4 | 22.0 | phiT | ss | schematic | met |
-| headroom_retention | at most 0.25 | 0.063 | phiT | ff, VRET 0.7 and 0.6 V | extracted core | met |
-| read_cycle_recovery | at most 20 | 0.015 | mV | ss 0 C | extracted core | met |
-| sense_slack | at least 0 | 1.44 | ns | ss 70 C | extracted core | met |
-| read_column_mismatch | at least 0 | 568.6 | mV | ff, 3 sigma of 40 | schematic | met |
+| periphery_leakage | reported | 3,321 | nA | ff | extracted core | reported |
+| wake_time_stretch | at most 40 | 24.3 | ns | ss | extracted core | met (stretch) |
+| hold_snm_0v6 | at least 40 | 127.7 | mV | ff 0 C, 3 sigma of 40 | extracted bitcell | met (stretch) |
+| hold_snm_skewed | at least 60 | 131.0 | mV | sf 0 C, 3 sigma of 40 | extracted bitcell | met |
+| retention_skewed | at most 400 | 1.25 | nA | fs 70 C | extracted core | met |
+| retention_sf_drop | at most 7 | -0.244 | mV | sf (VDDA above VRET) | extracted core | met |
+| headroom | at least 4 | 20.8 | phiT | ss, at the DC trip | schematic | met |
+| headroom_at_switch | at least 4 | 4.32 | phiT | ss 0 C (6.82 at 70 C) | extracted core | met |
+| headroom_retention | at most 0.25 | 0.070 | phiT | ff, VRET 0.7 and 0.6 V | extracted core | met |
+| read_cycle_recovery | at most 20 | 0.020 | mV | ss 0 C | extracted core | met |
+| sense_slack | at least 0 | 1.38 | ns | ss 70 C | extracted core | met |
+| read_column_mismatch | at least 0 | 723.8 | mV | ss, 3 sigma of 40 | schematic | met |
 | read_column_launch | at least 1 | 1 | | ss and ff, every one of 40 | schematic | met |
+| read_column_q_swing | at least 0.9 | 0.998 | VDD | ff, every one of 40 | schematic | met |
+| trim_code0_fails | at least 0 | -1.60 | ns | ss 0 C (-0.41 at ff 70 C), all five at 0 and 70 C | schematic | missed |
+| trim_code6_covers | at least 0 | 0.43 | ns | ff 70 C, all five at 0 and 70 C | schematic | met |
 | wake_readback | at most 0 | 0 | | ss 0 and 70 C, sf | extracted core | met |
 | wake_vdda_at_rwl | at least 0.9 | 1.00 | | ss 0 and 70 C, sf | extracted core | met |
 | wordline_pulses_max | at most 1 | 1 | | every corner | extracted core | met |
 | header_ready | at least 0 | 2.02 | ns | ff 70 C, 40 samples | schematic | met |
-| rbl_sense_high_margin | at least 150 | 412.7 | mV | ff | schematic | met |
+| rbl_sense_high_margin | at least 150 | 363.9 | mV | ff | schematic | met |
 | timer_launch | at most 0 | 0 | | ss, 10 samples | schematic | met |
-| timer_reset_slack | at least 0 | 2.53 | ns | ss, 10 samples | schematic | met |
-| timer_wwl_width | at least 3 | 4.94 | ns | fs | schematic | met |
-| decoder_clk_to_dec_done | at most 2.5 | 3.59 | ns | ss | schematic | missed |
-| decoder_clk_pin | at most 6 | 4.19 | fF | ss | schematic | met |
+| timer_reset_slack | at least 0 | 2.23 | ns | ss, 10 samples | schematic | met |
+| timer_wwl_width | at least 3 | 4.96 | ns | fs | schematic | met |
+| reg_capture | at most 0 | 0 | | ss, 10 samples | schematic | met |
+| decoder_clk_to_dec_done | at most 2.5 | 2.42 | ns | ss | schematic | met |
+| decoder_clk_pin | at most 6 | 5.02 | fF | ss | schematic | met |
 | bist rows | | | | | | not built |
 
 The bist rows (bist_bench, bist_reset, bist_setup_slack, bist_hold_slack,
 bist_route) wait for the March C- controller. Every other project row and its
 figure is in `signoff/resumeram.toml` and in the CI record.
+
+The access bench splits its slowest read at the trimmed code as below, in ns,
+from the same CI run (extracted core, ss, 1.1 V). The trip-to-Q share of the
+budget covers the last two segments.
+
+| Segment                  | 0 C  | 70 C | Budget |
+|--------------------------|------|------|--------|
+| CLK pin to DEC_DONE      | 2.42 | 1.79 | 2.5    |
+| DEC_DONE to RWL          | 2.46 | 1.93 | 1.5    |
+| RWL to nominal RBL trip  | 0.67 | 0.53 | 1.0    |
+| trip to SAE              | 1.86 | 1.38 |        |
+| SAE to Q                 | 0.98 | 0.69 | 1.5 with the row above |
+| RBL at the sense switch  | 0.420 V | 0.581 V |     |
 
 ## 3. Getting started
 
@@ -118,18 +136,19 @@ memory, runs `make test` and prints `signoff/pending`.
 The macro has the pins below. Inputs are sampled at the rising edge of CLK.
 The capacitances come from the pins bench at tt in the release's `.ci/run`
 (the charge each pin draws over a 0.5 ns rising edge and the 2.5 ns after
-it, extracted core). WE also feeds the write clock gate, and D the data
-register's master latch, which stays open outside writes.
+it, extracted core). WE also feeds the write clock gate, D the data
+register's master latch, which stays open outside writes, and each TRIM bit
+the plate inverter of its trim unit, weighted 1, 2 and 4.
 
 | Pin       | Dir    | Description                                                   | Capacitance |
 |-----------|--------|---------------------------------------------------------------|-------------|
-| CLK       | in     | Clock, a rising edge starts one read or write                 | 6.5 fF      |
-| CE        | in     | Chip enable, high for an operation                            | 2.3 fF      |
-| WE        | in     | High for write, low for read                                  | 4.7 fF      |
-| A[3:0]    | in     | Word address                                                  | 2.3 fF      |
-| D[15:0]   | in     | Write data                                                    | 3.2 fF      |
+| CLK       | in     | Clock, a rising edge starts one read or write                 | 7.4 fF      |
+| CE        | in     | Chip enable, high for an operation                            | 1.5 fF      |
+| WE        | in     | High for write, low for read                                  | 3.9 fF      |
+| A[3:0]    | in     | Word address                                                  | 1.6 fF      |
+| D[15:0]   | in     | Write data                                                    | 1.7 fF      |
 | Q[15:0]   | out    | Read data, held until the next read                           |             |
-| TRIM[2:0] | in     | Replica delay code, 0 shortest, 7 longest                     | 1.4 fF      |
+| TRIM[2:0] | in     | Replica delay code, 0 shortest, 7 longest                     | 5.6 fF      |
 | SLEEP     | in     | High selects retention, asynchronous                          | 11.0 fF     |
 | READY     | out    | High once VDDA has reached VDD after a wake, by a replica of the header's ramp | |
 | VDD       | supply | Periphery, 1.1 to 1.3 V                                       |             |
@@ -143,7 +162,7 @@ The timing rules below hold at every corner, at the pins.
 |---------------------------------|-------------------------------------------------------------------------|
 | Cycle                           | 20 ns at least                                                          |
 | SLEEP rise                      | at least 20 ns after the last operation starts (the later of its clock edge and READY rising) |
-| SLEEP about a CLK rise          | an operation is taken when SLEEP falls more than 1.4 ns before CLK at the timer, and never when it falls less than 0.75 ns before (ss, 40 samples); SLEEP rising clears any registered operation |
+| SLEEP about a CLK rise          | an operation is taken when SLEEP falls more than 2.2 ns before CLK at the timer, and never when it falls less than 1.3 ns before (ss, 40 samples of the timer's sleep bench, run outside CI); SLEEP rising clears any registered operation |
 | Clock while SLEEP is high       | ignored                                                                 |
 | First clock after SLEEP falls   | 4.5 ns after it at the earliest; the operation is deferred until READY rises |
 | Second clock after SLEEP falls  | at least 20 ns after the later of the first clock and READY rising      |
@@ -215,8 +234,8 @@ nanosecond, with their write wordlines on VDDA at VDD.
 
 The table below gives the ngspice analysis time of each whole-macro run in
 the release's `.ci/run` (KLU with device bypass, one thread a run, with up
-to four other whole-macro runs beside it on the 8 cores). Every whole-macro
-run peaks at about 3.9 GB, so CI runs at most five at once. The decks whose
+to three other whole-macro runs beside it on the 8 cores). Every whole-macro
+run peaks at about 4.44 GB, so CI runs at most four at once. The decks whose
 figures are errors and edges (checkerboard_short, wake) take steps of up to
 5 ns through their sleeps; the retention decks integrate with Gear and a 5 ns
 cap (Design failures, 37); the others keep the step of their `.tran` line
@@ -225,21 +244,18 @@ cap (Design failures, 37); the others keep the step of their `.tran` line
 
 | Bench                | Runs per pass                         | Simulated ns | Analysis seconds per run |
 |----------------------|---------------------------------------|--------------|--------------------------|
-| `checkerboard`       | 1 (tt)                                | 1,290        | 1,478                    |
-| `checkerboard_short` | 5 corners                             | 1,380        | 329 to 385               |
-| `access`             | 2 (ss, 0 and 70 C), 3 runs in each    | 3 x 90       | 77 to 79 (last run)      |
-| `rbl_margin`         | 1 (ff)                                | 30           | 45                       |
-| `retention`          | 2 (ff, fs at 70 C)                    | 1,360        | 101 to 118               |
-| `retention_readback` | 1 (sf)                                | 1,640        | 626                      |
-| `wake`               | 3 (ss at 0 and 70 C, sf)              | 2,190        | 463 to 532               |
-| `energy`             | 1 (tt)                                | 650          | 781                      |
-| `pins`               | 2 (tt, ss)                            | 30           | not printed; 80 to 90 s a run in all |
+| `checkerboard`       | 1 (tt)                                | 1,290        | 722                      |
+| `checkerboard_short` | 5 corners                             | 1,380        | 176 to 205               |
+| `access`             | 2 (ss, 0 and 70 C), 3 runs in each    | 3 x 90       | 41 (last run)            |
+| `rbl_margin`         | 1 (ff)                                | 30           | 21                       |
+| `retention`          | 2 (ff, fs at 70 C)                    | 1,360        | 51 to 52                 |
+| `retention_readback` | 1 (sf)                                | 1,640        | 283                      |
+| `wake`               | 3 (ss at 0 and 70 C, sf)              | 2,190        | 209 to 225               |
+| `energy`             | 1 (tt)                                | 650          | 374                      |
+| `pins`               | 2 (tt, ss)                            | 30           | not printed              |
 
-The whole `.ci/run` of this release took 41 minutes 5 seconds in a fresh
-clone on this machine with an empty HOME (49 minutes 25 seconds for the
-previous release, 76 before that), within the 45-minute budget; the
-sign-off's spec check took 39 minutes of it. Its runs add up to about 195
-core-minutes. The cuts of this release: the retention bench reads back two
-words and the 16-word readback runs at sf alone (retention_readback), the
-retention decks take Gear with a 5 ns cap through the sleep, the pins rise in
-groups, and checkerboard_short sleeps for 1 us instead of 2 us.
+The whole `.ci/run` of this release took 27 minutes 25 seconds in a fresh
+clone on this machine with an empty HOME (41 minutes 5 seconds for the
+previous release), within the 45-minute budget and the 30-minute aim; the
+sign-off's spec check took 26 minutes 46 seconds of it.
+
