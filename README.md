@@ -63,7 +63,7 @@ met and parts not built stay in `signoff/pending`.
 | wake_time | at most 100 | 24.3 | ns | ss | extracted core | met |
 | energy_pair | at most 4 | 6.16 | pJ | tt | extracted core | missed |
 | model_access | at most 15 | | % | tt | | not built |
-| periphery_leakage | reported | 3,321 | nA | ff | extracted core | reported |
+| periphery_leakage | reported | 3,321 | nA | ff (3,548 in the second release) | extracted core | reported |
 | wake_time_stretch | at most 40 | 24.3 | ns | ss | extracted core | met (stretch) |
 | hold_snm_0v6 | at least 40 | 127.7 | mV | ff 0 C, 3 sigma of 40 | extracted bitcell | met (stretch) |
 | hold_snm_skewed | at least 60 | 131.0 | mV | sf 0 C, 3 sigma of 40 | extracted bitcell | met |
