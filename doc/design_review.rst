@@ -366,7 +366,7 @@ runs named in section 2.
        capacitor trim units
      - trim_table at every corner and both temperatures, rows
        trim_code0_fails and trim_code6_covers
-     - fails (the weakest column still has +0.43 to +1.66 ns of slack at
+     - fails (the weakest column still has +0.41 to +1.60 ns of slack at
        code 0; replica stage to SAE is 1.5 to 1.8 ns at ss)
    * - 44
      - The data sense stage is ratioed and decides only at SAE
@@ -440,7 +440,7 @@ runs named in section 2.
      - Binary-weighted MOS capacitor units with plate drivers weighted
        like the units
      - trim_table step at every corner
-     - fails (steps monotonic but 3 to 9 ps, and the largest 1.1 to 4.8
+     - fails (steps monotonic but 1.5 to 8.2 ps, and the largest 1.2 to 4.0
        times the smallest)
    * - 54
      - Offsets larger than a step were left out of the coverage

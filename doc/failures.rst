@@ -524,3 +524,14 @@ The column deck first read the stack's VDSAT at the first time point of its
 uic transient and got 269 mV against 319 mV, because the device had no
 operating point there yet. The deck now reads the last time point, and the
 access bench reads it where its own trip ramp passes the switching level.
+
+57. Energy still above the limit with a static periphery
+========================================================
+
+With the shared static register, NAND decode and the static sense stage, the
+energy bench gave 6.16 pJ a pair at tt against 4 pJ, down from 6.39 pJ. The
+sense stages' loads stay open for the whole precharge release and carry
+about 19 uA in every column whose bitline stays high, and the write drivers
+and decoder still take 1.29 and 1.12 pJ a pair (Energy by block). No fix is
+in the design yet. A weaker load would lower the RBL level at the sense
+switch, where headroom_at_switch has 0.32 phiT to spare.

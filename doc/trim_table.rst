@@ -62,21 +62,22 @@ gate and driver is not included.
 Sense slack is the SAE rise less the time the nominal data bitline crosses
 the trip, less the weakest column's extra time of section 2. The table below
 gives it in ns for codes 0 to 7 at each corner and at 0 and 70 C, from the
-trim_table bench (the column read through the macro's decoder, with its
-buffered clock, and timer, schematic periphery, no mismatch). Both the
+trim_table bench in the third release's `.ci/run` (the column read through
+the macro's decoder, with its buffered clock, and timer, schematic
+periphery, no mismatch). Both the
 nominal and the weak cell read 1 at every code, corner and temperature.
 
 ==== ======= ======= ======= ======= ======= ======= ======= ======= ======= =======
 Code ss 0 C  ss 70 C tt 0 C  tt 70 C ff 0 C  ff 70 C sf 0 C  sf 70 C fs 0 C  fs 70 C
 ==== ======= ======= ======= ======= ======= ======= ======= ======= ======= =======
-0    1.66    1.04    0.79    0.62    0.48    0.43    0.75    0.57    1.01    0.82
-1    1.67    1.04    0.80    0.63    0.50    0.43    0.76    0.57    1.02    0.83
-2    1.68    1.05    0.80    0.64    0.51    0.43    0.76    0.58    1.02    0.83
-3    1.69    1.05    0.80    0.64    0.52    0.44    0.77    0.59    1.03    0.84
-4    1.70    1.06    0.81    0.65    0.53    0.44    0.77    0.59    1.03    0.85
-5    1.71    1.07    0.81    0.65    0.53    0.44    0.78    0.60    1.04    0.85
-6    1.71    1.07    0.82    0.65    0.54    0.44    0.79    0.61    1.04    0.86
-7    1.72    1.08    0.82    0.66    0.54    0.45    0.80    0.62    1.05    0.86
+0    1.60    1.00    0.76    0.60    0.48    0.41    0.74    0.55    0.98    0.81
+1    1.61    1.00    0.76    0.61    0.49    0.41    0.74    0.55    0.99    0.81
+2    1.62    1.01    0.77    0.61    0.49    0.42    0.74    0.56    0.99    0.82
+3    1.63    1.01    0.78    0.62    0.49    0.42    0.74    0.56    1.00    0.82
+4    1.63    1.02    0.78    0.62    0.49    0.42    0.75    0.57    1.00    0.83
+5    1.64    1.03    0.79    0.63    0.49    0.42    0.75    0.57    1.00    0.83
+6    1.65    1.03    0.79    0.63    0.49    0.43    0.75    0.58    1.01    0.83
+7    1.65    1.04    0.80    0.64    0.49    0.44    0.76    0.59    1.01    0.84
 ==== ======= ======= ======= ======= ======= ======= ======= ======= ======= =======
 
 The table below gives, for the same runs, the sense trip, the extra time of
@@ -87,26 +88,26 @@ back within 20 mV of VDD after PREB falls.
 ====== ====== ====== ======= ========= ================= ======= ============= ===========
 Corner Temp C Trip V Cell ps Column ps Nominal code 0 ns Step ps Steps max/min Recovery ns
 ====== ====== ====== ======= ========= ================= ======= ============= ===========
-ss     0      0.769  143     293       1.96              9.3     1.6           6.32
-ss     70     0.799  174     331       1.37              7.6     1.4           3.86
-tt     0      0.840  54      143       0.93              5.6     1.2           3.10
-tt     70     0.864  70      167       0.79              6.2     1.8           2.39
-ff     0      0.900  25      83        0.57              7.8     4.9           1.91
-ff     70     0.923  33      97        0.53              3.2     1.8           1.66
-sf     0      0.760  31      84        0.84              7.6     2.6           2.90
-sf     70     0.787  41      100       0.67              7.8     1.4           2.26
-fs     0      0.911  103     294       1.31              6.6     1.4           3.35
-fs     70     0.930  125     331       1.15              7.1     1.8           2.54
+ss     0      0.769  143     292       1.90              8.2     1.3           6.21
+ss     70     0.799  173     332       1.33              8.0     1.5           3.80
+tt     0      0.840  54      141       0.90              6.3     1.2           3.00
+tt     70     0.864  71      164       0.76              7.7     1.9           2.32
+ff     0      0.900  25      81        0.57              1.5     4.0           1.89
+ff     70     0.923  33      97        0.51              4.1     3.7           1.63
+sf     0      0.760  31      83        0.82              3.8     2.1           2.82
+sf     70     0.787  42      100       0.65              6.4     1.9           2.20
+fs     0      0.911  104     292       1.27              6.2     1.3           3.27
+fs     70     0.930  123     323       1.13              5.4     1.5           2.48
 ====== ====== ====== ======= ========= ================= ======= ============= ===========
 
 Note that the trim sets nothing yet. At code 0 the weakest column keeps
-0.43 to 1.66 ns of slack, because SAE follows the replica's sense output
+0.41 to 1.60 ns of slack, because SAE follows the replica's sense output
 only after 0.50 ns (ff) to 1.60 ns (ss 0 C) through the replica latch, its
 output, the SAE gate and the SAE driver, while RBLR leads the nominal data
 bitline by at most 0.11 ns for any k from 4 to 16 (section 4). A step
-moves SAE by 3 to 9 ps on average, so seven steps cannot reach a slack of
+moves SAE by 1.5 to 8.2 ps on average, so seven steps cannot reach a slack of
 zero at any corner. The steps are monotonic at every corner, but at this size
-they are within the bench's time resolution, and the largest is 1.1 to 4.8
+they are within the bench's time resolution, and the largest is 1.2 to 4.0
 times the smallest. The units stay at their size until the SAE path is short
 enough for code 0 to fail the weakest column.
 
@@ -116,7 +117,8 @@ enough for code 0 to fail the weakest column.
 RWLR turns on k stacks of the 72 cells on RBLR, and the rest of the replica
 cells load RBLR alone. The table below gives, from the column_read bench with
 k swept (schematic periphery, trim code 1, each corner at its own
-temperature), the time from RWL to the data bitline's trip, the time from
+temperature, single runs outside CI made before the static decoder was in
+place), the time from RWL to the data bitline's trip, the time from
 RWLR to the RBLR trip, the lead of the replica's sense output over the
 nominal data column's, and the delay from the replica's sense output to SAE.
 
@@ -162,9 +164,9 @@ until the model's trim search exists.
 ====== ============= ==== ==================================
 Corner process_index Code Weakest column slack at code, ns
 ====== ============= ==== ==================================
-tt     0             1    0.80 (0 C), 0.63 (70 C)
-ss     1             1    1.67 (0 C), 1.04 (70 C)
-ff     2             1    0.50 (0 C), 0.43 (70 C)
-sf     3             1    0.76 (0 C), 0.57 (70 C)
-fs     4             1    1.02 (0 C), 0.83 (70 C)
+tt     0             1    0.76 (0 C), 0.61 (70 C)
+ss     1             1    1.61 (0 C), 1.00 (70 C)
+ff     2             1    0.49 (0 C), 0.41 (70 C)
+sf     3             1    0.74 (0 C), 0.55 (70 C)
+fs     4             1    0.99 (0 C), 0.81 (70 C)
 ====== ============= ==== ==================================
