@@ -28,6 +28,7 @@ T {the latch and the CE register together, so an operation launches once. SLEEP 
 T {READY gates the latch output, so an operation taken before READY keeps its set state and starts at READY.} -400 -620 0 0 0.2 0.2 {}
 T {WCLK, the clock of the write-data registers, follows CLK only in a cycle whose WE was high before CLK rose.} -400 -600 0 0 0.2 0.2 {}
 T {control registers, clocked by the buffered clock only} -60 -100 0 0 0.35 0.35 {}
+T {decoder's register sizes: the control path must settle two gates before DEC_DONE at ss} -60 -80 0 0 0.2 0.2 {}
 C {reg.sym} 0 20 0 0 {name=xce WS=1.5 WF=2.0 WP=2.0 WN=1.5}
 C {devices/lab_pin.sym} -60 20 0 0 {name=l1 lab=CE}
 C {devices/lab_pin.sym} -60 40 0 0 {name=l2 lab=CLK}
