@@ -174,14 +174,6 @@ def read_table(path, columns, rows=None):
     return {"scale": table[:, 0], **{name: table[:, index + 1] for index, name in enumerate(columns)}}
 
 
-def printed(text, name):
-    """A value that a deck echoed as "name = number"."""
-    values = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)\s*$", text, re.MULTILINE)
-    if len(values) != 1:
-        raise InputError(f"{name}: printed {len(values)} times")
-    return spice_number(values[0])
-
-
 class Run:
     def __init__(self, name, template, folder, values):
         self.name = name
