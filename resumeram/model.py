@@ -70,6 +70,27 @@ def check(inputs):
         if codes.shape != (8,) or not numpy.all(numpy.isfinite(codes)):
             raise ModelError("c_trim_codes must hold eight capacitances, codes 0 to 7")
     checked["c_trim_codes"] = codes
+    checked["rwl_wave"] = inputs.get("rwl_wave")
+    if checked["rwl_wave"] is not None:
+        for key in ("rwlr_wave", "w", "i_stack_wl", "rbl_start", "rblr_start"):
+            if key not in inputs:
+                raise ModelError(f"model inputs hold a wordline waveform but no {key}")
+        for key in ("rwl_wave", "rwlr_wave"):
+            wave = inputs[key]
+            if not isinstance(wave, dict) or len(wave.get("t", ())) < 10 or len(wave["t"]) != len(wave.get("v", ())):
+                raise ModelError(f"{key} must hold matching lists t and v")
+            if not numpy.all(numpy.diff(numpy.asarray(wave["t"], dtype=float)) > 0) or \
+                    not numpy.all(numpy.isfinite(numpy.asarray(wave["v"], dtype=float))):
+                raise ModelError(f"{key} must rise in time and hold finite levels")
+        levels = numpy.asarray(inputs["w"], dtype=float)
+        table = numpy.asarray(inputs["i_stack_wl"], dtype=float)
+        if table.shape != (len(levels), len(volts)) or not numpy.all(numpy.isfinite(table)):
+            raise ModelError("i_stack_wl must hold one finite curve over v for each level of w")
+        checked["w"], checked["i_stack_wl"] = levels, table
+        for key in ("rbl_start", "rblr_start"):
+            checked[key] = float(inputs[key])
+            if not 0.5 * checked["vdd"] < checked[key] < 1.5 * checked["vdd"]:
+                raise ModelError(f"{key} {checked[key]:.3f} V is not near the supply")
     return checked
 
 
@@ -88,6 +109,10 @@ def load(path):
 # bitline discharge
 # ---------------------------------------------------------------------------
 
+STEP = 2e-12
+LIMIT = 40e-9
+
+
 def discharge_time(capacitance, volts, current, start, stop):
     """Time for a node of the given capacitance to fall from start to stop under current(v): C times the
     integral of dv/i(v). Infinite where the current does not stay positive over the swing."""
@@ -100,21 +125,57 @@ def discharge_time(capacitance, volts, current, start, stop):
     return capacitance * numpy.trapezoid(1.0 / flow, grid)
 
 
-class DischargeTable:
-    """Discharge times from VDD to trip + offset for a grid of stack scales and offsets, for fast lookups."""
+class Wordline:
+    """A wordline waveform (times from the CLK edge) and the stack current it gives at each bitline level."""
 
-    def __init__(self, capacitance, volts, stack, other, vdd, trip, scales, offsets):
-        self.scales, self.offsets = numpy.asarray(scales), numpy.asarray(offsets)
-        grid = numpy.linspace(volts[0], vdd, 600)
-        stack, other = numpy.interp(grid, volts, stack), numpy.interp(grid, volts, other)
-        self.times = numpy.empty((len(self.scales), len(self.offsets)))
-        for row, scale in enumerate(self.scales):
-            flow = scale * stack + other
-            inverse = numpy.where(flow > 0, 1.0 / numpy.maximum(flow, 1e-30), numpy.inf)
-            # charge still to move from each level up to VDD, integrated downwards
-            steps = 0.5 * (inverse[1:] + inverse[:-1]) * numpy.diff(grid)
-            remaining = numpy.concatenate([numpy.cumsum(steps[::-1])[::-1], [0.0]])
-            self.times[row] = capacitance * numpy.interp(trip + self.offsets, grid, remaining)
+    def __init__(self, times, levels, volts, table, wordline_levels):
+        self.times, self.levels = numpy.asarray(times, dtype=float), numpy.asarray(levels, dtype=float)
+        self.volts, self.table = volts, numpy.asarray(table, dtype=float)
+        self.wordline_levels = numpy.asarray(wordline_levels, dtype=float)
+        if self.table.shape != (len(self.wordline_levels), len(volts)):
+            raise ModelError("the stack table must hold one current curve for each wordline level")
+
+    def stack(self, time):
+        """Stack current against the bitline level at a time, interpolated between wordline levels."""
+        level = numpy.interp(time, self.times, self.levels)
+        row = numpy.interp(level, self.wordline_levels, numpy.arange(len(self.wordline_levels)))
+        low = min(int(row), len(self.wordline_levels) - 2)
+        share = row - low
+        return (1 - share) * self.table[low] + share * self.table[low + 1]
+
+
+def discharge(capacitance, wordline, other, start, levels, scales):
+    """Times from the CLK edge at which a bitline first falls to each level, for each stack scale: Heun steps of
+    C dV/dt = -(scale i_stack(V, RWL(t)) + i_other(V)) from the wordline's start, with the bitline at start.
+    capacitance and scales broadcast together; the result has their shape plus one axis for the levels."""
+    capacitance, scales = numpy.broadcast_arrays(numpy.asarray(capacitance, dtype=float),
+                                                 numpy.asarray(scales, dtype=float))
+    shape = capacitance.shape
+    capacitance, scales = capacitance.ravel(), scales.ravel()
+    levels = numpy.atleast_1d(numpy.asarray(levels, dtype=float))
+    volts = wordline.volts
+    bitline = numpy.full(len(scales), float(start))
+    times = numpy.full((len(scales), len(levels)), math.inf)
+    time = wordline.times[0]
+
+    def flow(moment, level):
+        return (scales * numpy.interp(level, volts, wordline.stack(moment)) + numpy.interp(level, volts, other)) / capacitance
+
+    while time < LIMIT and numpy.isinf(times).any():
+        slope = flow(time, bitline)
+        guess = bitline - STEP * slope
+        following = bitline - 0.5 * STEP * (slope + flow(time + STEP, guess))
+        crossed = (bitline[:, None] > levels[None, :]) & (following[:, None] <= levels[None, :]) & numpy.isinf(times)
+        if crossed.any():
+            share = (bitline[:, None] - levels[None, :]) / numpy.maximum(bitline - following, 1e-30)[:, None]
+            times = numpy.where(crossed, time + STEP * share, times)
+        # past the wordline's end, a bitline that has stopped falling never reaches the levels left
+        waiting = numpy.isinf(times).any(axis=1)
+        if time > wordline.times[-1] and numpy.all(following[waiting] >= bitline[waiting] - 1e-12):
+            break
+        bitline = following
+        time += STEP
+    return times.reshape(shape + (len(levels),))
 
 
 # ---------------------------------------------------------------------------
@@ -125,9 +186,23 @@ class ReadPath:
     """Times from the CLK pin at 50 %, in s."""
 
     def __init__(self, inputs):
-        self.inputs = inputs = check(inputs)
-        self.vdd, self.trip = inputs["vdd"], inputs["trip"]
-        self.c_rbl = inputs["c_rbl_wire"] + inputs["c_rbl_devices"]
+        self.inputs = data = check(inputs)
+        self.vdd, self.trip = data["vdd"], data["trip"]
+        self.c_rbl = data["c_rbl_wire"] + data["c_rbl_devices"]
+        volts, k = data["v"], data["k"]
+        if data["rwl_wave"] is not None:
+            table = data["i_stack_wl"]
+            self.rwl = Wordline(data["rwl_wave"]["t"], data["rwl_wave"]["v"], volts, table, data["w"])
+            self.rwlr = Wordline(data["rwlr_wave"]["t"], data["rwlr_wave"]["v"], volts, k * table, data["w"])
+            self.rbl_start, self.rblr_start = data["rbl_start"], data["rblr_start"]
+        else:
+            # no wordline waveform: each wordline steps to VDD at its 50 % time, and the bitlines start at VDD
+            off = numpy.zeros_like(volts)
+            self.rwl = Wordline([data["t_clk_rwl"] - 1e-13, data["t_clk_rwl"]], [0, self.vdd], volts,
+                                [off, data["i_stack"]], [0, self.vdd])
+            self.rwlr = Wordline([data["t_clk_rwlr"] - 1e-13, data["t_clk_rwlr"]], [0, self.vdd], volts,
+                                 [off, data["i_replica_stacks"]], [0, self.vdd])
+            self.rbl_start = self.rblr_start = self.vdd
 
     def c_rblr(self, code):
         if code not in CODES:
@@ -136,26 +211,29 @@ class ReadPath:
         extra = codes[code] - codes[0] if codes is not None else code * self.inputs["c_trim_unit"]
         return self.inputs["c_rblr_wire"] + self.inputs["c_rblr_devices"] + extra
 
-    # data column: one cell whose stack current is scale times nominal, trip moved by offset
+    # data column: cells whose stack current is scale times nominal, trips moved by offsets
+    def bitline_trips(self, scales, offsets):
+        return discharge(self.c_rbl, self.rwl, self.inputs["i_read_other"], self.rbl_start,
+                         self.trip + numpy.asarray(offsets, dtype=float), scales)
+
     def bitline(self, scale=1.0, offset=0.0):
-        data = self.inputs
-        return discharge_time(self.c_rbl, data["v"], scale * data["i_stack"] + data["i_read_other"],
-                              self.vdd, self.trip + offset)
+        return float(self.bitline_trips(scale, [offset])[0]) - self.inputs["t_clk_rwl"]
 
     # replica: k stacks whose mean current is scale times nominal
-    def replica(self, code, scale=1.0, offset=0.0):
-        data = self.inputs
-        return discharge_time(self.c_rblr(code), data["v"], scale * data["i_replica_stacks"] + data["i_replica_other"],
-                              self.vdd, self.trip + offset)
+    def replica_trips(self, code, scales):
+        return discharge(self.c_rblr(code), self.rwlr, self.inputs["i_replica_other"], self.rblr_start,
+                         [self.trip], scales)[..., 0]
+
+    def replica(self, code, scale=1.0):
+        return float(self.replica_trips(code, scale)) - self.inputs["t_clk_rwlr"]
 
     def droop(self):
         """Time for a column reading 0 to leak down to the trip, infinite when it never does."""
         data = self.inputs
-        return discharge_time(self.c_rbl, data["v"], data["i_read0"], self.vdd, self.trip)
+        return discharge_time(self.c_rbl, data["v"], data["i_read0"], max(self.rbl_start, self.vdd), self.trip)
 
-    def sae(self, code, replica_scale=1.0, replica_offset=0.0, chain=0.0):
-        data = self.inputs
-        return data["t_clk_rwlr"] + self.replica(code, replica_scale, replica_offset) + data["t_replica_sae"] + chain
+    def sae(self, code, replica_scale=1.0, chain=0.0):
+        return float(self.replica_trips(code, replica_scale)) + self.inputs["t_replica_sae"] + chain
 
     def close(self, code, **die):
         return self.sae(code, **die) + self.inputs["t_sae_width"]
@@ -168,10 +246,11 @@ class ReadPath:
         late_cell = data["t_clk_rwl"] + bitline + data["t_stage"] + data["t_so_q"]
         q_rise = max(sae + data["t_sae_q_rise"], late_cell)
         q_fall = sae + data["t_sae_q_fall"]
+        stepped = max(code, 1)
         return {"clk_to_rwl": data["t_clk_rwl"], "clk_to_rwlr": data["t_clk_rwlr"], "rwl_to_trip": bitline,
                 "rwlr_to_replica_trip": replica, "replica_trip_to_sae": data["t_replica_sae"],
                 "sae_to_q": max(q_rise, q_fall) - sae, "trip_to_sae": sae - data["t_clk_rwl"] - bitline,
-                "trim_step": self.replica(max(code, 1)) - self.replica(max(code, 1) - 1),
+                "trim_step": self.replica(stepped) - self.replica(stepped - 1),
                 "access": max(q_rise, q_fall)}
 
     def access(self, code):
@@ -188,27 +267,25 @@ class Die:
         self.seed = seed
         self.cells = random.standard_normal((WORDS, BITS))
         self.columns = random.standard_normal(BITS)
-        self.replica_offset, self.replica_stacks, self.chain = random.standard_normal(3)
+        self.replica_stacks, self.chain = random.standard_normal(2)
         self.hold = random.standard_normal((WORDS, BITS))
         self.prefers = random.integers(0, 2, (WORDS, BITS))
 
     def variables(self, path):
+        """The replica's stacks and its SAE chain; the chain's sigma, taken from RBLR crossing the nominal trip,
+        holds the replica stage's own offset."""
         data = path.inputs
         return {"replica_scale": math.exp(data["read_sigma_ln"] * self.replica_stacks / math.sqrt(data["k"])),
-                "replica_offset": data["trip_sigma"] * self.replica_offset,
                 "chain": data["t_replica_sae_sigma"] * self.chain}
 
     def read_failures(self, path, code):
         """Cells of this die that read 1 as 0 at a code, and whether every 0 reads as 1 (bitline droop)."""
         data = path.inputs
         close = path.close(code, **self.variables(path))
-        failing = numpy.zeros((WORDS, BITS), dtype=bool)
-        for bit in range(BITS):
-            offset = data["trip_sigma"] * self.columns[bit]
-            for word in range(WORDS):
-                scale = math.exp(data["read_sigma_ln"] * self.cells[word, bit])
-                switched = data["t_clk_rwl"] + path.bitline(scale, offset) + data["t_stage"]
-                failing[word, bit] = switched > close
+        scales = numpy.exp(data["read_sigma_ln"] * self.cells)
+        trips = path.bitline_trips(scales, data["trip_sigma"] * self.columns)
+        own = trips[:, numpy.arange(BITS), numpy.arange(BITS)]
+        failing = own + data["t_stage"] > close
         droops = data["t_clk_rwl"] + path.droop() + data["t_stage"] < close
         return failing, droops
 
@@ -289,39 +366,34 @@ def _hermite(points):
 
 def failure_rates(path, code, die_points=6, column_points=24):
     """Probability that a cell fails its read of 1, and that a die of 256 cells holds at least one failing cell.
-    Die variables (replica offset, replica stacks' mean, SAE chain) and the column offset are integrated by
+    Die variables (the replica stacks' mean and the SAE chain) and the column offset are integrated by
     Gauss-Hermite quadrature, and the cell's read current is lognormal."""
     data = path.inputs
     sigma_ln, sigma_trip = data["read_sigma_ln"], data["trip_sigma"]
     die_nodes, die_weights = _hermite(die_points)
     column_nodes, column_weights = _hermite(column_points)
     cell_grid = numpy.linspace(-12.0, 6.0, 361)
-    table = DischargeTable(path.c_rbl, data["v"], data["i_stack"], data["i_read_other"], path.vdd, path.trip,
-                           numpy.exp(sigma_ln * cell_grid), sigma_trip * column_nodes)
-    switched = data["t_clk_rwl"] + table.times + data["t_stage"]
-    cell_fail = column_fail_free = 0.0
-    die_pass = 0.0
-    for offset_node, offset_weight in zip(die_nodes, die_weights):
-        for stack_node, stack_weight in zip(die_nodes, die_weights):
-            for chain_node, chain_weight in zip(die_nodes, die_weights):
-                weight = offset_weight * stack_weight * chain_weight
-                close = path.close(code, replica_scale=math.exp(sigma_ln * stack_node / math.sqrt(data["k"])),
-                                   replica_offset=sigma_trip * offset_node,
-                                   chain=data["t_replica_sae_sigma"] * chain_node)
-                # weakest passing cell of each column offset: switched falls as the cell grows stronger
-                fails = numpy.empty(len(column_nodes))
-                for index in range(len(column_nodes)):
-                    times = switched[:, index]
-                    if times[-1] > close:
-                        fails[index] = 1.0
-                    elif times[0] <= close:
-                        fails[index] = special.ndtr(cell_grid[0])
-                    else:
-                        edge = numpy.interp(-close, -times, cell_grid)
-                        fails[index] = special.ndtr(edge)
-                cell_fail += weight * numpy.dot(column_weights, fails)
-                column_pass = numpy.dot(column_weights, (1.0 - fails) ** WORDS)
-                die_pass += weight * column_pass ** BITS
+    switched = path.bitline_trips(numpy.exp(sigma_ln * cell_grid), sigma_trip * column_nodes) + data["t_stage"]
+    replica = path.replica_trips(code, numpy.exp(sigma_ln * die_nodes / math.sqrt(data["k"])))
+    cell_fail = die_pass = 0.0
+    for replica_trip, stack_weight in zip(replica, die_weights):
+        for chain_node, chain_weight in zip(die_nodes, die_weights):
+            weight = stack_weight * chain_weight
+            close = (replica_trip + data["t_replica_sae"] + data["t_replica_sae_sigma"] * chain_node
+                     + data["t_sae_width"])
+            # weakest passing cell of each column offset: switched falls as the cell grows stronger
+            fails = numpy.empty(len(column_nodes))
+            for index in range(len(column_nodes)):
+                times = switched[:, index]
+                if times[-1] > close:
+                    fails[index] = 1.0
+                elif times[0] <= close:
+                    fails[index] = special.ndtr(cell_grid[0])
+                else:
+                    fails[index] = special.ndtr(numpy.interp(-close, -times, cell_grid))
+            cell_fail += weight * numpy.dot(column_weights, fails)
+            column_pass = numpy.dot(column_weights, (1.0 - fails) ** WORDS)
+            die_pass += weight * column_pass ** BITS
     droops = data["t_clk_rwl"] + path.droop() + data["t_stage"] < path.close(code)
     if droops:
         return {"cell": 1.0, "die": 1.0, "droop": True}

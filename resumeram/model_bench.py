@@ -106,33 +106,38 @@ def transistor_read(folder):
 
 
 def transistor_segments(trimmed, below):
-    """Segments of the slowest read that moves Q at the trimmed code, in s, as the model names them."""
+    """Segments of the transistor run at the trimmed code, in s, as the model names them. The access time and
+    the segments along its path come from the read with the latest Q edge, rising or falling; the bitline,
+    the trip to SAE and the trim step come from the slowest read that discharges a bitline."""
     sequence = stimulus.access()
     vdd = measure.supply(trimmed)
     trip = measure.trip_level(trimmed, vdd)
-    worst = None
+    slowest = discharging = None
     for entry in sequence.reads():
-        if not entry.expected or entry.expected == entry.previous:
+        if entry.expected == entry.previous:
             continue
         start = measure.clock_edge(trimmed, entry.clock, vdd)
-        split = measure.access_split(trimmed, entry, vdd)
-        edges = measure.q_edges(trimmed, entry, vdd, start)
-        access = max(edges["rise"] + edges["fall"]) - start
+        rwl = trimmed.cross(f"v(xmacro.rwl{entry.clock.address})", vdd / 2, "rise", start, entry.sample)
         rwlr = trimmed.cross("v(xmacro.rwlr)", vdd / 2, "rise", start, entry.sample)
         replica = trimmed.cross("v(xmacro.rblr)", trip, "fall", rwlr, entry.sample)
         sae = trimmed.cross("v(xmacro.sae)", vdd / 2, "rise", rwlr, entry.sample)
-        start_below = measure.clock_edge(below, entry.clock, vdd)
-        sae_below = below.cross("v(xmacro.sae)", vdd / 2, "rise", start_below, entry.sample)
-        segments = {"clk_to_rwl": split["clk_to_dec_done"] + split["dec_done_to_rwl"], "clk_to_rwlr": rwlr - start,
-                    "rwl_to_trip": split["rwl_to_trip"], "rwlr_to_replica_trip": replica - rwlr,
-                    "replica_trip_to_sae": sae - replica, "trip_to_sae": split["trip_to_sae"],
-                    "sae_to_q": split["sae_to_q"], "trim_step": (sae - start) - (sae_below - start_below),
-                    "access": access}
-        if worst is None or access > worst["access"]:
-            worst = segments
-    if worst is None:
-        raise BenchError("the access run has no read that moves Q")
-    return worst
+        edges = measure.q_edges(trimmed, entry, vdd, start)
+        last = max(edges["rise"] + edges["fall"])
+        read = {"clk_to_rwl": rwl - start, "clk_to_rwlr": rwlr - start, "rwlr_to_replica_trip": replica - rwlr,
+                "replica_trip_to_sae": sae - replica, "sae_to_q": last - sae, "access": last - start}
+        if slowest is None or read["access"] > slowest["access"]:
+            slowest = read
+        if entry.expected:
+            split = measure.access_split(trimmed, entry, vdd)
+            start_below = measure.clock_edge(below, entry.clock, vdd)
+            sae_below = below.cross("v(xmacro.sae)", vdd / 2, "rise", start_below, entry.sample)
+            bitline = {"rwl_to_trip": split["rwl_to_trip"], "trip_to_sae": split["trip_to_sae"],
+                       "trim_step": (sae - start) - (sae_below - start_below)}
+            if discharging is None or bitline["rwl_to_trip"] > discharging["rwl_to_trip"]:
+                discharging = bitline
+    if slowest is None or discharging is None:
+        raise BenchError("the access run needs reads that move Q both ways and discharge a bitline")
+    return slowest | discharging
 
 
 # ---------------------------------------------------------------------------

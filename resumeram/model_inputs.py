@@ -283,6 +283,8 @@ CHARGES   = ("column", "replica", *(f"trim{code}" for code in range(TRIM_CODES))
 PATH      = ("clk", "rwl0", "rwlr", "rbl", "rblr", "preb", "sae", "so", "q", "rbl_late", "so_late", "q_late",
              "q_fall", "q_rise", "replica_so", "det", "i_sae")
 SAMPLES   = {"mismatch_dc": 24, "sae_chain": 16, "hold": 24}
+WORDLINE_LEVELS = 45
+WAVE_STEP = 10e-12
 RAMP_START = 0.5e-9
 SETTLE     = 1e-9
 
@@ -299,6 +301,24 @@ def parse_dc(folder, vdd):
     fine = read_table(folder / "dc_trip.txt", ("so",))
     trip = level_crossing(fine["scale"], fine["so"], vdd / 2, "fall")
     return {"v": STEP * np.arange(points), **{name: table[name] for name in CURRENTS}, "trip": trip}
+
+
+def parse_wordline(folder, vdd):
+    """Stack current against RBL (columns) at each wordline level (rows), 0 to VDD in equal steps."""
+    points = sweep_points(vdd)
+    table = read_table(folder / "dc_wordline.txt", [f"level{i}" for i in range(WORDLINE_LEVELS)], rows=points)
+    levels = vdd * np.arange(WORDLINE_LEVELS) / (WORDLINE_LEVELS - 1)
+    currents = np.array([table[f"level{i}"] for i in range(WORDLINE_LEVELS)])
+    if not np.all(np.diff(currents[:, -1]) >= -1e-12):
+        raise InputError("dc_wordline: the stack current does not grow with the wordline level")
+    return {"w": levels.tolist(), "i_stack_wl": currents.tolist()}
+
+
+def wordline_wave(time_axis, wave, clk, vdd, stop):
+    """A wordline from just before it starts to rise until stop, on an even grid, times from the CLK edge."""
+    start = crossing(time_axis, wave, 0.01 * vdd, "rise", clk) - 0.05e-9
+    grid = np.arange(start, stop, WAVE_STEP)
+    return {"t": (grid - clk).tolist(), "v": np.interp(grid, time_axis, wave).tolist()}
 
 
 def parse_mismatch(folder, vdd, trip):
@@ -357,7 +377,17 @@ def parse_path(folder, vdd, trip):
 
     # slope of RBLR at the trip, from the points 20 mV either side
     above, below = edge("rblr", "fall", rwlr, trip + 0.02), edge("rblr", "fall", rwlr, trip - 0.02)
+
+    # wordlines as driven into their loads, and the bitlines where their discharge starts
+    stop = min(time_axis[-1], close + 0.5e-9)
+    rwl_wave, rwlr_wave = (wordline_wave(time_axis, waves[name], clk, vdd, stop) for name in ("rwl0", "rwlr"))
+    rbl_start = float(np.interp(clk + rwl_wave["t"][0], time_axis, waves["rbl"]))
+    rblr_start = float(np.interp(clk + rwlr_wave["t"][0], time_axis, waves["rblr"]))
     return {
+        "rwl_wave":        rwl_wave,
+        "rwlr_wave":       rwlr_wave,
+        "rbl_start":       rbl_start,
+        "rblr_start":      rblr_start,
         "t_clk_rwl":       rwl - clk,
         "t_clk_rwlr":      rwlr - clk,
         "t_replica_sae":   sae - replica_trip,
@@ -457,6 +487,7 @@ def jobs(env, folder, wires, hold_levels):
         Job("path", (), path_values, lambda log, results: parse_path(folder, vdd, trip(results)),
             uses=("dc_currents",)),
         Job("dc_currents", (), values(), lambda log, results: parse_dc(folder, vdd)),
+        Job("dc_wordline", (), values(), lambda log, results: parse_wordline(folder, vdd)),
         Job("charge", (), values(), lambda log, results: parse_charge(folder, vdd, trip(results)),
             uses=("dc_currents",)),
         Job("mismatch_dc", (), values(), lambda log, results: parse_mismatch(folder, vdd, trip(results)),
@@ -480,6 +511,8 @@ def finish(results, env, wires, hold_levels, seconds):
            "i_replica_other": dc["i_replica_other"].tolist(), "k": 8, "trip": dc["trip"],
            **results["mismatch_dc"], **wires, **results["charge"],
            **{key: value for key, value in path.items() if key.startswith("t_")},
+           "rwl_wave": path["rwl_wave"], "rwlr_wave": path["rwlr_wave"],
+           "rbl_start": path["rbl_start"], "rblr_start": path["rblr_start"], **results["dc_wordline"],
            "t_replica_sae_sigma": results["sae_chain"]["t_replica_sae_sigma"]}
     if hold_levels:
         holds = [results[f"hold_{vret:g}"] for vret in hold_levels]

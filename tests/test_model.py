@@ -55,13 +55,37 @@ def test_discharge_must_fall():
         model.discharge_time(1e-15, numpy.linspace(0, VDD, 121), numpy.ones(121), TRIP, VDD)
 
 
-def test_table_matches_the_integral():
-    data = model.check(inputs())
-    table = model.DischargeTable(20e-15, data["v"], data["i_stack"], data["i_read_other"], VDD, TRIP,
-                                 [0.5, 1.0, 2.0], [-0.05, 0.0, 0.05])
+def step_wordline(time=1e-9, current=20e-6):
+    volts = numpy.linspace(0.0, VDD, 121)
+    return model.Wordline([time - 1e-13, time], [0, VDD], volts, [numpy.zeros(121), numpy.full(121, current)],
+                          [0, VDD]), volts
+
+
+def test_discharge_under_a_step_wordline():
+    wordline, volts = step_wordline()
+    times = model.discharge(20e-15, wordline, numpy.zeros(121), VDD, TRIP + numpy.array([-0.05, 0.0, 0.05]),
+                            [0.5, 1.0, 2.0])
     for row, scale in enumerate([0.5, 1.0, 2.0]):
         for column, offset in enumerate([-0.05, 0.0, 0.05]):
-            assert table.times[row, column] == pytest.approx(20e-15 * (VDD - TRIP - offset) / (scale * 20e-6), rel=1e-3)
+            expected = 1e-9 + 20e-15 * (VDD - TRIP - offset) / (scale * 20e-6)
+            assert times[row, column] == pytest.approx(expected, rel=2e-3)
+
+
+def test_discharge_follows_a_rising_wordline():
+    # current in proportion to the wordline, which ramps from 0 to VDD over 1 ns from 1 ns: the bitline falls
+    # as (i0/C) t^2 / (2 x 1 ns), so 0.4 V takes sqrt(2 x 1 ns x 0.4 C / i0)
+    volts = numpy.linspace(0.0, VDD, 121)
+    times = numpy.linspace(1e-9, 2e-9, 101)
+    wordline = model.Wordline(times, (times - 1e-9) / 1e-9 * VDD, volts,
+                              [numpy.zeros(121), numpy.full(121, 20e-6)], [0, VDD])
+    crossing = model.discharge(20e-15, wordline, numpy.zeros(121), VDD, [TRIP], 1.0)[0]
+    assert crossing == pytest.approx(1e-9 + numpy.sqrt(2 * 1e-9 * 0.4 * 20e-15 / 20e-6), rel=0.01)
+
+
+def test_discharge_of_a_bitline_that_never_reaches_the_trip():
+    wordline, volts = step_wordline()
+    # the keeper's 30 uA beats the cell's 20 uA
+    assert numpy.isinf(model.discharge(20e-15, wordline, numpy.full(121, -30e-6), VDD, [TRIP], 1.0)).all()
 
 
 # ---------------------------------------------------------------------------

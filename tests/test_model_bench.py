@@ -18,7 +18,7 @@ def ramp(time, start, level_from, level_to, width=0.2e-9):
     return level_from + share * (level_to - level_from)
 
 
-def access_waves(sae_delay=3.0e-9, q_delay=3.5e-9):
+def access_waves(sae_delay=3.0e-9, q_delay=3.5e-9, q_fall_delay=None):
     """Access bench data with known segments: each read of word 15 raises RWL 2 ns after its clock edge, RWLR
     2.1 ns after, a bitline trip 0.5 ns after RWL, RBLR's 0.3 ns after RWLR, SAE and Q at the given delays."""
     sequence = stimulus.access()
@@ -51,10 +51,11 @@ def access_waves(sae_delay=3.0e-9, q_delay=3.5e-9):
         else:
             columns["v(xmacro.rwl0)"] += ramp(time, edge + 1.9e-9, 0, VDD) - ramp(time, edge + 8e-9, 0, VDD)
         level = VDD if entry.expected else 0.0
+        moment = q_delay if entry.expected or q_fall_delay is None else q_fall_delay
         for bit in range(16):
             previous = VDD if entry.previous else 0.0
-            columns[f"v(q{bit})"] = numpy.where(time >= edge + q_delay - 0.1e-9,
-                                                ramp(time, edge + q_delay - 0.1e-9, previous, level), columns[f"v(q{bit})"])
+            columns[f"v(q{bit})"] = numpy.where(time >= edge + moment - 0.1e-9,
+                                                ramp(time, edge + moment - 0.1e-9, previous, level), columns[f"v(q{bit})"])
     return Waves(time, columns)
 
 
@@ -65,6 +66,16 @@ def test_transistor_segments_of_a_known_read():
     for name, value in expected.items():
         assert segments[name] * 1e9 == pytest.approx(value, abs=0.02), name
     assert segments["trim_step"] * 1e12 == pytest.approx(10, abs=3)
+
+
+def test_latest_q_edge_sets_access_either_way():
+    falling = model_bench.transistor_segments(access_waves(q_fall_delay=3.8e-9), access_waves(sae_delay=2.99e-9))
+    rising = model_bench.transistor_segments(access_waves(q_delay=3.8e-9, q_fall_delay=3.5e-9),
+                                             access_waves(sae_delay=2.99e-9))
+    for segments in (falling, rising):
+        assert segments["access"] * 1e9 == pytest.approx(3.8, abs=0.02)
+        assert segments["sae_to_q"] * 1e9 == pytest.approx(0.8, abs=0.02)
+    assert rising["rwl_to_trip"] * 1e9 == pytest.approx(0.5, abs=0.02)
 
 
 def test_trim_step_sign_follows_the_code():

@@ -168,3 +168,42 @@ def test_environment_must_be_set(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(InputError, match="SIGNOFF_HEADER"):
         model_inputs.environment()
+
+
+# ---------------------------------------------------------------------------
+# wordline table and waveforms
+# ---------------------------------------------------------------------------
+
+def write_wordline_table(folder, vdd, current):
+    points = model_inputs.sweep_points(vdd)
+    names = [f"level{i}" for i in range(model_inputs.WORDLINE_LEVELS)]
+    lines = ["v-sweep " + " ".join(f"i(vi{i})" for i in range(len(names)))]
+    for row in range(points):
+        volts = row * model_inputs.STEP
+        lines.append(" ".join([f"{volts:.6e}", *(f"{current(volts, i):.6e}" for i in range(len(names)))]))
+    (folder / "dc_wordline.txt").write_text("\n".join(lines) + "\n")
+
+
+def test_wordline_table_rows_follow_the_levels(tmp_path):
+    write_wordline_table(tmp_path, 1.2, lambda volts, level: 1e-6 * level * volts)
+    table = model_inputs.parse_wordline(tmp_path, 1.2)
+    assert table["w"][0] == 0.0 and table["w"][-1] == pytest.approx(1.2)
+    assert table["i_stack_wl"][10][60] == pytest.approx(1e-6 * 10 * 0.6)
+
+
+def test_wordline_table_that_falls_with_level_fails(tmp_path):
+    write_wordline_table(tmp_path, 1.2, lambda volts, level: 1e-6 * (50 - level) * volts)
+    with pytest.raises(model_inputs.InputError):
+        model_inputs.parse_wordline(tmp_path, 1.2)
+
+
+def test_wordline_wave_starts_before_the_rise():
+    time_axis = np.linspace(0, 10e-9, 1001)
+    wave = np.clip((time_axis - 4e-9) / 1e-9, 0, 1) * 1.2
+    out = model_inputs.wordline_wave(time_axis, wave, 1e-9, 1.2, 8e-9)
+    # 1 % of VDD is reached 10 ps after 4 ns; the wave starts 50 ps before that, timed from the CLK edge at 1 ns
+    assert out["t"][0] == pytest.approx(2.96e-9, abs=2e-12)
+    assert out["v"][0] == pytest.approx(0.0)
+    assert np.interp(3.5e-9, out["t"], out["v"]) == pytest.approx(0.6, abs=1e-3)
+    with pytest.raises(model_inputs.InputError):
+        model_inputs.wordline_wave(time_axis, np.zeros_like(time_axis), 1e-9, 1.2, 8e-9)
