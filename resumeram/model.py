@@ -375,7 +375,7 @@ def failure_rates(path, code, die_points=6, column_points=24):
     cell_grid = numpy.linspace(-12.0, 6.0, 361)
     switched = path.bitline_trips(numpy.exp(sigma_ln * cell_grid), sigma_trip * column_nodes) + data["t_stage"]
     replica = path.replica_trips(code, numpy.exp(sigma_ln * die_nodes / math.sqrt(data["k"])))
-    cell_fail = die_pass = 0.0
+    cell_fail = die_fail = 0.0
     for replica_trip, stack_weight in zip(replica, die_weights):
         for chain_node, chain_weight in zip(die_nodes, die_weights):
             weight = stack_weight * chain_weight
@@ -391,13 +391,14 @@ def failure_rates(path, code, die_points=6, column_points=24):
                     fails[index] = special.ndtr(cell_grid[0])
                 else:
                     fails[index] = special.ndtr(numpy.interp(-close, -times, cell_grid))
+            # failure of a column of 16 cells and of a die of 16 columns, kept clear of rounding near zero
             cell_fail += weight * numpy.dot(column_weights, fails)
-            column_pass = numpy.dot(column_weights, (1.0 - fails) ** WORDS)
-            die_pass += weight * column_pass ** BITS
+            column_fail = numpy.dot(column_weights, -numpy.expm1(WORDS * numpy.log1p(-numpy.minimum(fails, 1 - 1e-16))))
+            die_fail += weight * -math.expm1(BITS * math.log1p(-min(column_fail, 1 - 1e-16)))
     droops = data["t_clk_rwl"] + path.droop() + data["t_stage"] < path.close(code)
     if droops:
         return {"cell": 1.0, "die": 1.0, "droop": True}
-    return {"cell": float(min(max(cell_fail, 0.0), 1.0)), "die": float(min(max(1.0 - die_pass, 0.0), 1.0)),
+    return {"cell": float(min(max(cell_fail, 0.0), 1.0)), "die": float(min(max(die_fail, 0.0), 1.0)),
             "droop": False}
 
 

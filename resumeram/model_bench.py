@@ -129,10 +129,12 @@ def transistor_segments(trimmed, below):
             slowest = read
         if entry.expected:
             split = measure.access_split(trimmed, entry, vdd)
+            # the step is read on RBLR, because the replica-to-SAE gates vary by tens of ps from read to read
             start_below = measure.clock_edge(below, entry.clock, vdd)
-            sae_below = below.cross("v(xmacro.sae)", vdd / 2, "rise", start_below, entry.sample)
+            rwlr_below = below.cross("v(xmacro.rwlr)", vdd / 2, "rise", start_below, entry.sample)
+            replica_below = below.cross("v(xmacro.rblr)", trip, "fall", rwlr_below, entry.sample)
             bitline = {"rwl_to_trip": split["rwl_to_trip"], "trip_to_sae": split["trip_to_sae"],
-                       "trim_step": (sae - start) - (sae_below - start_below)}
+                       "trim_step": (replica - rwlr) - (replica_below - rwlr_below)}
             if discharging is None or bitline["rwl_to_trip"] > discharging["rwl_to_trip"]:
                 discharging = bitline
     if slowest is None or discharging is None:

@@ -18,7 +18,7 @@ def ramp(time, start, level_from, level_to, width=0.2e-9):
     return level_from + share * (level_to - level_from)
 
 
-def access_waves(sae_delay=3.0e-9, q_delay=3.5e-9, q_fall_delay=None):
+def access_waves(sae_delay=3.0e-9, q_delay=3.5e-9, q_fall_delay=None, replica_delay=0.3e-9):
     """Access bench data with known segments: each read of word 15 raises RWL 2 ns after its clock edge, RWLR
     2.1 ns after, a bitline trip 0.5 ns after RWL, RBLR's 0.3 ns after RWLR, SAE and Q at the given delays."""
     sequence = stimulus.access()
@@ -39,7 +39,7 @@ def access_waves(sae_delay=3.0e-9, q_delay=3.5e-9, q_fall_delay=None):
         columns["v(clk)"] += ramp(time, edge - 0.1e-9, 0, VDD) - ramp(time, edge + entry.clock.high, 0, VDD)
         columns["v(xmacro.dec_done)"] += ramp(time, edge + 0.9e-9, 0, VDD) - ramp(time, edge + 8e-9, 0, VDD)
         columns["v(xmacro.rwlr)"] += ramp(time, edge + 2.0e-9, 0, VDD) - ramp(time, edge + 8e-9, 0, VDD)
-        columns["v(xmacro.rblr)"] -= ramp(time, edge + 2.1e-9 + 0.3e-9 - 0.1e-9, 0, 1.0)
+        columns["v(xmacro.rblr)"] -= ramp(time, edge + 2.1e-9 + replica_delay - 0.1e-9, 0, 1.0)
         columns["v(xmacro.rblr)"] += ramp(time, edge + 9e-9, 0, 1.0)
         columns["v(xmacro.sae)"] += ramp(time, edge + sae_delay - 0.1e-9, 0, VDD) - ramp(time, edge + 7e-9, 0, VDD)
         if entry.expected:
@@ -60,7 +60,7 @@ def access_waves(sae_delay=3.0e-9, q_delay=3.5e-9, q_fall_delay=None):
 
 
 def test_transistor_segments_of_a_known_read():
-    segments = model_bench.transistor_segments(access_waves(), access_waves(sae_delay=2.99e-9))
+    segments = model_bench.transistor_segments(access_waves(), access_waves(replica_delay=0.29e-9))
     expected = {"clk_to_rwl": 2.0, "clk_to_rwlr": 2.1, "rwl_to_trip": 0.5, "rwlr_to_replica_trip": 0.3,
                 "replica_trip_to_sae": 0.6, "trip_to_sae": 0.5, "sae_to_q": 0.5, "access": 3.5}
     for name, value in expected.items():
@@ -69,9 +69,8 @@ def test_transistor_segments_of_a_known_read():
 
 
 def test_latest_q_edge_sets_access_either_way():
-    falling = model_bench.transistor_segments(access_waves(q_fall_delay=3.8e-9), access_waves(sae_delay=2.99e-9))
-    rising = model_bench.transistor_segments(access_waves(q_delay=3.8e-9, q_fall_delay=3.5e-9),
-                                             access_waves(sae_delay=2.99e-9))
+    falling = model_bench.transistor_segments(access_waves(q_fall_delay=3.8e-9), access_waves())
+    rising = model_bench.transistor_segments(access_waves(q_delay=3.8e-9, q_fall_delay=3.5e-9), access_waves())
     for segments in (falling, rising):
         assert segments["access"] * 1e9 == pytest.approx(3.8, abs=0.02)
         assert segments["sae_to_q"] * 1e9 == pytest.approx(0.8, abs=0.02)
@@ -79,11 +78,11 @@ def test_latest_q_edge_sets_access_either_way():
 
 
 def test_trim_step_sign_follows_the_code():
-    # SAE later at the trimmed code than the code below gives a positive step
-    segments = model_bench.transistor_segments(access_waves(sae_delay=3.1e-9), access_waves(sae_delay=3.0e-9))
-    assert segments["trim_step"] > 0
-    segments = model_bench.transistor_segments(access_waves(sae_delay=3.0e-9), access_waves(sae_delay=3.1e-9))
-    assert segments["trim_step"] < 0
+    # RBLR later at the trimmed code than at the code below gives a positive step, whatever SAE does
+    segments = model_bench.transistor_segments(access_waves(replica_delay=0.32e-9, sae_delay=2.9e-9), access_waves())
+    assert segments["trim_step"] * 1e12 == pytest.approx(20, abs=3)
+    segments = model_bench.transistor_segments(access_waves(), access_waves(replica_delay=0.32e-9))
+    assert segments["trim_step"] * 1e12 == pytest.approx(-20, abs=3)
 
 
 def test_compare_reports_each_error_against_access():
