@@ -17,6 +17,8 @@ python-model:
 
 model: netlists layout python-model
 	signoff sim $(CONFIG) model --corner $(MODEL_CORNER) --out build/model | tee build/model.log
+	$(PYTHON) -m resumeram.model_bench --corner $(MODEL_CORNER) \
+	  --report build/model/spec/model/$(MODEL_CORNER)/command.log doc/model_agreement.inc
 
 # ----------------------------------------------------------------------------
 # production trim: model search, transistor confirmation, trim/codes.sp

@@ -473,7 +473,7 @@ def jobs(env, folder, wires, hold_levels):
                                               for key, value in extra.items()}}
 
     trip = lambda results: results["dc_currents"]["trip"]
-    path_values = values(state=STATE, t_stop="18n", c_rwl_quiet=f"{wires['c_rwl_wire'] + 35e-15:.6g}",
+    path_values = values(state=STATE, t_stop="36n", c_rwl_quiet=f"{wires['c_rwl_wire'] + 35e-15:.6g}",
                          **{key: f"{value:.6g}" for key, value in wires.items()})
 
     def chain_values(results):

@@ -182,3 +182,17 @@ def test_trim_bench_figures_on_a_leading_replica():
     assert result["highest_failing_code"] == 3
     result = trim_bench.figures(path, die, recorded=2)
     assert result["trim_mismatch"] == 3
+
+
+def test_agreement_table(tmp_path):
+    lines = []
+    for name, _ in model_bench.SEGMENTS:
+        unit = "ps" if name == "trim_step" else "ns"
+        lines += [f"model_{name}_{unit} = 2.5", f"tran_{name}_{unit} = 2.0", f"{name}_error_pct = 12.5"]
+    log = tmp_path / "command.log"
+    log.write_text("\n".join(lines) + "\n")
+    table = model_bench.agreement(log, "tt")
+    assert "access time (ns)       2.500 2.000       12.50   15" in table
+    log.write_text("\n".join(lines[:-1]) + "\n")
+    with pytest.raises(model_bench.BenchError, match="access_error_pct"):
+        model_bench.agreement(log, "tt")

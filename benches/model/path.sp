@@ -27,8 +27,9 @@ vvdd     vdd     0  {vdd}
 vbench   vbench  0  {vdd}
 vlow     low     0  0
 
-* One read at 2 ns; the next clock edge would be at 22 ns.
-vstim_clk  stim_clk  0  pulse(0 {vdd} 2n 100p 100p 10n 20n)
+* One read at 2 ns, and no second clock within the run, so that a slow corner
+* or a slow wordline is still measured to its end.
+vstim_clk  stim_clk  0  pulse(0 {vdd} 2n 100p 100p 10n 60n)
 xbuf_clk   stim_clk  0 0 vbench vbench clk    sky130_fd_sc_hd__buf_2
 xbuf_ce    vbench    0 0 vbench vbench ce     sky130_fd_sc_hd__buf_2
 xbuf_we    low       0 0 vbench vbench we     sky130_fd_sc_hd__buf_2
