@@ -46,10 +46,14 @@ module bist_march (
   logic        background;
   logic        ready_meta;
   logic        ready_sync;
-  logic        check_valid;
-  logic        check_value;
-  logic        check_background;
-  logic [3:0]  check_address;
+  logic        read_valid;
+  logic        read_value;
+  logic        read_background;
+  logic [3:0]  read_address;
+  logic        compare_valid;
+  logic        compare_value;
+  logic        compare_background;
+  logic [3:0]  compare_address;
 
   function automatic logic descends(input logic [2:0] march_element);
     return (march_element == DOWN_R0_W1) || (march_element == DOWN_R1_W0);
@@ -137,7 +141,7 @@ module bist_march (
             end else begin
               phase <= 1'b0;
               if (!last_address) begin
-                address <= descending ? address - 4'd1 : address + 4'd1;
+                address <= address + (descending ? 4'd15 : 4'd1);
               end else if (element == FINAL_R0) begin
                 element    <= INIT_W0;
                 address    <= 4'd0;
@@ -150,9 +154,10 @@ module bist_march (
           end
         end
 
+        // The last read is compared at the edge that leaves DRAIN.
         DRAIN: begin
           mem_ce <= 1'b0;
-          state  <= DONE;
+          if (!read_valid) state <= DONE;
         end
 
         default: state <= IDLE;
@@ -161,20 +166,24 @@ module bist_march (
   end
 
   // --------------------------------------------------------------------------
-  // Read check, one cycle after the macro takes the read
+  // Read check
   // --------------------------------------------------------------------------
+  // Q is registered at the edge after the macro takes the read, 20 ns after
+  // its launch against 12 ns of access, and compared in the cycle after that,
+  // so the compare does not sit behind the macro's access time.
 
+  logic [15:0] q_sample;
   logic [15:0] expected;
   logic [15:0] mismatch;
   logic [3:0]  first_bit;
 
-  assign expected = word_of(check_background, check_value);
+  assign expected = word_of(compare_background, compare_value);
 
   // Case inequality, so that an unknown Q counts as a miscompare in
   // simulation. Synthesis treats it as an ordinary inequality.
   always_comb begin
     for (int bit_index = 0; bit_index < 16; bit_index++)
-      mismatch[bit_index] = mem_q[bit_index] !== expected[bit_index];
+      mismatch[bit_index] = q_sample[bit_index] !== expected[bit_index];
   end
 
   always_comb begin
@@ -185,26 +194,36 @@ module bist_march (
 
   always_ff @(posedge clk) begin
     if (reset) begin
-      check_valid      <= 1'b0;
-      check_value      <= 1'b0;
-      check_background <= 1'b0;
-      check_address    <= 4'd0;
-      fail_valid       <= 1'b0;
-      fail_addr        <= 4'd0;
-      fail_bit         <= 4'd0;
+      read_valid         <= 1'b0;
+      read_value         <= 1'b0;
+      read_background    <= 1'b0;
+      read_address       <= 4'd0;
+      compare_valid      <= 1'b0;
+      compare_value      <= 1'b0;
+      compare_background <= 1'b0;
+      compare_address    <= 4'd0;
+      q_sample           <= 16'd0;
+      fail_valid         <= 1'b0;
+      fail_addr          <= 4'd0;
+      fail_bit           <= 4'd0;
     end else begin
-      check_valid      <= (state == RUN) && mem_ce && !is_write;
-      check_value      <= value;
-      check_background <= background;
-      check_address    <= address;
+      read_valid         <= (state == RUN) && mem_ce && !is_write;
+      read_value         <= value;
+      read_background    <= background;
+      read_address       <= address;
+      compare_valid      <= read_valid;
+      compare_value      <= read_value;
+      compare_background <= read_background;
+      compare_address    <= read_address;
+      q_sample           <= mem_q;
 
       if (!busy && start) begin
         fail_valid <= 1'b0;
         fail_addr  <= 4'd0;
         fail_bit   <= 4'd0;
-      end else if (check_valid && (|mismatch) && !fail_valid) begin
+      end else if (compare_valid && (|mismatch) && !fail_valid) begin
         fail_valid <= 1'b1;
-        fail_addr  <= check_address;
+        fail_addr  <= compare_address;
         fail_bit   <= first_bit;
       end
     end

@@ -15,8 +15,8 @@ GOOD = (CASES / "bist_log_good.txt").read_text()
 
 
 def undetected(text):
-    text = text.replace("result=fail fail_addr=9 fail_bit=1 violations=0 cycles=322 verdict=detected",
-                        "result=pass fail_addr=0 fail_bit=0 violations=0 cycles=322 verdict=undetected")
+    text = text.replace("result=fail fail_addr=9 fail_bit=1 violations=0 cycles=323 verdict=detected",
+                        "result=pass fail_addr=0 fail_bit=0 violations=0 cycles=323 verdict=undetected")
     return text.replace("bench_end cases=3 failures=0", "bench_end cases=3 failures=1")
 
 
@@ -33,8 +33,8 @@ def test_undetected_fault_counts_once():
 
 
 def test_false_alarm_counts_once():
-    text = GOOD.replace("result=pass fail_addr=0 fail_bit=0 violations=0 cycles=322 verdict=passed",
-                        "result=fail fail_addr=3 fail_bit=2 violations=0 cycles=322 verdict=false_alarm")
+    text = GOOD.replace("result=pass fail_addr=0 fail_bit=0 violations=0 cycles=323 verdict=passed",
+                        "result=fail fail_addr=3 fail_bit=2 violations=0 cycles=323 verdict=false_alarm")
     text = text.replace("bench_end cases=3 failures=0", "bench_end cases=3 failures=1")
     assert bist_rtl.parse(text, NAMES)["failures"] == 1
 
