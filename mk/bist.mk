@@ -1,8 +1,11 @@
 # ============================================================================
-# bist.mk : March C- controller bench
+# bist.mk : March C- controller bench and OpenROAD flow
 # ============================================================================
 
-.PHONY: bist
+.PHONY: bist flow
 
 bist:
 	$(PYTHON) -m resumeram.bist_rtl
+
+flow:
+	flow/run.sh
