@@ -6,10 +6,11 @@
 
 module bist_tb;
 
-  localparam real PERIOD_NS   = 20.0;
-  localparam int  MAX_CYCLES  = 2000;
+  localparam real PERIOD_NS    = 20.0;
+  localparam int  MAX_CYCLES   = 2000;
   localparam int  SLEEP_CYCLES = 6;
   localparam real SLOW_WAKE_NS = 90.0;
+  localparam int  OUTPUTS      = 10;
 
   // --------------------------------------------------------------------------
   // Controller and macro model
@@ -74,7 +75,7 @@ module bist_tb;
   int failure_count = 0;
   int case_count    = 0;
   bit monitoring    = 1'b0;
-  bit reported [10];
+  bit reported [OUTPUTS];
 
   function automatic logic [15:0] output_value(input int index);
     case (index)
@@ -111,7 +112,7 @@ module bist_tb;
   endfunction
 
   task automatic reset_test();
-    for (int index = 0; index < 10; index++) begin
+    for (int index = 0; index < OUTPUTS; index++) begin
       $display("reset output=%s value=%b unknown=%0d", output_name(index), output_value(index),
                unknown(output_value(index)));
       if (unknown(output_value(index))) unknown_count++;
@@ -120,7 +121,7 @@ module bist_tb;
 
   always @(negedge clk) begin
     if (monitoring) begin
-      for (int index = 0; index < 10; index++) begin
+      for (int index = 0; index < OUTPUTS; index++) begin
         if (unknown(output_value(index)) && !reported[index]) begin
           $display("unknown output=%s time=%0.1f", output_name(index), $realtime);
           reported[index] = 1'b1;
@@ -288,7 +289,7 @@ module bist_tb;
       fields = $sscanf(line, "%s %s %s %d %d %d %d", name, scenario, kind,
                        word, bit_index, aggressor_word, aggressor_bit);
       if (fields != 7) $fatal(1, "bench_error unreadable case line: %s", line);
-      for (int index = 0; index < 10; index++) reported[index] = 1'b0;
+      for (int index = 0; index < OUTPUTS; index++) reported[index] = 1'b0;
       run_case(name, scenario, kind, word, bit_index, aggressor_word, aggressor_bit);
     end
     $fclose(file);
