@@ -12,8 +12,8 @@ March C- self-test controller
 The controller (rtl/bist_march.sv) runs March C- on the macro at its own
 cycle of 20 ns, one operation a cycle, from the clock that also drives the
 macro's CLK. Reset is synchronous and active high. A start pulse while the
-controller is idle or done begins a test. The macro's CE, WE, A and D come
-from registers, or from two registers through one gate (D), and the macro
+controller is idle or done begins a test. The macro's CE and A come straight
+from registers and its WE and D through a few gates behind them, and the macro
 takes them at the next rising edge. Q is registered one edge after that, 20 ns
 after the read started against an access time of 12 ns, and compared with the
 expected word in the following cycle. A test of both backgrounds takes 323

@@ -59,8 +59,8 @@ module bist_march (
     return (march_element == DOWN_R0_W1) || (march_element == DOWN_R1_W0);
   endfunction
 
-  function automatic logic [15:0] word_of(input logic background_select, input logic value);
-    return (background_select ? CHECKERBOARD : SOLID) ^ {16{value}};
+  function automatic logic [15:0] word_of(input logic background_select, input logic inverse);
+    return (background_select ? CHECKERBOARD : SOLID) ^ {16{inverse}};
   endfunction
 
   // --------------------------------------------------------------------------

@@ -59,7 +59,7 @@ module resumeram_model #(
   int fault_aggressor_bit  [MAX_FAULTS];
   int fault_count = 0;
 
-  // Timing-rule violations seen since the last clear_violations
+  // pin-rule breaks since the last clear_violations
   int violations = 0;
 
   // The bench can lengthen the wake, up to the specification's 100 ns.
@@ -73,11 +73,11 @@ module resumeram_model #(
   logic [3:0]  pending_address;
   logic [15:0] pending_data;
 
-  realtime last_launch       = -1.0e9;
-  logic    last_launch_write = 1'b0;
-  logic [3:0] last_launch_address;
-  realtime sleep_fall        = -1.0e9;
-  realtime sleep_change      = -1.0e9;
+  realtime    last_launch         = -1.0e9;
+  logic       last_launch_write   = 1'b0;
+  logic [3:0] last_launch_address = 4'd0;
+  realtime    sleep_fall          = -1.0e9;
+  realtime    sleep_change        = -1.0e9;
 
   initial Q = 'x;
 
