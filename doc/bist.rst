@@ -214,7 +214,7 @@ serves both corners. The set-up and hold of the macro's inputs and the hold of
 Q are estimates, because no macro bench measures them.
 
 `signoff sim signoff/resumeram.toml bist_flow` gave the figures below, with
-two threads, in 1 min 36 s of wall time and 678 MB of peak memory.
+two threads, in 1 min 38 s of wall time and 671 MB of peak memory.
 
 ======================= =========== ===========
 Figure                  Slow        Fast
