@@ -51,8 +51,11 @@ runs named in section 2.
      - The model's inputs set only a third of the access time
      - serious
      - The model bench measures every segment at its corner
-     - model bench
-     - later
+     - model bench; the planted wordline-driver fault, caught by
+       model_access_slow
+     - passes (access error 5.1 % at tt, each segment within its share;
+       the fault's 0.6 um pull-up moves the model's decode and its access
+       at ss to 18.1 ns)
    * - 4
      - A read clocked during the wake ramp fails for a weak cell
      - serious
@@ -79,8 +82,10 @@ runs named in section 2.
      - A committed trim table goes stale
      - serious
      - The trim bench reruns the model search in CI
-     - trim bench
-     - later
+     - trim bench, trim_record at every corner
+     - passes in part (trim_mismatch 0 at all five corners); a halved unit
+       load would not change the code, because every code passes
+       (finding 43), so the planted model fault is the wordline driver
    * - 8
      - CPU budget set per bench rather than per run
      - serious
@@ -108,8 +113,9 @@ runs named in section 2.
      - VRET powered before VDD back-powers the chip
      - moderate
      - Supply order in the timing rules
-     - power-up run, outside CI
-     - later
+     - power-up run, outside CI (Power-up and power-down)
+     - passes (the VRET header's junction is never forward-biased; the
+       VDD header's drain reaches 426 mV at power-down at ss)
    * - 12
      - Energy counted the bench's own parts
      - minor
@@ -455,7 +461,10 @@ runs named in section 2.
      - Model takes the replica's discharge and stage-to-SAE delay from
        block simulations
      - model bench and trim record
-     - later (the model is not built)
+     - fails (the model takes the replica's discharge and the
+       stage-to-SAE delay from block simulations, but every code passes on
+       the model at every corner, so the trim record shows no failing code;
+       finding 43)
    * - 56
      - The energy shares did not add up by supply branch
      - moderate

@@ -535,3 +535,58 @@ about 19 uA in every column whose bitline stays high, and the write drivers
 and decoder still take 1.29 and 1.12 pJ a pair (Energy by block). No fix is
 in the design yet. A weaker load would lower the RBL level at the sense
 switch, where headroom_at_switch has 0.32 phiT to spare.
+
+58. Model bitline integral short of the path run
+================================================
+
+The first model took each bitline's time as C times the integral of dV/I
+from VDD to the trip, with the stack at full wordline. Against the path run
+of its own block simulations it came out 39 to 48 % short on a data bitline
+and 60 to 68 % short on the replica at ss and tt. The wordline takes 0.54 ns
+(10 to 90 %) to rise at ss and the stack conducts little until it passes the
+read nfet's threshold, RBL starts about 25 mV above VDD from the precharge
+release, and RWLR is still at 93 to 97 % of VDD while RBLR falls. The model
+now steps the bitline in time through a table of stack current against RBL
+and wordline level, driven by the wordline waveforms of the path run and
+started from the bitline's own level. It then agrees with the path run
+within 5 % on both bitlines (Read-path model, section 3).
+
+59. Trim step read from SAE
+===========================
+
+The model bench first took the transistors' trim step as SAE's shift
+between code 1 and code 0, and one read at tt gave -26 ps while the others
+gave 8 to 13 ps. The replica stage, NAND and driver vary by up to 30 ps from
+read to read in the same run, more than a step. The step is now read where
+the trim acts, as the shift of RBLR's trip, which is 4.7 to 5.1 ps at every
+read.
+
+60. Wordline fault lost by a short path run
+===========================================
+
+The planted wordline-driver fault first drew the pull-up 1.5 um long. At ss
+the wordline then never reached half supply, and with 0.6 um it reached it
+11.3 ns after the clock, so the model's 18 ns path run ended before the
+bitline fell and stopped the block simulations with an error rather than a
+figure. The path run now lasts 36 ns with no second
+clock, so a slow wordline is measured to its end (the model then gives
+18.1 ns at ss with the 0.6 um fault), and the fault uses 0.6 um.
+
+61. Self-test bench that passed a reversed element
+==================================================
+
+The first fault list of the RTL bench missed the planted fault that runs the
+fourth March element upwards, because the checkerboard background covered
+the couplings on even bits only. Every word-to-word coupling is now injected
+on an even and an odd bit, and the planted fault fails two cases. With the
+model's default 25 ns wake, a controller that ignored READY also passed, so
+one scenario wakes the model in 90 ns.
+
+62. Controller hold at the macro's inputs
+=========================================
+
+With 1 ns of hold required at the macro's inputs, the flow could not repair
+the data outputs at the fast corner (0.000 to 0.07 ns). No bench measures the
+macro's input hold, so the constraint is an estimate either way. It is now
+0.5 ns, from the two-gate clock buffer that delays CLKI behind the pin at
+the fast corner, and the pins' set-up and hold stay on the pending list.

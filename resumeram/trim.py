@@ -28,20 +28,27 @@ class TrimError(RuntimeError):
 # runs through signoff
 # ---------------------------------------------------------------------------
 
-def simulate(bench, corners, at, jobs):
-    """Runs one bench at the corners and returns each corner's run folder."""
-    out = ROOT / "build" / "trim" / bench
-    command = ["signoff", "sim", CONFIG, bench, "--corner", ",".join(corners), "-j", str(jobs), "--out", str(out)]
-    for name, value in at.items():
-        command += ["--at", f"{name}={value}"]
-    print("trim: " + " ".join(command), flush=True)
-    subprocess.run(command, cwd=ROOT)
-    folders = {}
+def simulate(bench, corners, at, jobs, reuse=False):
+    """Runs one bench at each corner's own supply and temperature (or those given) and returns each corner's
+    run folder. Corners that share conditions run in one signoff sim call."""
+    groups = {}
     for corner in corners:
-        found = sorted(out.glob(f"spec/{bench}/{corner}")) + sorted(out.glob(f"spec/{bench}/{corner}_*"))
-        if len(found) != 1:
-            raise TrimError(f"expected one run folder of {bench} at {corner}, found {len(found)}")
-        folders[corner] = found[0]
+        vdd = at.get("vdd", CONDITIONS[corner][0])
+        temp = at.get("temp", CONDITIONS[corner][1])
+        groups.setdefault((vdd, temp), []).append(corner)
+    folders = {}
+    for (vdd, temp), members in groups.items():
+        out = ROOT / "build" / "trim" / bench / f"vdd{vdd}_temp{temp}"
+        command = ["signoff", "sim", CONFIG, bench, "--corner", ",".join(members), "-j", str(jobs),
+                   "--out", str(out), "--at", f"vdd={vdd}", "--at", f"temp={temp}"]
+        if not reuse:
+            print("trim: " + " ".join(command), flush=True)
+            subprocess.run(command, cwd=ROOT)
+        for corner in members:
+            found = sorted(out.glob(f"spec/{bench}/{corner}_*"))
+            if len(found) != 1:
+                raise TrimError(f"expected one run folder of {bench} at {corner} in {out}, found {len(found)}")
+            folders[corner] = found[0]
     return folders
 
 
@@ -164,6 +171,7 @@ def main(argv=None):
     parser.add_argument("--vdd", type=float, help="supply, for a single corner only")
     parser.add_argument("--temp", type=float, help="temperature, for a single corner only")
     parser.add_argument("-j", "--jobs", type=int, default=4)
+    parser.add_argument("--reuse", action="store_true", help="read the last runs in build/trim again")
     arguments = parser.parse_args(argv)
     corners = arguments.corner.split(",")
     unknown = [corner for corner in corners if corner not in trim_record.CORNERS]
@@ -179,8 +187,8 @@ def main(argv=None):
     store = load_store()
     failed = False
     try:
-        inputs = simulate("model_inputs", corners, at, arguments.jobs)
-        tables = simulate("trim_table", corners, at, arguments.jobs)
+        inputs = simulate("model_inputs", corners, at, arguments.jobs, arguments.reuse)
+        tables = simulate("trim_table", corners, at, arguments.jobs, arguments.reuse)
         codes = trim_record.read_codes()
         for corner in corners:
             vdd = at.get("vdd", CONDITIONS[corner][0])
