@@ -166,7 +166,8 @@ def write(supply_rows, rates, hold_rows, codes):
             "3. Hold failure against VRET", "=" * 28, "",
             "The probability that a cell, and a die of 256 cells, loses its state in sleep is given below, from "
             "the hold SNM's mean and sigma over the model's seeded bitcell runs.", "",
-            *table(("Corner", "VRET V", "Cell", "Die"), hold_detail) if hold_detail else ["No hold run finished."], ""]
+            *(table(("Corner", "VRET V", "Cell", "Die"), hold_detail) if hold_detail else ["No hold run finished."]),
+            ""]
     REPORT.write_text("\n".join(text))
     plot(rates, nominal)
 
