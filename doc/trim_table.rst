@@ -158,8 +158,10 @@ drawn.
 ========
 
 Each corner takes the smallest code at which the weakest column has positive
-slack, plus one guard step. The codes below are held in the trim code file
-until the model's trim search exists.
+slack, plus one guard step. The table below gives those codes from the trim
+table. `make trim` now writes the trim code file from the model's search and
+checks its codes in this bench (Production trim record), and it chose the
+same code at every corner.
 
 ====== ============= ==== ==================================
 Corner process_index Code Weakest column slack at code, ns

@@ -62,7 +62,7 @@ met and parts not built stay in `signoff/pending`.
 | retention_current | at most 400 | 4.25 | nA | ff | extracted core | met |
 | wake_time | at most 100 | 24.3 | ns | ss | extracted core | met |
 | energy_pair | at most 4 | 6.16 | pJ | tt | extracted core | missed |
-| model_access | at most 15 | | % | tt | | not built |
+| model_access | at most 15 | 5.08 | % | tt | model against extracted core | met |
 | periphery_leakage | reported | 3,321 | nA | ff (3,548 in the second release) | extracted core | reported |
 | wake_time_stretch | at most 40 | 24.3 | ns | ss | extracted core | met (stretch) |
 | hold_snm_0v6 | at least 40 | 127.7 | mV | ff 0 C, 3 sigma of 40 | extracted bitcell | met (stretch) |
@@ -90,11 +90,19 @@ met and parts not built stay in `signoff/pending`.
 | reg_capture | at most 0 | 0 | | ss, 10 samples | schematic | met |
 | decoder_clk_to_dec_done | at most 2.5 | 2.42 | ns | ss | schematic | met |
 | decoder_clk_pin | at most 6 | 5.02 | fF | ss | schematic | met |
-| bist rows | | | | | | not built |
+| model_access_slow | at most 12 | 9.63 | ns | ss 0 C (6.65 at 70 C) | model | met |
+| trim_record | at most 0 | 0 | | all five | model | met |
+| trim_code6_yield | at most 1 | below 1e-12 | % | all five | model | met |
+| bist_bench | at most 0 | 0 | | RTL, 46 cases | RTL | met |
+| bist_reset | at most 0 | 0 | | Icarus | RTL | met |
+| bist_setup_slack | at least 0 | 1.570 | ns | slow Liberty | routed controller | met |
+| bist_hold_slack | at least 0 | 0.211 | ns | fast Liberty | routed controller | met |
+| bist_route | at most 0 | 0 | | sky130hd | routed controller | met |
 
-The bist rows (bist_bench, bist_reset, bist_setup_slack, bist_hold_slack,
-bist_route) wait for the March C- controller. Every other project row and its
-figure is in `signoff/resumeram.toml` and in the CI record.
+Every other project row and its figure is in `signoff/resumeram.toml` and in
+the CI record. The datasheet (doc/datasheet.rst) gives the macro's figures for
+an integrator, the read-path model is described in doc/model.rst and the
+self-test controller in doc/bist.rst.
 
 The access bench splits its slowest read at the trimmed code as below, in ns,
 from the same CI run (extracted core, ss, 1.1 V). The trip-to-Q share of the
@@ -112,8 +120,9 @@ budget covers the last two segments.
 ## 3. Getting started
 
 The project needs the machine's ngspice, xschem, Magic, KLayout with its
-Python module, the sky130A kit under `PDK_ROOT`, Python 3 with numpy and
-pytest, and the sign-off command `signoff`. Only a run whose last line is
+Python module, Icarus Verilog, OpenROAD with OpenROAD-flow-scripts under
+`FLOW_HOME`, the sky130A kit under `PDK_ROOT`, Python 3 with numpy, scipy and
+pytest (matplotlib for the plots), and the sign-off command `signoff`. Only a run whose last line is
 `SIGNOFF PASS` is signed off; a `SIGNOFF OPEN` run still has rows on the
 pending list (`signoff/pending`).
 
@@ -126,6 +135,11 @@ pending list (`signoff/pending`).
 | `make sizing`      | Runs `make char` at ss, ff and sf and prints the sizing table (doc/sizing.rst) |
 | `make stimulus`    | Regenerates the bench stimulus in benches/stim from resumeram/stimulus.py |
 | `make crossings`   | Runs each block bench at the corner crossings and writes doc/block_crossings.inc |
+| `make model`       | Runs the model bench at tt (`CORNER=ss` for another): the model's block simulations, the model, and the whole macro on the extracted core, segment by segment; writes doc/model_agreement.inc |
+| `make trim CORNER=ss VDD=1.1 T=0` | March C- on the model at codes 0 to 7, the smallest passing code plus one, confirmed on transistors in the trim table bench; rewrites trim/codes.sp, trim/record.json and doc/trim_record.rst (`make trim-all` runs every corner) |
+| `make sweeps`      | The Vmin record and the failure rate against trim code and VDD on the model, from block simulations at 0.8 to 1.3 V at every corner; writes doc/sweeps.rst, doc/sweeps and doc/plots/failure_rate.png |
+| `make bist`        | The March C- controller's RTL bench and reset test in Icarus |
+| `make flow`        | The kit's OpenROAD flow on the controller at the slow and fast corners |
 | `signoff sim signoff/resumeram.toml BENCH --corner ss` | Runs one bench at one corner while designing |
 
 `.ci/run` installs the Python packages, chooses signoff's `-j` from free
@@ -218,6 +232,22 @@ capacitance only (`signoff run signoff/array.toml`). `make layout-picture`
 draws the picture below.
 
 ![Replica corner of the drawn array](doc/layout_core.png)
+
+The read-path model (`resumeram/model.py`, doc/model.rst) steps each data
+bitline and the replica bitline in time through a table of stack current
+against RBL and wordline level, driven by the wordline waveforms of the
+decoder into its loads, and closes the latches at the replica's trip plus
+the SAE chain and SAE's width. Every input comes from block simulations at
+the same corner (`benches/model`, run by `resumeram/model_inputs.py`), so
+nothing in it is fitted. The model bench compares it with the whole macro on
+the extracted core at tt, and the trim bench reruns the production trim
+search at every corner against `trim/codes.sp`.
+
+The logic is a March C- self-test controller (`rtl/bist_march.sv`) with a
+behavioural model of the macro that takes injected faults
+(`rtl/resumeram_model.sv`), a self-checking Icarus bench
+(`benches/bist_tb.sv`) and one short script that runs the kit's OpenROAD
+flow on it (`flow/run.sh`, doc/bist.rst).
 
 The benches in `benches/` are plain ngspice decks. Inputs come through kit
 buffers on a supply of their own, CLK through a kit clock buffer
