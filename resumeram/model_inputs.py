@@ -434,8 +434,9 @@ def parse_hold(folder, tag, vret):
         raise InputError(f"hold at {vret} V: the two sweeps do not match")
     snm = []
     for i in range(count):
+        # a cell near its retention limit swings only 70 to 80 % of VRET, so half is taken as a failed run
         span = sweep_q[f"qb{i}"][0] - sweep_q[f"qb{i}"][-1]
-        if span < 0.8 * vret:
+        if span < 0.5 * vret:
             raise InputError(f"hold at {vret} V: cell {i} does not flip along the sweep")
         snm.append(snm_lobes(u, (sweep_q[f"q{i}"], sweep_q[f"qb{i}"]), (sweep_qb[f"q{i}"], sweep_qb[f"qb{i}"])))
     return {"mean": float(np.mean(snm)), "sigma": sigma(snm)}

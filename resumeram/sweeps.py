@@ -15,7 +15,7 @@ from .trim_bench import DIE_SEED
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CONFIG = "signoff/resumeram.toml"
 SUPPLIES = (0.8, 0.9, 1.0, 1.1, 1.2, 1.3)
-RETENTION = (0.7, 0.6, 0.5, 0.4, 0.3, 0.25, 0.2)
+CYCLE = 20e-9
 FLOOR = 1e-12
 REPORT = ROOT / "doc" / "sweeps.rst"
 DATA = ROOT / "doc" / "sweeps"
@@ -38,6 +38,17 @@ def simulate(bench, out, jobs, at=None):
     subprocess.run(command, cwd=ROOT)
 
 
+def failures(out):
+    """The reason that each run without inputs gave, by its run folder's name."""
+    reasons = {}
+    for log in sorted(pathlib.Path(out).glob("spec/*/*/command.log")):
+        if (log.parent / "model_inputs.json").is_file():
+            continue
+        lines = [line for line in log.read_text(errors="replace").splitlines() if line.startswith("model_inputs:")]
+        reasons[log.parent.name] = lines[-1].removeprefix("model_inputs:").strip() if lines else "no reason printed"
+    return reasons
+
+
 def collect(out):
     """Inputs of every run that finished, by corner and VDD; a run that failed leaves no inputs and is listed."""
     found = {}
@@ -55,7 +66,9 @@ def collect(out):
 # records
 # ---------------------------------------------------------------------------
 
-def supply_record(found, codes):
+def supply_record(found, codes, reasons=None):
+    """March C- at the 20 ns cycle: a supply passes when no cell misreads and Q is valid before the next clock."""
+    reasons = reasons or {}
     rows, rates = [], []
     die = model.Die(DIE_SEED)
     for corner in trim_record.CORNERS:
@@ -63,15 +76,18 @@ def supply_record(found, codes):
         for vdd in SUPPLIES:
             inputs = found.get((corner, vdd))
             if inputs is None:
-                rows.append({"corner": corner, "vdd": vdd, "result": "no inputs (block run failed)"})
+                reason = next((text for name, text in reasons.items() if name == f"{corner}_vdd_{vdd}"), "")
+                rows.append({"corner": corner, "vdd": vdd, "result": f"block run failed: {reason}".rstrip(": ")})
                 continue
             path = model.ReadPath(inputs)
             code = codes[corner]
-            passes = model.march_passes(path, die, code)
+            access = path.access(code)
+            reads = model.march_passes(path, die, code)
+            passes = reads and access < CYCLE
             if passes:
                 passing.append(vdd)
-            rows.append({"corner": corner, "vdd": vdd, "code": code, "access_ns": path.access(code) * 1e9,
-                         "result": "pass" if passes else "fail"})
+            result = "pass" if passes else ("fail, access beyond the cycle" if reads else "fail, misread")
+            rows.append({"corner": corner, "vdd": vdd, "code": code, "access_ns": access * 1e9, "result": result})
             for each in model.CODES:
                 rate = model.failure_rates(path, each)
                 rates.append({"corner": corner, "vdd": vdd, "code": each, "cell": rate["cell"], "die": rate["die"]})
@@ -150,9 +166,10 @@ def write(supply_rows, rates, hold_rows, codes):
             f"with seed {DIE_SEED}, and each corner reads at its recorded trim code.", "",
             "1. Vmin", "=" * 7, "",
             "The lowest VDD is the lowest supply of the sweep from which March C- passes on the model at every "
-            "higher supply. The lowest VRET is the lowest retention supply at which March C-, with a sleep at "
+            "higher supply, at the 20 ns cycle: no cell misreads and Q is valid before the next clock. The lowest VRET is the lowest retention supply at which March C-, with a sleep at "
             "VRET after each element, passes on the model's hold failures. The model holds no write or decode "
-            "failure, so a supply at which the periphery stops working shows only as a block run that failed. "
+            "failure, so a supply at which the periphery or the bench's own kit buffers stop working shows only "
+            "as a block run that failed, with the reason that it gave. "
             "The table below gives both.", "",
             *table(("Corner", "Code", "Lowest VDD", "Lowest VRET"), summary), "",
             "The supply sweep behind the first column is given below.", "",
@@ -206,7 +223,7 @@ def main(argv=None):
         hold = collect(out / "hold")
         if not supply:
             raise SweepError("no supply run left model inputs")
-        supply_rows, rates = supply_record(supply, codes)
+        supply_rows, rates = supply_record(supply, codes, failures(out / "supply"))
         write(supply_rows, rates, hold_record(hold), codes)
     except (SweepError, model.ModelError, trim_record.RecordError) as error:
         print(f"sweeps: {error}", file=sys.stderr)

@@ -33,7 +33,32 @@ def test_vmin_is_the_lowest_supply_with_every_higher_one_passing(monkeypatch):
     rows, _ = sweeps.supply_record(found_at([0.9, 1.0, 1.1, 1.2, 1.3]), codes)
     vmins = {row["corner"]: row["vmin"] for row in rows if "vmin" in row}
     assert vmins["ss"] == 1.1
-    assert any(row.get("result", "").startswith("no inputs") for row in rows if row["corner"] == "tt")
+    assert any(row.get("result", "").startswith("block run failed") for row in rows if row["corner"] == "tt")
+
+
+def test_access_beyond_the_cycle_fails_the_supply(monkeypatch):
+    monkeypatch.setattr(model, "march_passes", lambda path, die, code: True)
+    monkeypatch.setattr(model, "failure_rates", lambda path, code: {"cell": 0.0, "die": 0.0})
+    monkeypatch.setattr(sweeps, "SUPPLIES", (1.1, 1.2))
+    codes = {corner: 1 for corner in trim_record.CORNERS}
+    # 1.1 V: the wordline comes 25 ns after the clock, so Q misses the 20 ns cycle
+    found = {("ss", 1.1): inputs(1.1, corner="ss", t_clk_rwl=25e-9, t_clk_rwlr=25e-9),
+             ("ss", 1.2): inputs(1.2, corner="ss")}
+    rows, _ = sweeps.supply_record(found, codes, {"ss_vdd_1.0": "path: clk no rise"})
+    results = {row["vdd"]: row["result"] for row in rows if row["corner"] == "ss" and "vdd" in row}
+    assert results == {1.1: "fail, access beyond the cycle", 1.2: "pass"}
+    assert [row["vmin"] for row in rows if row["corner"] == "ss" and "vmin" in row] == [1.2]
+
+
+def test_failure_reasons_come_from_the_run_logs(tmp_path):
+    failed = tmp_path / "spec" / "model_inputs" / "ss_vdd_0.8"
+    passed = tmp_path / "spec" / "model_inputs" / "ss_vdd_1.1"
+    failed.mkdir(parents=True)
+    passed.mkdir(parents=True)
+    (failed / "command.log").write_text("model_inputs: path: clk no rise through 0.4000 after 1.000 ns\n")
+    (passed / "command.log").write_text("model_inputs: done\n")
+    (passed / "model_inputs.json").write_text("{}")
+    assert sweeps.failures(tmp_path) == {"ss_vdd_0.8": "path: clk no rise through 0.4000 after 1.000 ns"}
 
 
 def test_hold_vmin_and_missing_hold():
