@@ -491,5 +491,8 @@ in every whole-macro bench), and that of finding 36 from that release's
 `.ci/run`. The states of findings 1 and 43 to 56 come from the third
 release's `.ci/run` (27 minutes 25 seconds in a fresh clone), and for the k
 sweep and the energy split from single runs outside CI that the Read trim
-table and Energy by block documents name. A failing test stays in CI and its
-row stays on the pending list.
+table and Energy by block documents name. The states of findings 3, 7 and
+55 come from this release's `.ci/run`, with the model bench, the trim bench
+and the planted wordline-driver fault in it, and that of finding 11 from the
+power bench's runs that Power-up and power-down names. A failing test stays
+in CI and its row stays on the pending list.

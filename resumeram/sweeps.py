@@ -143,8 +143,18 @@ def write(supply_rows, rates, hold_rows, codes):
             out.write(f"{rate['corner']},{rate['vdd']},{rate['code']},{rate['cell']:.4e},{rate['die']:.4e}\n")
     vmins = {row["corner"]: row["vmin"] for row in supply_rows if "vmin" in row}
     holds = {row["corner"]: row for row in hold_rows}
+    def yielding(row):
+        """Lowest VRET from which fewer than 1 % of dice lose a cell at every higher level."""
+        lowest = None
+        for vret, cell in sorted(row.get("cells", []), reverse=True):
+            if 1 - (1 - cell) ** 256 >= 0.01:
+                break
+            lowest = vret
+        return f"{lowest:.2f} V" if lowest is not None else "none"
+
     summary = [(corner, str(codes[corner]), f"{vmins[corner]:.1f} V" if vmins[corner] else "none",
-                f"{holds[corner]['vmin_hold']:.2f} V" if holds[corner].get("vmin_hold") else "none")
+                f"{holds[corner]['vmin_hold']:.2f} V" if holds[corner].get("vmin_hold") else "none",
+                yielding(holds[corner]))
                for corner in trim_record.CORNERS]
     detail = [(row["corner"], f"{row['vdd']:.1f}", str(row.get("code", "")),
                f"{row['access_ns']:.2f}" if "access_ns" in row else "", row["result"])
@@ -167,11 +177,12 @@ def write(supply_rows, rates, hold_rows, codes):
             "1. Vmin", "=" * 7, "",
             "The lowest VDD is the lowest supply of the sweep from which March C- passes on the model at every "
             "higher supply, at the 20 ns cycle: no cell misreads and Q is valid before the next clock. The lowest VRET is the lowest retention supply at which March C-, with a sleep at "
-            "VRET after each element, passes on the model's hold failures. The model holds no write or decode "
+            "VRET after each element, passes on the model's hold failures for that die, and the last column gives the "
+            "lowest VRET at which fewer than 1 % of dice lose a cell (section 3). The model holds no write or decode "
             "failure, so a supply at which the periphery or the bench's own kit buffers stop working shows only "
             "as a block run that failed, with the reason that it gave. "
-            "The table below gives both.", "",
-            *table(("Corner", "Code", "Lowest VDD", "Lowest VRET"), summary), "",
+            "The table below gives them.", "",
+            *table(("Corner", "Code", "Lowest VDD", "Lowest VRET", "VRET for 99 % of dice"), summary), "",
             "The supply sweep behind the first column is given below.", "",
             *table(("Corner", "VDD V", "Code", "Access ns", "March C-"), detail), "",
             "2. Failure rate against trim code", "=" * 33, "",
@@ -199,6 +210,8 @@ def plot(rates, nominal):
                         if rate["corner"] == corner and rate["vdd"] == nominal[corner])
         if points:
             axes.semilogy([code for code, _ in points], [value for _, value in points], marker="o", label=corner)
+    if all(rate["die"] < FLOOR for rate in rates if rate["vdd"] == nominal[rate["corner"]]):
+        axes.text(3.5, 1e-6, f"every corner and code below {FLOOR:.0e}", ha="center", fontsize=8)
     axes.set_xlabel("Trim code")
     axes.set_ylabel("Die failure probability")
     axes.set_ylim(FLOOR / 2, 2)
