@@ -9,6 +9,7 @@ import re
 import sys
 
 from . import trim_record
+from .rst import table
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
@@ -37,16 +38,6 @@ PRINTED = re.compile(r"^(\w+) = ([-+0-9.eE]+)$")
 
 class DatasheetError(RuntimeError):
     pass
-
-
-def table(headers, rows):
-    widths = [max(len(headers[column]), *(len(row[column]) for row in rows)) for column in range(len(headers))]
-    rule = " ".join("=" * width for width in widths)
-
-    def line(cells):
-        return " ".join(cell.ljust(width) for cell, width in zip(cells, widths)).rstrip()
-
-    return [rule, line(headers), rule, *(line(row) for row in rows), rule]
 
 
 def results(report):

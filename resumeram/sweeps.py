@@ -10,6 +10,7 @@ import subprocess
 import sys
 
 from . import model, trim_record
+from .rst import table
 from .trim_bench import DIE_SEED
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -118,16 +119,6 @@ def hold_record(found):
         rows.append({"corner": corner, "vmin_hold": lowest,
                      "cells": [(vret, model.hold_failure(hold, vret)) for vret in sorted(hold["vret"])]})
     return rows
-
-
-def table(headers, rows):
-    widths = [max(len(headers[column]), *(len(row[column]) for row in rows)) for column in range(len(headers))]
-    rule = " ".join("=" * width for width in widths)
-
-    def line(cells):
-        return " ".join(cell.ljust(width) for cell, width in zip(cells, widths)).rstrip()
-
-    return [rule, line(headers), rule, *(line(row) for row in rows), rule]
 
 
 def probability(value):

@@ -142,12 +142,18 @@ def weak_inputs(**changes):
     return inputs(c_trim_unit=40e-15, t_sae_width=0.2e-9, **changes)
 
 
-def test_weak_cell_fails_low_codes():
-    path = model.ReadPath(weak_inputs())
+def quiet_die():
+    """A die with every cell, column, replica and SAE chain at nominal."""
     die = model.Die(1)
     die.cells[:] = 0.0
     die.columns[:] = 0.0
-    die.replica_offset = die.replica_stacks = die.chain = 0.0
+    die.replica_stacks = die.chain = 0.0
+    return die
+
+
+def test_weak_cell_fails_low_codes():
+    path = model.ReadPath(weak_inputs())
+    die = quiet_die()
     # a cell at 1/3.2 of nominal switches at 2.0 + 1.28 + 0.1 = 3.38 ns; the latch closes at 3.0 + 0.1 code ns
     die.cells[5, 9] = math.log(1 / 3.2) / 0.04
     assert model.march_passes(path, die, 3) is False
@@ -160,10 +166,7 @@ def test_weak_cell_fails_low_codes():
 
 def test_trim_search_saturates_and_fails():
     path = model.ReadPath(weak_inputs())
-    die = model.Die(1)
-    die.cells[:] = 0.0
-    die.columns[:] = 0.0
-    die.replica_offset = die.replica_stacks = die.chain = 0.0
+    die = quiet_die()
     # switches at 3.62 ns, between the closes of codes 6 and 7
     die.cells[0, 0] = math.log(1 / 3.8) / 0.04
     assert model.trim_search(path, die) == (7, [7])

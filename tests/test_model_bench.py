@@ -170,12 +170,9 @@ def test_confirmation_reads_the_trim_table_log(tmp_path):
 
 
 def test_trim_bench_figures_on_a_leading_replica():
-    from test_model import weak_inputs
+    from test_model import quiet_die, weak_inputs
     path = model.ReadPath(weak_inputs())
-    die = model.Die(trim_bench.DIE_SEED)
-    die.cells[:] = 0.0
-    die.columns[:] = 0.0
-    die.replica_offset = die.replica_stacks = die.chain = 0.0
+    die = quiet_die()
     die.cells[1, 1] = numpy.log(1 / 3.2) / 0.04
     result = trim_bench.figures(path, die, recorded=5)
     assert result["trim_code"] == 5 and result["trim_mismatch"] == 0 and result["trim_covered"] == 1
