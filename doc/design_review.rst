@@ -115,7 +115,7 @@ runs named in section 2.
      - Supply order in the timing rules
      - power-up run, outside CI (Power-up and power-down)
      - passes (the VRET header's junction is never forward-biased; the
-       VDD header's drain reaches 426 mV at power-down at ss)
+       VDD header's drain reaches 430 mV at power-down at ss)
    * - 12
      - Energy counted the bench's own parts
      - minor

@@ -14,7 +14,8 @@ from 0 V on every node. VDD and VDDM rise in 20 ns from 10 ns, VRET 100 ns
 later, and at power-down VRET falls first at 300 ns and VDD and VDDM at
 400 ns. Every input is held low through a kit buffer on the bench supply, so
 the macro powers up in active mode with SLEEP low. It was run once at each
-corner below with `signoff sim`, outside CI.
+corner below with `signoff sim signoff/resumeram.toml power --corner ss,ff`,
+outside CI, on the netlists of this release.
 
 2. Results
 ==========
@@ -27,8 +28,8 @@ VDDA.
 =========== ================ ===================== ======================
 Corner      I(VRET) settled  VDD header drain bias VRET header source bias
 =========== ================ ===================== ======================
-ff, 70 C    -0.075 nA        217 mV                0 mV
-ss, 0 C     0.002 nA         426 mV                0 mV
+ff, 70 C    -0.075 nA        222 mV                0 mV
+ss, 0 C     0.005 nA         430 mV                0 mV
 =========== ================ ===================== ======================
 
 Both forward biases occur at power-down, when VDD and VDDM fall while VDDA
