@@ -48,6 +48,11 @@ alter rq  = 1e15
 alter rqb = 1e-3
 dc vu $umin $umax $ustep
 
+* Half-cell curves for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata butterfly.txt dc1.v(xcell.q) dc1.v(xcell.qb) dc2.v(xcell.q) dc2.v(xcell.qb)
+
 * Rotated curves and lobes
 let vr    = dc1.v(pvret)[0]
 let ua    = dc1.v(u)
