@@ -9,6 +9,7 @@ import itertools
 import math
 import pathlib
 import re
+import shutil
 import subprocess
 import sys
 import time
@@ -17,7 +18,7 @@ import tomllib
 import numpy
 
 from . import stimulus
-from .waves import MissingEdge, WaveError, read
+from .waves import WaveError, read
 
 CONFIG = pathlib.Path("signoff/resumeram.toml")
 BUILD  = pathlib.Path("build/plots")
@@ -88,10 +89,11 @@ def simulate(run):
     """One signoff sim call. Its exit status is 0 even where a run gave no figure, so its output is read too."""
     print(" ".join(run.command()), flush=True)
     started = time.monotonic()
+    shutil.rmtree(run.folder, ignore_errors=True)
     result = subprocess.run(run.command(), capture_output=True, text=True)
     run.folder.mkdir(parents=True, exist_ok=True)
     (run.folder / "sim.log").write_text(result.stdout + result.stderr)
-    failed = [line for line in result.stdout.split("\n") if RUN_FAILED.search(line)]
+    failed = [line for line in (result.stdout + result.stderr).split("\n") if RUN_FAILED.search(line)]
     if result.returncode or failed:
         raise PlotError(f"signoff sim {run.bench} failed (exit {result.returncode}): "
                         + "; ".join(failed[:4] or result.stderr.strip().split("\n")[-3:]))
@@ -519,7 +521,8 @@ def retention_plot(pyplot, run, corners):
     save(fig, OUT / "retention_current.png")
     pyplot.close(fig)
 
-    rows = [[corner, f"{vdd:g}", "0.7", f"{temp:g}", f"{value:.4g}"]
+    vret = run.at["vret"][0]
+    rows = [[corner, f"{vdd:g}", f"{vret:g}", f"{temp:g}", f"{value:.4g}"]
             for (corner, vdd), points in curves.items() for temp, value in points]
     write_csv(OUT / "retention_current.csv",
               f"Bench retention (i_retention_na, VRET and VDDM currents by magnitude in settled sleep) at ff 1.3 V "
