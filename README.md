@@ -126,6 +126,7 @@ pending list (`signoff/pending`).
 | `make sizing`      | Runs `make char` at ss, ff and sf and prints the sizing table (doc/sizing.rst) |
 | `make stimulus`    | Regenerates the bench stimulus in benches/stim from resumeram/stimulus.py |
 | `make crossings`   | Runs each block bench at the corner crossings and writes doc/block_crossings.inc |
+| `make plots`       | Installs matplotlib, runs the access, wake, hold_snm and retention benches at the conditions of each datasheet curve (about 35 minutes, two whole-macro runs at once) and draws doc/plots (doc/plots.rst) |
 | `signoff sim signoff/resumeram.toml BENCH --corner ss` | Runs one bench at one corner while designing |
 
 `.ci/run` installs the Python packages, chooses signoff's `-j` from free
