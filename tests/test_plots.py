@@ -4,10 +4,11 @@
 
 import random
 
+import numpy
 import pytest
 
 from resumeram import plots
-from resumeram.waves import WaveError, read
+from resumeram.waves import Waves, WaveError, read
 
 CORNERS = {"tt": {"vdd": 1.2, "temp": 27.0, "vret": 0.7}, "ss": {"vdd": 1.1, "temp": 0.0, "vret": 0.7}}
 HEADER = "row,where,value,unit,netlist"
@@ -137,7 +138,7 @@ def test_command_of_a_run():
 
 def cells_file(tmp_path, labels):
     path = tmp_path / "cells.spice"
-    text = [f"* The cells of bench test"]
+    text = ["* The cells of bench test"]
     for label in labels:
         name = label.split(",")[0]
         text += [f"* {label}", f".subckt {name} A B", "* a comment inside", ".ends", ""]
@@ -247,3 +248,25 @@ def test_csv_says_where_it_comes_from(tmp_path):
     assert header == "a,b" and row == "1,2"
     with pytest.raises(plots.PlotError):
         plots.write_csv(path, "two\nlines", ["a"], [])
+
+
+# sleep of the retention bench
+def retention_waves(tau):
+    sequence = plots.stimulus.SEQUENCES["retention"]()
+    (rise, fall), = sequence.sleep[:1]
+    time = numpy.linspace(0.0, sequence.stop, 20001)
+    asleep = (time >= rise) & (time < fall)
+    vdda = numpy.where(asleep, 0.7 + 0.5 * numpy.exp(-(time - rise) / tau), 1.2)
+    columns = {"v(vdd)": numpy.full_like(time, 1.2), "v(sleep)": numpy.where(asleep, 1.2, 0.0),
+               "v(vret)": numpy.full_like(time, 0.7), "v(xmacro.vdda)": vdda}
+    return Waves(time, columns), sequence
+
+
+def test_settled_sleep_has_no_drift():
+    waves, sequence = retention_waves(20e-9)
+    assert abs(plots.sleep_drift(waves, sequence)) < plots.SETTLED_DRIFT
+
+
+def test_slow_discharge_is_drift():
+    waves, sequence = retention_waves(250e-9)
+    assert plots.sleep_drift(waves, sequence) < -plots.SETTLED_DRIFT
