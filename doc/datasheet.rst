@@ -185,7 +185,10 @@ The drawn array's replica corner is shown below (`make layout-picture`).
 
 The curves below are drawn by `make plots` and `make sweeps` (Characteristic
 curves, Vmin and failure-rate record). Each names its bench, corners and
-netlist.
+netlist. On the model, March C- passes down to 0.9 V at tt, 1.1 V at ss and
+1.0 V at fs at the 20 ns cycle, and fewer than 1 % of dice lose a cell in
+sleep down to a VRET of 0.35 V at tt and 0.45 V at ss (Vmin and
+failure-rate record).
 
 .. image:: plots/access_time.png
 
@@ -195,6 +198,9 @@ extracted core).
 .. image:: plots/wake.png
 
 The first read after wake at ss, 1.1 V, 0 C (wake bench, extracted core).
+VDDA stands at 0.80 V, not at VRET, when SLEEP falls in this bench, because
+its sleeps last 300 ns. READY follows a replica ramp that starts from 0 V, so
+the wake time is set by READY rather than by VDDA's start.
 
 .. image:: plots/butterfly.png
 
@@ -204,7 +210,10 @@ nominal).
 .. image:: plots/retention_current.png
 
 Retention current from VRET with the VDD header's leakage, against
-temperature at ff and tt (retention bench, extracted core).
+temperature at ff and tt (retention bench, extracted core). Only the filled
+points are leakage (ff at 50 and 70 C, tt at 70 C). At the open points VDDA is
+still discharging into VRET at the end of the bench's sleep, and the figure
+is that charge (Characteristic curves, section 5).
 
 .. image:: plots/failure_rate.png
 
