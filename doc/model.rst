@@ -106,8 +106,9 @@ transistors' access time, against the split of the 15 % given to the model
 `make trim` and the trim bench run March C- on the model at codes 0 to 7 for
 the die drawn with seed 1 and take the smallest passing code plus one guard
 step, at most 7. The record and its transistor checks are in the Production
-trim record. At every corner of the release every code passes on the model,
-because the latches close 1.2 to 1.9 ns after the replica trips while a 4.4
-sigma cell trips less than 0.5 ns after a nominal one (Read trim table,
-section 4), so the search picks code 1 everywhere and no code can be shown to
-fail.
+trim record. At every corner of the release every code passes on the model.
+The latches close 1.1 (ff) to 4.3 ns (ss) after the replica's trip, SAE's
+delay and width together, and 1.0 to 4.2 ns after a nominal cell's trip,
+while a cell 4.4 sigma weak in current with a 4.4 sigma sense offset trips
+only 0.05 to 0.15 ns after a nominal one. The search therefore picks code 1
+everywhere and no code can be shown to fail (Read trim table, section 4).
