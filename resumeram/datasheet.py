@@ -18,7 +18,7 @@ ROWS = (("function_typical", "Checkerboard errors, 16 words", "extracted core"),
         ("function_corners", "Short checkerboard errors with sleep", "extracted core"),
         ("access_time", "Access time, CLK to valid Q", "extracted core"),
         ("hold_snm", "Hold SNM at 0.7 V, mean - 3 sigma of 40", "extracted bitcell"),
-        ("hold_snm_0v6", "Hold SNM at 0.6 V, mean - 3 sigma of 40", "extracted bitcell", "least 40, stretch", "mV"),
+        ("hold_snm_0v6", "Hold SNM at 0.6 V, mean - 3 sigma of 40", "extracted bitcell", "at least 40, stretch", "mV"),
         ("rbl_margin", "Read-bitline margin, 15 opposite cells", "extracted core"),
         ("retention_current", "Retention current from VRET", "extracted core"),
         ("periphery_leakage", "Periphery leakage from VDD in sleep", "extracted core", "reported", "nA"),
@@ -32,6 +32,9 @@ ROWS = (("function_typical", "Checkerboard errors, 16 words", "extracted core"),
         ("bist_bench", "Self-test bench failures", "RTL"),
         ("bist_setup_slack", "Controller setup slack, slow and fast", "routed controller"),
         ("bist_hold_slack", "Controller hold slack, slow and fast", "routed controller"))
+# rows of command benches with no corner, which signoff files under tt
+CORNERLESS = {"RTL": "Icarus", "routed controller": "slow and fast Liberty"}
+TINY = 1e-12
 FIGURE = re.compile(r"^\s*([-+0-9.eE]+)\s*(\S*)\s*\((at (?:most|least) [-+0-9.eE]+)\)\s*at (.*?)(;|$)")
 PRINTED = re.compile(r"^(\w+) = ([-+0-9.eE]+)$")
 
@@ -60,7 +63,11 @@ def results(report):
             raise DatasheetError(f"row {name} reads {item['text']!r}, which gives no figure")
         value, unit, limit, where = found.group(1), found.group(2), found.group(3), found.group(4)
         state = {"pass": "met"}.get(item["status"], "not met")
-        rows.append((label, limit.replace("at ", ""), f"{float(value):.4g}", unit, where.strip(), netlist, state))
+        if netlist in CORNERLESS:
+            where = CORNERLESS[netlist]
+        number = float(value)
+        shown = f"< {TINY:.0e}" if 0 < abs(number) < TINY else f"{number:.4g}"
+        rows.append((label, limit, shown, unit, where.strip(), netlist, state))
     return table(("Figure", "Limit", "Worst", "Unit", "Where", "Netlist", "State"), rows)
 
 

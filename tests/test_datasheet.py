@@ -20,7 +20,7 @@ def report(**texts):
 def test_rows_give_worst_limit_and_corner():
     lines = datasheet.results(report(access_time="9.023 ns (at most 12) at ss temp=0; 2 values from 6.64 to 9.02"))
     access = next(line for line in lines if line.startswith("Access time"))
-    assert "most 12" in access and "9.023" in access and "ss temp=0" in access and "met" in access
+    assert "at most 12" in access and "9.023" in access and "ss temp=0" in access and "met" in access
     assert any("127.7" in line and "stretch" in line for line in lines)
 
 
@@ -44,3 +44,11 @@ def test_trim_logs_give_each_corner(tmp_path):
     (tmp_path / "spec" / "trim" / "fs" / "command.log").write_text("trim_code = 1\n")
     with pytest.raises(datasheet.DatasheetError, match="model_access_ns"):
         datasheet.model_corners(tmp_path)
+
+
+def test_cornerless_rows_and_tiny_values():
+    lines = datasheet.results(report(bist_setup_slack="1.57 ns (at least 0) at tt",
+                                     trim_code6_yield="4.5e-29 % (at most 1) at tt; 5 values from 4.5e-29 to 4.5e-29"))
+    slack = next(line for line in lines if line.startswith("Controller setup"))
+    assert "slow and fast Liberty" in slack and " tt " not in slack
+    assert any(line.startswith("Dice misreading") and "< 1e-12" in line for line in lines)

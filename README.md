@@ -92,6 +92,7 @@ met and parts not built stay in `signoff/pending`.
 | decoder_clk_pin | at most 6 | 5.02 | fF | ss | schematic | met |
 | model_access_slow | at most 12 | 9.63 | ns | ss 0 C (6.65 at 70 C) | model | met |
 | trim_record | at most 0 | 0 | | all five | model | met |
+| trim_covered | at least 1 | 1 | | all five | model | met |
 | trim_code6_yield | at most 1 | below 1e-12 | % | all five | model | met |
 | bist_bench | at most 0 | 0 | | RTL, 46 cases | RTL | met |
 | bist_reset | at most 0 | 0 | | Icarus | RTL | met |
@@ -284,9 +285,13 @@ cap (Design failures, 37); the others keep the step of their `.tran` line
 | `wake`               | 3 (ss at 0 and 70 C, sf)              | 2,190        | 209 to 225               |
 | `energy`             | 1 (tt)                                | 650          | 374                      |
 | `pins`               | 2 (tt, ss)                            | 30           | not printed              |
+| `model`              | 1 (tt): block runs, then the access deck's trimmed and lower codes | 2 x 90 | 49 (last run); 170 s for the whole bench |
+| `trim`               | 7 (five corners, ss at 0 and 70 C), block runs only | 36 (path run) | 40 to 45 s for the whole bench |
+| `bist_flow`          | 1, OpenROAD on two threads            |              | 87 s for the flow and its DRC |
 
-The whole `.ci/run` of this release took 27 minutes 25 seconds in a fresh
-clone on this machine with an empty HOME (41 minutes 5 seconds for the
-previous release), within the 45-minute budget and the 30-minute aim; the
-sign-off's spec check took 26 minutes 46 seconds of it.
+The whole `.ci/run` of this release took 34 minutes 11 seconds in a fresh
+clone on this machine with an empty HOME (27 minutes 25 seconds for the
+previous release, before the model, trim and self-test benches), within the
+45-minute budget but over the 30-minute aim; the sign-off's spec check took
+31 minutes 48 seconds of it and the four planted faults 89 seconds.
 
