@@ -230,7 +230,10 @@ controller that drives the macro at its 20 ns cycle, waits for READY after a
 wake and reports pass or fail with the first failing address and bit (March
 C- self-test controller). Its RTL bench and Icarus reset test pass, and the
 kit's OpenROAD flow closes it at the slow and fast corners with a 5 %
-derate.
+derate, 1.57 ns of setup and 0.21 ns of hold slack at 20 ns. The kit has no
+standard-cell Liberty at 1.1 to 1.3 V, so those corners are its 1.28 V slow
+and 1.56 V fast ones, and the macro's input set-up and hold in the
+constraints are estimates (section 3).
 
 10. Open items
 ==============
