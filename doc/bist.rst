@@ -178,11 +178,9 @@ reported at its own word and bit.
 The planted fault tests/faults/march_down_element_ascends.patch drops element 4
 from the descending elements, so it runs up like element 2. The fault-free
 runs still pass, and the bench then reports failures = 2
-(rise_forces0_up_odd and rise_forces1_down_odd missed). This was run by
-applying the patch to a copy of the project and running
-`signoff run signoff/resumeram.toml --only =spec --items=bist_bench` there.
-`signoff run --only faults` was not run, because its clean run simulates the
-whole specification.
+(rise_forces0_up_odd and rise_forces1_down_odd missed). The release's
+`.ci/run` planted it as a `[[fault]]` of `signoff run`, which reported it
+caught by bist_bench with that figure.
 
 5. Flow
 =======
