@@ -48,6 +48,17 @@ class PlotError(RuntimeError):
     pass
 
 
+def finite(text, where):
+    """A figure as a float, or PlotError naming where it came from."""
+    try:
+        value = float(text)
+    except ValueError:
+        raise PlotError(f"{where} {text!r} is not a number") from None
+    if not math.isfinite(value):
+        raise PlotError(f"{where} {text!r} is not finite")
+    return value
+
+
 # ---------------------------------------------------------------------------
 # runs
 # ---------------------------------------------------------------------------
@@ -177,12 +188,7 @@ def read_values(path, rows, corners):
             raise PlotError(f"{path}:{number}: {len(line)} fields where the header names 5")
         if line[0] not in rows:
             continue
-        try:
-            value = float(line[2])
-        except ValueError:
-            raise PlotError(f"{path}:{number}: value {line[2]!r} is not a number") from None
-        if not math.isfinite(value):
-            raise PlotError(f"{path}:{number}: value {line[2]!r} is not finite")
+        value = finite(line[2], f"{path}:{number}: value")
         key = point_key(*parse_where(line[1]), corners)
         if key in points and not math.isclose(points[key], value, rel_tol=1e-6):
             raise PlotError(f"{path}:{number}: {line[0]} gives {value:g} at {line[1]}, another row {points[key]:g}")
@@ -293,13 +299,7 @@ def printed(path, name):
     found = re.findall(rf"^{re.escape(name)} = (\S+)\s*$", path.read_text(errors="replace"), re.M)
     if len(found) != 1:
         raise PlotError(f"{path}: {len(found)} lines '{name} = number'")
-    try:
-        value = float(found[0])
-    except ValueError:
-        raise PlotError(f"{path}: {name} = {found[0]!r} is not a number") from None
-    if not math.isfinite(value):
-        raise PlotError(f"{path}: {name} is not finite")
-    return value
+    return finite(found[0], f"{path}: {name} =")
 
 
 # ---------------------------------------------------------------------------
