@@ -141,7 +141,7 @@ pending list (`signoff/pending`).
 | `make sweeps`      | The Vmin record and the failure rate against trim code and VDD on the model, from block simulations at 0.8 to 1.3 V at every corner; writes doc/sweeps.rst, doc/sweeps and doc/plots/failure_rate.png |
 | `make bist`        | The March C- controller's RTL bench and reset test in Icarus |
 | `make flow`        | The kit's OpenROAD flow on the controller at the slow and fast corners |
-| `make plots`       | Installs matplotlib, runs the access, wake, hold_snm and retention benches at the conditions of each datasheet curve (about 41 minutes, two whole-macro runs at once) and draws doc/plots (doc/plots.rst) |
+| `make plots`       | Installs matplotlib, runs the access, wake, hold_snm and retention benches at the conditions of each datasheet curve (about 40 minutes, two whole-macro runs at once) and draws doc/plots (doc/plots.rst) |
 | `signoff sim signoff/resumeram.toml BENCH --corner ss` | Runs one bench at one corner while designing |
 
 `.ci/run` installs the Python packages, chooses signoff's `-j` from free
