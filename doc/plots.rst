@@ -22,8 +22,8 @@ names the bench, corners, conditions and netlists.
 The whole-macro benches take the extracted array (capacitance only) in place
 of the schematic array, with the periphery from its schematics. The hold_snm
 bench simulates the extracted bitcell alone. The table below lists the runs
-of this release's plots. The four runs took 39 minutes together in a run of `make plots` from a fresh
-clone, 28 of them the access sweep.
+of this release's plots. The four runs took 39 minutes together in a run
+of `make plots` from a fresh clone, 28 of them the access sweep.
 
 ===================== ========= ================================================= ===================================
 Plot                  Bench     Corners and conditions                            Netlists
