@@ -242,7 +242,7 @@ class ReadPath:
         """Nominal read at a code: the model's segments and access time."""
         data = self.inputs
         bitline, replica = self.bitline(), self.replica(code)
-        sae = self.sae(code)
+        sae = data["t_clk_rwlr"] + replica + data["t_replica_sae"]
         late_cell = data["t_clk_rwl"] + bitline + data["t_stage"] + data["t_so_q"]
         q_rise = max(sae + data["t_sae_q_rise"], late_cell)
         q_fall = sae + data["t_sae_q_fall"]
@@ -250,7 +250,7 @@ class ReadPath:
         return {"clk_to_rwl": data["t_clk_rwl"], "clk_to_rwlr": data["t_clk_rwlr"], "rwl_to_trip": bitline,
                 "rwlr_to_replica_trip": replica, "replica_trip_to_sae": data["t_replica_sae"],
                 "sae_to_q": max(q_rise, q_fall) - sae, "trip_to_sae": sae - data["t_clk_rwl"] - bitline,
-                "trim_step": self.replica(stepped) - self.replica(stepped - 1),
+                "trim_step": (replica if stepped == code else self.replica(stepped)) - self.replica(stepped - 1),
                 "access": max(q_rise, q_fall)}
 
     def access(self, code):

@@ -11,6 +11,7 @@ import sys
 import time
 
 from . import measure, model, stimulus, trim_record
+from .model_inputs import SPICEINIT
 from .rst import table
 from .waves import WaveError, read
 
@@ -18,12 +19,6 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 ACCESS_DECK = ROOT / "benches" / "access.sp"
 KIT_CELLS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
-SPICEINIT = """set num_threads=1
-set ng_nomodcheck
-set norefvalue
-set numdgt=10
-set ngbehavior=hsa
-"""
 
 # segments held to the model's error budget, in % of the transistors' access time
 BUDGET = {"clk_to_rwl": 4.0, "rwl_to_trip": 6.0, "trim_step": 3.0, "sae_to_q": 2.0}

@@ -150,7 +150,7 @@ def write(supply_rows, rates, hold_rows, codes):
     detail = [(row["corner"], f"{row['vdd']:.1f}", str(row.get("code", "")),
                f"{row['access_ns']:.2f}" if "access_ns" in row else "", row["result"])
               for row in supply_rows if "vdd" in row]
-    nominal = {corner: vdd for corner, vdd in (("tt", 1.2), ("ss", 1.1), ("ff", 1.3), ("sf", 1.3), ("fs", 1.1))}
+    nominal = {corner: vdd for corner, (vdd, _) in trim_record.CONDITIONS.items()}
     code_rows = []
     for corner in trim_record.CORNERS:
         values = {rate["code"]: rate["die"] for rate in rates if rate["corner"] == corner and rate["vdd"] == nominal[corner]}

@@ -17,7 +17,6 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 CONFIG = "signoff/resumeram.toml"
 STORE = ROOT / "trim" / "record.json"
 REPORT = ROOT / "doc" / "trim_record.rst"
-CONDITIONS = {"tt": (1.2, 27), "ss": (1.1, 0), "ff": (1.3, 70), "sf": (1.3, 70), "fs": (1.1, 0)}
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
 
 
@@ -34,8 +33,8 @@ def simulate(bench, corners, at, jobs, reuse=False):
     run folder. Corners that share conditions run in one signoff sim call."""
     groups = {}
     for corner in corners:
-        vdd = at.get("vdd", CONDITIONS[corner][0])
-        temp = at.get("temp", CONDITIONS[corner][1])
+        vdd = at.get("vdd", trim_record.CONDITIONS[corner][0])
+        temp = at.get("temp", trim_record.CONDITIONS[corner][1])
         groups.setdefault((vdd, temp), []).append(corner)
     folders = {}
     for (vdd, temp), members in groups.items():
@@ -187,8 +186,8 @@ def main(argv=None):
         tables = simulate("trim_table", corners, at, arguments.jobs, arguments.reuse)
         codes = trim_record.read_codes()
         for corner in corners:
-            vdd = at.get("vdd", CONDITIONS[corner][0])
-            temp = at.get("temp", CONDITIONS[corner][1])
+            vdd = at.get("vdd", trim_record.CONDITIONS[corner][0])
+            temp = at.get("temp", trim_record.CONDITIONS[corner][1])
             entry = trim_corner(corner, vdd, temp, inputs[corner], tables[corner])
             store[corner] = entry
             codes[corner] = entry["code"]

@@ -6,6 +6,7 @@ import pathlib
 import re
 
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
+CONDITIONS = {"tt": (1.2, 27), "ss": (1.1, 0), "ff": (1.3, 70), "sf": (1.3, 70), "fs": (1.1, 0)}
 RECORD = pathlib.Path(__file__).resolve().parent.parent / "trim" / "codes.sp"
 
 TABLE = re.compile(r"^\.param\s+trim_table\s*=\s*\{(.*)\}\s*$", re.MULTILINE)
