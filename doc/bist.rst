@@ -209,7 +209,10 @@ The kit has no Liberty at the macro's 1.1 to 1.3 V. The slow corner is its
 lowest supply, 1.28 V at -40 C, so a controller on 1.1 V will be slower than
 timed here. The fast corner is the nearest supply above 1.3 V. One extraction
 serves both corners. The set-up and hold of the macro's inputs and the hold of
-Q are estimates, because no macro bench measures them.
+Q are estimates, because no macro bench measures them, and the hold slack
+rests on them. At ss, an address change 0.5 ns after CLK at the macro's pin
+raises two wordlines in that cycle (Datasheet, section 3), so the macro's A
+must be held longer than the 0.5 ns estimate.
 
 `signoff sim signoff/resumeram.toml bist_flow` gave the figures below, with
 two threads, in 1 min 38 s of wall time and 671 MB of peak memory.
