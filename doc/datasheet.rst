@@ -85,8 +85,9 @@ names its corner or node. Set-up and hold of CE, WE, A and D about CLK, and
 the hold of Q after CLK, are not characterised; the self-test controller's
 flow takes 4 ns, 0.5 ns and 1 ns as estimates. At ss, an address change
 0.5 ns after CLK at the pin raises two wordlines in that cycle (decoder,
-timer and write drivers with their top-level lines and wire loads, 1.1 V,
-0 C, run outside CI), so A must be held longer than the 0.5 ns estimate.
+timer and write drivers with their top-level lines and wire loads,
+schematic, 1.1 V, 0 C, run outside CI), so A must be held longer than the
+0.5 ns estimate.
 
 =============================== ==========================================================================
 Rule                            Value
@@ -96,9 +97,10 @@ SLEEP rise                      at least 20 ns after the last operation starts (
                                 edge and READY rising)
 SLEEP about a CLK rise          at ss, an operation is taken when SLEEPI (SLEEP after the header's buffer)
                                 falls more than 2.2 ns before CLK at the pin, and never when it falls less
-                                than 1.3 ns before (40 samples of the timer's sleep bench, run outside CI).
-                                At the fast corner an operation is taken even when SLEEPI falls less than
-                                1.3 ns before CLK. SLEEP rising clears any registered operation
+                                than 1.3 ns before (40 samples of the timer's sleep bench, schematic, run
+                                outside CI). At ff, 1.3 V, 70 C an operation is taken even when SLEEPI
+                                falls less than 1.3 ns before CLK (decoder and timer, schematic, run
+                                outside CI). SLEEP rising clears any registered operation
 Clock while SLEEP is high       ignored
 First clock after SLEEP falls   4.5 ns after it at the earliest; its operation is deferred until READY rises
 Second clock after SLEEP falls  at least 20 ns after the later of the first clock and READY rising

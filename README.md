@@ -178,7 +178,7 @@ The timing rules below hold at every corner, at the pins, except where a rule na
 |---------------------------------|-------------------------------------------------------------------------|
 | Cycle                           | 20 ns at least                                                          |
 | SLEEP rise                      | at least 20 ns after the last operation starts (the later of its clock edge and READY rising) |
-| SLEEP about a CLK rise          | at ss, an operation is taken when SLEEPI (SLEEP after the header's buffer) falls more than 2.2 ns before CLK at the pin, and never when it falls less than 1.3 ns before (40 samples of the timer's sleep bench, run outside CI); at the fast corner an operation is taken even when SLEEPI falls less than 1.3 ns before CLK; SLEEP rising clears any registered operation |
+| SLEEP about a CLK rise          | at ss, an operation is taken when SLEEPI (SLEEP after the header's buffer) falls more than 2.2 ns before CLK at the pin, and never when it falls less than 1.3 ns before (40 samples of the timer's sleep bench, schematic, run outside CI); at ff, 1.3 V, 70 C an operation is taken even when SLEEPI falls less than 1.3 ns before CLK (decoder and timer, schematic, run outside CI); SLEEP rising clears any registered operation |
 | Clock while SLEEP is high       | ignored                                                                 |
 | First clock after SLEEP falls   | 4.5 ns after it at the earliest; the operation is deferred until READY rises |
 | Second clock after SLEEP falls  | at least 20 ns after the later of the first clock and READY rising      |
